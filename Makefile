@@ -1,0 +1,37 @@
+CONFIG := signoff/mondra.toml
+CORNER ?= tt
+BENCHES := fullscale unit_match rout noise cancel_tone carrier_1g8
+BLOCKS := lo_divider lo_driver cell_driver
+
+.PHONY: test unit sign-off cancel netlists blocks unit-match-cold $(BENCHES)
+
+# TESTS
+test: unit sign-off
+
+unit:
+	python3 -m pytest -q tests
+
+sign-off:
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# MAIN JOB
+cancel:
+	signoff sim $(CONFIG) cancel_tone --corner $(CORNER)
+
+# ONE BENCH AT ONE CORNER
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# UNIT MATCHING AT THE COLD CORNER
+# The row is judged at tt; this records the cold figure, where the tails have the least overdrive.
+unit-match-cold:
+	signoff sim $(CONFIG) unit_match --corner ss_cold --samples 30
+
+# BLOCK TESTBENCHES
+blocks:
+	for block in $(BLOCKS); do tools/blockrun benches/blocks/$$block.sp $(CORNER) || exit 1; done
+
+# GENERATED NETLISTS
+netlists:
+	python3 tools/gen_core.py

@@ -1,0 +1,101 @@
+"""The cancel_tone bench: leakage tone, calibration runs, nearest code, and the cancelled residual."""
+
+import math
+import sys
+from pathlib import Path
+
+from measure import ngspice
+from measure.predistortion import Constellation
+from measure.waveform import MeasurementError, phasor, read_wrdata, window_start
+
+PERIOD = 1e-9
+WINDOW_AFTER = 2.4e-9
+STOP = "4.65n"
+TONE_AMPLITUDE = "3m"
+TONE_PHASE = 30
+NAMES = ["v(outp_fe)", "v(outn_fe)", "v(lo_tx0)"]
+
+# name, code_i, code_q, negative_i, negative_q
+CALIBRATION = [("leakage", 0, 0), ("i_only", 1023, 0), ("q_only", 0, 1023), ("both", 1023, 1023)]
+
+BODY = """.include {root}/benches/frontend.inc
+.include {root}/benches/stimulus.inc
+.include {root}/benches/core.inc
+
+.param fc=1e9 cout_typ=150f r_load=50 r_step=0 t_step=1 tone_amp={amplitude} tone_phase={phase}
+.param t_clock=0 t_stop=1 t_reset=0.30n t_load1=0.9n t_load2=20n
+.param code_i={code_i} code_q={code_q} negative_i={negative_i} negative_q={negative_q}
+
+.options method=gear reltol=1e-4
+.save v(outp_fe) v(outn_fe) v(lo_tx0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{runs}
+.endc
+.end
+"""
+
+RUN = """alterparam code_i={code_i}
+alterparam code_q={code_q}
+alterparam negative_i={negative_i}
+alterparam negative_q={negative_q}
+reset
+tran 2p {stop} 0 5p
+wrdata {name}.txt v(outp_fe) v(outn_fe) v(lo_tx0)"""
+
+
+def deck(environment, title, runs):
+    """One deck that runs each (name, code_i, code_q) in turn and writes its receiver voltage."""
+    first = runs[0]
+    lines = []
+    for name, code_i, code_q in runs:
+        lines.append(RUN.format(code_i=abs(code_i), code_q=abs(code_q), negative_i=int(code_i < 0),
+                                negative_q=int(code_q < 0), stop=STOP, name=name))
+    body = BODY.format(root=ngspice.ROOT, amplitude=TONE_AMPLITUDE, phase=TONE_PHASE, code_i=abs(first[1]),
+                       code_q=abs(first[2]), negative_i=int(first[1] < 0), negative_q=int(first[2] < 0),
+                       runs="\n".join(lines))
+    return environment.deck(title, body)
+
+
+def receiver_phasor(folder, name, vdd):
+    """Fundamental of the receiver voltage over two whole LO periods after start-up."""
+    run = read_wrdata(Path(folder) / f"{name}.txt", NAMES)
+    time = run["time"]
+    start = window_start(time, run["v(lo_tx0)"], vdd / 2, WINDOW_AFTER)
+    return phasor(time, run["v(outp_fe)"] - run["v(outn_fe)"], start, PERIOD, 2)
+
+
+def cancellation_db(leakage, residual):
+    if abs(residual) == 0:
+        raise MeasurementError("the residual is exactly zero, which no simulation gives")
+    return 20 * math.log10(abs(leakage) / abs(residual))
+
+
+def main():
+    try:
+        environment = ngspice.Environment()
+        folder = environment.folder
+        ngspice.run(folder, "calibration", deck(environment, "cancel_tone: leakage and calibration runs", CALIBRATION))
+        measured = {name: receiver_phasor(folder, name, environment.vdd) for name, _, _ in CALIBRATION}
+        leakage = measured["leakage"]
+        constellation = Constellation(measured["i_only"] - leakage, measured["q_only"] - leakage,
+                                      measured["both"] - leakage)
+        code_i, code_q = constellation.nearest(-leakage)
+        ngspice.run(folder, "cancelled", deck(environment, "cancel_tone: nearest code", [("cancelled", code_i, code_q)]))
+        residual = receiver_phasor(folder, "cancelled", environment.vdd)
+    except MeasurementError as error:
+        print(f"cancel_tone: {error}", file=sys.stderr)
+        return 1
+    print(f"leakage_mv = {abs(leakage) * 1e3:.6g}")
+    print(f"code_i = {code_i}")
+    print(f"code_q = {code_q}")
+    print(f"residual_mv = {abs(residual) * 1e3:.6g}")
+    print(f"cancellation_db = {cancellation_db(leakage, residual):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,79 @@
+"""Figures of the fullscale bench, from the two runs that its deck writes."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.waveform import MeasurementError, phasor, pulse_widths, read_wrdata, window_start, wrap_degrees
+
+NAMES = ["i(vprobe_p)", "i(vprobe_n)", "v(lo_tx0)", "v(xdut.xarray.xcell0.drain)", "i(vsupply)", "i(vcentre)"]
+PERIOD = 1e-9
+WINDOW_AFTER = 2.4e-9
+CYCLES = 2
+LOAD_EVERY = 8
+integrate = getattr(np, "trapezoid", None) or np.trapz
+
+
+def run_figures(run, vdd, vct, period=PERIOD, after=WINDOW_AFTER):
+    """Fundamental against lo_tx0, pulse width, drain excursion and energy over the window of one run."""
+    time = run["time"]
+    start = window_start(time, run["v(lo_tx0)"], vdd / 2, after)
+    difference = run["i(vprobe_p)"] - run["i(vprobe_n)"]
+    current = phasor(time, difference, start, period, CYCLES)
+    reference = phasor(time, run["v(lo_tx0)"], start, period, CYCLES)
+    if abs(reference) < 0.1 * vdd:
+        raise MeasurementError("lo_tx0 has no fundamental in the window")
+    stop = start + CYCLES * period
+    inside = (time >= start) & (time <= stop)
+
+    # drain-current width from the pin that carries the pulses
+    pulses = -run["i(vprobe_p)"]
+    if pulses[inside].max() - pulses[inside].min() < 1e-3:
+        pulses = -run["i(vprobe_n)"]
+    low, high = pulses[inside].min(), pulses[inside].max()
+    widths = pulse_widths(time, pulses, start, stop, (low + high) / 2)
+
+    drain = run["v(xdut.xarray.xcell0.drain)"][inside]
+    supply = -(run["i(vsupply)"] * vdd + run["i(vcentre)"] * vct)
+    grid = np.linspace(start, stop, 4001)
+    energy = integrate(np.interp(grid, time, supply), grid)
+    return dict(current=current, phase=math.degrees(np.angle(current / reference)),
+                width=float(np.mean(widths)), excursion=float(drain.max() - drain.min()), energy=energy)
+
+
+def figures(folder, vdd, vct):
+    i_only = run_figures(read_wrdata(Path(folder) / "fullscale_i.txt", NAMES), vdd, vct)
+    q_only = run_figures(read_wrdata(Path(folder) / "fullscale_q.txt", NAMES), vdd, vct)
+
+    # the Q-only window holds one load event, the I-only window none
+    quiet_cycles = LOAD_EVERY - CYCLES
+    energy = i_only["energy"] * quiet_cycles / CYCLES + q_only["energy"]
+    return {
+        "fund_i_ma": abs(i_only["current"]) * 1e3,
+        "fund_q_ma": abs(q_only["current"]) * 1e3,
+        "skew_deg": wrap_degrees(i_only["phase"] - q_only["phase"] - 90.0),
+        "power_mw": energy / (LOAD_EVERY * PERIOD) * 1e3,
+        "pulse_width_ps": i_only["width"] * 1e12,
+        "drain_excursion_mv": max(i_only["excursion"], q_only["excursion"]) * 1e3,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    vct = float(os.environ.get("SIGNOFF_VCT", str(vdd)))
+    try:
+        values = figures(folder, vdd, vct)
+    except MeasurementError as error:
+        print(f"fullscale: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

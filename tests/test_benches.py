@@ -1,0 +1,101 @@
+import math
+
+import numpy as np
+import pytest
+
+from conftest import PERIOD, pulse, write_wrdata
+from measure import cancel_tone, noise
+from measure.waveform import MeasurementError
+
+VDD = 1.2
+
+
+def receiver_run(path, amplitude, phase_degrees):
+    time = np.linspace(0, 4.65e-9, 46501)
+    voltage = amplitude * np.cos(2 * math.pi * time / PERIOD + math.radians(phase_degrees))
+    write_wrdata(path, {"time": time, "v(outp_fe)": 1.2 + voltage / 2, "v(outn_fe)": 1.2 - voltage / 2,
+                        "v(lo_tx0)": VDD * pulse(time, 0.6e-9, PERIOD / 4)})
+
+
+def test_receiver_phasor(tmp_path):
+    receiver_run(tmp_path / "leakage.txt", 0.15, 30)
+    result = cancel_tone.receiver_phasor(tmp_path, "leakage", VDD)
+    assert abs(result) == pytest.approx(0.15, rel=1e-3)
+    assert math.degrees(np.angle(result)) == pytest.approx(30, abs=0.1)
+
+
+def test_cancellation_in_db():
+    assert cancel_tone.cancellation_db(0.15, 0.15e-3) == pytest.approx(60)
+    assert cancel_tone.cancellation_db(-0.15j, 1.5e-3) == pytest.approx(40)
+    with pytest.raises(MeasurementError):
+        cancel_tone.cancellation_db(0.15, 0)
+
+
+def test_deck_carries_signs_and_magnitudes():
+    class Stub:
+        def deck(self, title, body):
+            return title + "\n" + body
+    text = cancel_tone.deck(Stub(), "title", [("cancelled", -700, 35)])
+    assert "alterparam code_i=700" in text and "alterparam negative_i=1" in text
+    assert "alterparam code_q=35" in text and "alterparam negative_q=0" in text
+
+
+RAW = """Title: held
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\txdut.g_ip0\tvoltage
+\t2\tout\tvoltage
+\t3\tvsupply#branch\tcurrent
+Values:
+ 0\t3.59e-09
+\t1.1
+\t0.5
+\t-0.02
+ 1\t3.6e-09
+\t1.2
+\t0.6
+\t-0.021
+"""
+
+
+def test_last_point_of_a_rawfile(tmp_path):
+    (tmp_path / "held.raw").write_text(RAW)
+    state = noise.read_last_point(tmp_path / "held.raw")
+    assert state == {"time": 3.6e-9, "xdut.g_ip0": 1.2, "out": 0.6, "vsupply#branch": -0.021}
+
+
+def test_cut_rawfile_fails(tmp_path):
+    (tmp_path / "held.raw").write_text(RAW.rsplit("\t-0.021", 1)[0])
+    with pytest.raises(MeasurementError):
+        noise.read_last_point(tmp_path / "held.raw")
+
+
+def test_garbled_rawfile_fails(tmp_path):
+    (tmp_path / "held.raw").write_text("Title: nothing here\n")
+    with pytest.raises(MeasurementError):
+        noise.read_last_point(tmp_path / "held.raw")
+
+
+def test_nodeset_keeps_nodes_only():
+    state = {"time": 1e-9, "vsupply#branch": 1.0}
+    state.update({f"xdut.n{k}": 0.5 for k in range(120)})
+    text = noise.nodeset_lines(state)
+    assert ".nodeset v(xdut.n7)=0.5" in text
+    assert "branch" not in text and "time" not in text
+
+
+def test_too_few_nodes_fail():
+    with pytest.raises(MeasurementError):
+        noise.nodeset_lines({"out": 0.1})
+
+
+def test_printed_value_and_missing_value():
+    log = "noise_in_pa = 21.5\nheld_pin_ma = 8.01\n"
+    assert noise.printed(log, "noise_in_pa") == pytest.approx(21.5)
+    with pytest.raises(MeasurementError):
+        noise.printed(log, "lowest_ip")
