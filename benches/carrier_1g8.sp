@@ -16,7 +16,7 @@ carrier_1g8: full-scale I-only at a 1.8 GHz carrier
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 2.65n 0 4p
+tran 2p 2.8n 0 4p
 wrdata carrier_i.txt i(vprobe_p) i(vprobe_n) v(lo_tx0) v(xdut.xarray.xcell0.drain) i(vsupply) i(vcentre)
 .endc
 .end

@@ -10,7 +10,7 @@ VDD = 1.2
 
 def synthetic_run(path, i_start, q_start=None, delay=0.0, drain_step=0.02, extra_energy=0.0, amplitude=8e-3):
     """A fullscale run: pulses of the pins, lo_tx0 at 0.6 ns, a steady supply and an optional extra charge."""
-    time = np.linspace(0, 4.65e-9, 46501)
+    time = np.linspace(0, 4.8e-9, 48001)
     start = (i_start if q_start is None else q_start) + delay
     supply = -10e-3 * np.ones_like(time)
     if extra_energy:
