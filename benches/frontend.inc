@@ -20,11 +20,11 @@ Rreturn return_mid 0 1.26
 Vprobe_p outp outp_fe 0
 Vprobe_n outn outn_fe 0
 Lsec_p outp_fe sec_p 5n
-Rsec_p sec_p ct {2*pi*fc*5n/15}
+Rsec_p sec_p ct {6.283185307*fc*5e-9/15}
 Lsec_n ct sec_n 5n
-Rsec_n sec_n outn_fe {2*pi*fc*5n/15}
+Rsec_n sec_n outn_fe {6.283185307*fc*5e-9/15}
 Ksec Lsec_p Lsec_n 0.8
-Ctune outp_fe outn_fe {1/((2*pi*fc)*(2*pi*fc)*18n) - cout_typ}
+Ctune outp_fe outn_fe {1/((6.283185307*fc)*(6.283185307*fc)*18e-9) - cout_typ}
 Vct_feed vct_pin ct 0
 
 * RECEIVER LOAD

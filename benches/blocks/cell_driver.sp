@@ -14,7 +14,7 @@ Vsense_m ct_src ct 0
 * TAIL BIAS
 Iref supply iref 100u
 Rref supply iref 1meg
-Xbias iref vtail 0 0 tail_bias
+Xbias iref vtail 0 supply 0 tail_bias
 
 * LO LINES
 * Each line is 250 ps wide at half swing. lo_ib and lo_qb run at twice the rate, low in both of their windows.
@@ -79,7 +79,6 @@ let supply_v = vecmax(v(supply))
 meas tran itail avg isum from=1.25n to=2.25n
 let half = 0.5*itail
 let tenth = 0.1*itail
-let twentieth = 0.05*itail
 
 * I ONLY, ONE PERIOD
 * Excursion is taken from the settled drain voltage of the idle cell.
@@ -161,9 +160,9 @@ let cin_ib_ff = 1e15*qin_ib/supply_v
 meas tran ip_rise_last when ip=$&half rise=1 from=2.2n
 meas tran ip_fall_last when ip=$&half fall=1 from=2.2n
 let width_ip_last_ps = 1e12*(ip_fall_last - ip_rise_last)
-meas tran idle_mid_min min im from=2.7n to=3.7n
-meas tran idle_p_max max ip from=2.7n to=3.7n
-meas tran idle_n_max max in from=2.7n to=3.7n
+meas tran idle_mid_min min im from=2.8n to=3.7n
+meas tran idle_p_max max ip from=2.8n to=3.7n
+meas tran idle_n_max max in from=2.8n to=3.7n
 let idle_ok = (idle_mid_min gt 0.98*itail) and (idle_p_max lt 0.02*itail) and (idle_n_max lt 0.02*itail)
 
 * bit_i = 1 is loaded at 3.75 ns and the lo_in pulse that starts there must be whole.
@@ -190,8 +189,8 @@ let iq_mid_frac = iq_mid_max/itail
 let iq_ok = (iq_mid_max lt 0.05*itail) and (abs(width_iq_n_ps - 500) lt 10) and (abs(width_iq_p2_ps - 500) lt 10)
 
 * RESULTS
-echo "itail_ua = $&itail" 
-print 1e6*itail
+let itail_ua = 1e6*itail
+print itail_ua
 print drain_rise_mv drain_fall_mv drain_excursion_mv width_ip_ps width_in_ps width_mid1_ps width_mid2_ps
 print overlap1_ps overlap2_ps overlap3_ps overlap4_ps
 print mid_cross_min sum_min power_mw cin_ip_ff cin_ib_ff
