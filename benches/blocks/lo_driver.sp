@@ -2,6 +2,8 @@
 .include circuits/lo_driver.spice
 
 * SUPPLIES
+* The transmit copies and the check registers run from vdd_tx, so the power
+* figure covers lo_driver and its loads only.
 vdut vdd 0 {vdd}
 vtx vdd_tx 0 {vdd}
 
@@ -26,7 +28,7 @@ ctx180 tx180 0 300f
 ctx270 tx270 0 300f
 
 * LOAD AND SIGNS
-* Both load pulses are one LO cycle wide and start 0.67 ns and 0.53 ns ahead of a lo270 rising edge.
+* Both load pulses are one LO cycle wide and rise 0.33 ns and 0.53 ns ahead of a lo270 rising edge.
 vload load_src 0 pwl(0 0 1.605n 0 1.655n {vdd} 2.605n {vdd} 2.655n 0
 + 5.405n 0 5.455n {vdd} 6.405n {vdd} 6.455n 0)
 rload load_src load 1k
@@ -37,13 +39,14 @@ rsign_q sign_q_src sign_q 1k
 
 * LOAD SETUP AND HOLD
 * Two spare registers on a copy of lo270 see load edges 150 ps before (setup)
-* and exactly at (hold) the rising clock edges at 1.96, 2.96 and 3.96 ns.
+* and exactly at (hold) the rising clock edges at 1.96, 2.96 and 3.96 ns. The
+* source edges lead by about 7 ps to make up for the delay of the 1 kohm input.
 vcheck_clock check_clock_src 0 pulse(0 {vdd} 0.95n 25p 25p 225p 1n)
 rcheck_clock check_clock_src check_clock 50
-vsetup setup_src 0 pwl(0 0 1.7875n 0 1.8375n {vdd} 2.7875n {vdd} 2.8375n 0)
+vsetup setup_src 0 pwl(0 0 1.7795n 0 1.8295n {vdd} 2.7795n {vdd} 2.8295n 0)
 rsetup setup_src setup_d 1k
 Xsetup check_clock setup_d setup_q vdd_tx 0 lo_load_reg
-vhold hold_src 0 pwl(0 0 1.9375n 0 1.9875n {vdd} 2.9375n {vdd} 2.9875n 0)
+vhold hold_src 0 pwl(0 0 1.9315n 0 1.9815n {vdd} 2.9315n {vdd} 2.9815n 0)
 rhold hold_src hold_d 1k
 Xhold check_clock hold_d hold_q vdd_tx 0 lo_load_reg
 csetup_q setup_q 0 8f
@@ -63,8 +66,8 @@ cstrobe_q strobe_q 0 250f
 * INITIAL STATE
 * Start with the load register clear and both sign latches low, so no strobe
 * fires before the first load pulse.
-.ic v(xdut.xload_reg.slave)=0 v(xdut.sel_i)=0 v(xdut.sel_q)=0
-.ic v(xsetup.slave)=0 v(xhold.slave)=0
+.ic v(xdut.xload_reg.slave)={vdd} v(xdut.sel_i)=0 v(xdut.sel_q)=0
+.ic v(xsetup.slave)={vdd} v(xhold.slave)={vdd}
 
 .control
 set num_threads=1
@@ -194,6 +197,26 @@ meas tran qn_s2 find v(lo_qn) at=$&at_lo270_5
 meas tran qn_s3 find v(lo_qn) at=$&at_lo90_6
 meas tran qn_s4 find v(lo_qn) at=$&at_lo270_6
 
+* PULSES NEXT TO THE SWAP
+* Last pulse from the old phase and first pulse from the new one, each found
+* after the rising and falling edge of its own phase.
+meas tran ip_old_r when v(lo_ip)=$&vh rise=1 td=6.2n
+meas tran ip_old_f when v(lo_ip)=$&vh fall=1 td=6.45n
+meas tran ip_new_r when v(lo_ip)=$&vh rise=1 td=6.7n
+meas tran ip_new_f when v(lo_ip)=$&vh fall=1 td=6.95n
+meas tran in_old_r when v(lo_in)=$&vh rise=1 td=5.7n
+meas tran in_old_f when v(lo_in)=$&vh fall=1 td=5.95n
+meas tran in_new_r when v(lo_in)=$&vh rise=1 td=7.2n
+meas tran in_new_f when v(lo_in)=$&vh fall=1 td=7.45n
+meas tran qp_old_r when v(lo_qp)=$&vh rise=1 td=5.45n
+meas tran qp_old_f when v(lo_qp)=$&vh fall=1 td=5.7n
+meas tran qp_new_r when v(lo_qp)=$&vh rise=1 td=6.95n
+meas tran qp_new_f when v(lo_qp)=$&vh fall=1 td=7.2n
+meas tran qn_old_r when v(lo_qn)=$&vh rise=1 td=5.95n
+meas tran qn_old_f when v(lo_qn)=$&vh fall=1 td=6.2n
+meas tran qn_new_r when v(lo_qn)=$&vh rise=1 td=6.45n
+meas tran qn_new_f when v(lo_qn)=$&vh fall=1 td=6.7n
+
 * SETUP AND HOLD CHECK
 meas tran clock_1 when v(check_clock)=$&vh rise=2
 meas tran clock_2 when v(check_clock)=$&vh rise=3
@@ -302,15 +325,26 @@ let ib_count = (vsup * (i_to - i_from) - ib_area) / (vsup * (aibr1 - aibf1))
 let qb_count = (vsup * (q_to - q_from) - qb_area) / (vsup * (aqbr1 - aqbf1))
 print ip_count in_count qp_count qn_count ib_count qb_count
 
+let ip_swap_width_error = max(abs(ip_old_f - ip_old_r - aipf + aipr), abs(ip_new_f - ip_new_r - aipf + aipr)) * ps
+let in_swap_width_error = max(abs(in_old_f - in_old_r - ainf + ainr), abs(in_new_f - in_new_r - ainf + ainr)) * ps
+let qp_swap_width_error = max(abs(qp_old_f - qp_old_r - aqpf + aqpr), abs(qp_new_f - qp_new_r - aqpf + aqpr)) * ps
+let qn_swap_width_error = max(abs(qn_old_f - qn_old_r - aqnf + aqnr), abs(qn_new_f - qn_new_r - aqnf + aqnr)) * ps
+print ip_swap_width_error in_swap_width_error qp_swap_width_error qn_swap_width_error
+
 * After the swap lo_ip moves from lo0 to lo180 slots and lo_in the other way,
-* lo_qp moves from lo90 to lo270 slots and lo_qn the other way.
+* lo_qp moves from lo90 to lo270 slots and lo_qn the other way. Counts catch a
+* missing or extra pulse, and the pulses next to the swap must keep their width
+* within 3 ps.
 let tol = 0.1
+let width_tol = 3
 let slots_i = ip_s1 lt vh and ip_s2 gt vh and ip_s3 gt vh and ip_s4 lt vh and in_s1 gt vh and in_s2 lt vh and in_s3 lt vh and in_s4 gt vh
 let slots_q = qp_s1 gt vh and qp_s2 lt vh and qp_s3 lt vh and qp_s4 gt vh and qn_s1 lt vh and qn_s2 gt vh and qn_s3 gt vh and qn_s4 lt vh
 let counts_i = abs(ip_count - 4) lt tol and abs(in_count - 3) lt tol and abs(ib_count - 7) lt tol
 let counts_q = abs(qp_count - 3) lt tol and abs(qn_count - 4) lt tol and abs(qb_count - 7) lt tol
-let sign_swap_ok_i = slots_i and counts_i
-let sign_swap_ok_q = slots_q and counts_q
+let widths_i = ip_swap_width_error lt width_tol and in_swap_width_error lt width_tol
+let widths_q = qp_swap_width_error lt width_tol and qn_swap_width_error lt width_tol
+let sign_swap_ok_i = slots_i and counts_i and widths_i
+let sign_swap_ok_q = slots_q and counts_q and widths_q
 let strobe_ok = abs(strobe_q_count - 2) lt tol and abs(strobe_i_count - 2) lt tol
 print sign_swap_ok_i sign_swap_ok_q strobe_ok
 

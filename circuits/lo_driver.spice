@@ -1,0 +1,179 @@
+.subckt lo_last a y vdd vss
+XMn1 stage1 a vss vss sg13_lv_nmos w=3.8u l=0.13u ng=1 ad=1.292p as=1.292p pd=8.28u ps=8.28u ; small load on the LO phases
+XMp1 stage1 a vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=2 ad=1.425p as=2.55p pd=8.26u ps=16.36u ; 2:1 for equal edges
+XMn2 stage2 stage1 vss vss sg13_lv_nmos w=15u l=0.13u ng=4 ad=2.85p as=3.975p pd=16.52u ps=24.62u ; fan-out 4
+XMp2 stage2 stage1 vdd vdd sg13_lv_pmos w=34u l=0.13u ng=6 ad=6.46p as=8.16p pd=36.28u ps=48.2133u ; fan-out 4
+XMn3 y stage2 vss vss sg13_lv_nmos w=38u l=0.13u ng=10 ad=7.22p as=8.36p pd=41.8u ps=50u ; 300 fF line in under 30 ps
+XMp3 y stage2 vdd vdd sg13_lv_pmos w=86u l=0.13u ng=12 ad=16.34p as=18.49p pd=90.56u ps=105.4933u ; 300 fF line in under 30 ps
+.ends
+
+.subckt lo_load_reg clock d q vdd vss
+* The clock pin drives the clocked inverters directly to keep clock to q short.
+XMnclock clock_b clock vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; same gate load as the strobe gates
+XMpclock clock_b clock vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; same gate load as the strobe gates
+XMpmaster_data master_p d vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; setup from the slow 1 kohm input
+XMpmaster_clock master clock master_p vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; setup from the slow 1 kohm input
+XMnmaster_clock master clock_b master_n vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; setup from the slow 1 kohm input
+XMnmaster_data master_n d vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; setup from the slow 1 kohm input
+XMnmaster master_b master vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; drives the slave stage
+XMpmaster master_b master vdd vdd sg13_lv_pmos w=3.3u l=0.13u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u ; drives the slave stage
+XMpmaster_keep_data master_keep_p master_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; keeper only
+XMpmaster_keep_clock master clock_b master_keep_p vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; keeper only
+XMnmaster_keep_clock master clock master_keep_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; keeper only
+XMnmaster_keep_data master_keep_n master_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; keeper only
+XMpslave_data slave_p master_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; short clock to q
+XMpslave_clock slave clock_b slave_p vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; short clock to q
+XMnslave_clock slave clock slave_n vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; short clock to q
+XMnslave_data slave_n master_b vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; short clock to q
+XMnq q slave vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; drives both strobe gates
+XMpq q slave vdd vdd sg13_lv_pmos w=3.3u l=0.13u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u ; drives both strobe gates
+XMpslave_keep_data slave_keep_p q vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; keeper only
+XMpslave_keep_clock slave clock slave_keep_p vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; keeper only
+XMnslave_keep_clock slave clock_b slave_keep_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; keeper only
+XMnslave_keep_data slave_keep_n q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; keeper only
+.ends
+
+.subckt lo_driver lo0 lo90 lo180 lo270 sign_i sign_q load lo_ip lo_qp lo_in lo_qn lo_ib lo_qb strobe_i strobe_q vdd vss
+
+* PHASE INVERTERS
+XMnlo0 lo0_b lo0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drives two TGs and a MID gate
+XMplo0 lo0_b lo0 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; equal edges
+XMnlo90 lo90_b lo90 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drives two TGs and a MID gate
+XMplo90 lo90_b lo90 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; equal edges
+XMnlo180 lo180_b lo180 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drives two TGs and a MID gate
+XMplo180 lo180_b lo180 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; equal edges
+XMnlo270 lo270_b lo270 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drives two TGs and a MID gate
+XMplo270 lo270_b lo270 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; equal edges
+Cwire_lo0_b lo0_b vss 4f ; 20 um to the muxes and MID gate
+Cwire_lo90_b lo90_b vss 4f ; 20 um to the muxes and MID gate
+Cwire_lo180_b lo180_b vss 4f ; 20 um to the muxes and MID gate
+Cwire_lo270_b lo270_b vss 4f ; 20 um to the muxes and MID gate
+
+* LOAD BALANCE
+* Every phase sees one gate of the strobe gate size, and lo270 also drives the
+* register clock, so the other phases carry matching dummy gates.
+XMndummy_lo180_a dummy_b lo180 dummy_stack vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; copy of a strobe gate input
+XMndummy_lo180_b dummy_stack vss vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; copy of a strobe gate input
+XMpdummy_lo180_a dummy_b lo180 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; copy of a strobe gate input
+XMpdummy_lo180_b dummy_b vss vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; copy of a strobe gate input
+XMnbalance_lo0 vss lo0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; register clock gates on lo270
+XMpbalance_lo0 vdd lo0 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; register clock gates on lo270
+XMnbalance_lo90 vss lo90 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; register clock gates on lo270
+XMpbalance_lo90 vdd lo90 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; register clock gates on lo270
+XMnbalance_lo180 vss lo180 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; register clock gates on lo270
+XMpbalance_lo180 vdd lo180 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; register clock gates on lo270
+
+* SIGN MUXES
+XMnip0_pass ip_b sel_i_b lo0_b vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; passes the falling edge
+XMpip0_pass ip_b sel_i lo0_b vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; passes the rising edge
+XMnip1_pass ip_b sel_i lo180_b vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; passes the falling edge
+XMpip1_pass ip_b sel_i_b lo180_b vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; passes the rising edge
+XMnin0_pass in_b sel_i_b lo180_b vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; passes the falling edge
+XMpin0_pass in_b sel_i lo180_b vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; passes the rising edge
+XMnin1_pass in_b sel_i lo0_b vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; passes the falling edge
+XMpin1_pass in_b sel_i_b lo0_b vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; passes the rising edge
+XMnqp0_pass qp_b sel_q_b lo90_b vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; passes the falling edge
+XMpqp0_pass qp_b sel_q lo90_b vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; passes the rising edge
+XMnqp1_pass qp_b sel_q lo270_b vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; passes the falling edge
+XMpqp1_pass qp_b sel_q_b lo270_b vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; passes the rising edge
+XMnqn0_pass qn_b sel_q_b lo270_b vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; passes the falling edge
+XMpqn0_pass qn_b sel_q lo270_b vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; passes the rising edge
+XMnqn1_pass qn_b sel_q lo90_b vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; passes the falling edge
+XMpqn1_pass qn_b sel_q_b lo90_b vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; passes the rising edge
+
+* MID GATES
+* NAND of the inverted phases, sized so each MID edge lines up with the mux output
+* edge that causes it. Two mirrored stacks give both inputs the same delay.
+XMpmid_i_0 ib_b lo0_b vdd vdd sg13_lv_pmos w=7.1u l=0.13u ng=1 ad=2.414p as=2.414p pd=14.88u ps=14.88u ; matches the mux falling edge
+XMpmid_i_180 ib_b lo180_b vdd vdd sg13_lv_pmos w=7.1u l=0.13u ng=1 ad=2.414p as=2.414p pd=14.88u ps=14.88u ; matches the mux falling edge
+XMnmid_i_0_top ib_b lo0_b ib_stack_0 vss sg13_lv_nmos w=2.85u l=0.13u ng=1 ad=0.969p as=0.969p pd=6.38u ps=6.38u ; matches the mux rising edge
+XMnmid_i_180_bottom ib_stack_0 lo180_b vss vss sg13_lv_nmos w=2.85u l=0.13u ng=1 ad=0.969p as=0.969p pd=6.38u ps=6.38u ; matches the mux rising edge
+XMnmid_i_180_top ib_b lo180_b ib_stack_180 vss sg13_lv_nmos w=2.85u l=0.13u ng=1 ad=0.969p as=0.969p pd=6.38u ps=6.38u ; matches the mux rising edge
+XMnmid_i_0_bottom ib_stack_180 lo0_b vss vss sg13_lv_nmos w=2.85u l=0.13u ng=1 ad=0.969p as=0.969p pd=6.38u ps=6.38u ; matches the mux rising edge
+XMpmid_q_90 qb_b lo90_b vdd vdd sg13_lv_pmos w=7.1u l=0.13u ng=1 ad=2.414p as=2.414p pd=14.88u ps=14.88u ; matches the mux falling edge
+XMpmid_q_270 qb_b lo270_b vdd vdd sg13_lv_pmos w=7.1u l=0.13u ng=1 ad=2.414p as=2.414p pd=14.88u ps=14.88u ; matches the mux falling edge
+XMnmid_q_90_top qb_b lo90_b qb_stack_90 vss sg13_lv_nmos w=2.85u l=0.13u ng=1 ad=0.969p as=0.969p pd=6.38u ps=6.38u ; matches the mux rising edge
+XMnmid_q_270_bottom qb_stack_90 lo270_b vss vss sg13_lv_nmos w=2.85u l=0.13u ng=1 ad=0.969p as=0.969p pd=6.38u ps=6.38u ; matches the mux rising edge
+XMnmid_q_270_top qb_b lo270_b qb_stack_270 vss sg13_lv_nmos w=2.85u l=0.13u ng=1 ad=0.969p as=0.969p pd=6.38u ps=6.38u ; matches the mux rising edge
+XMnmid_q_90_bottom qb_stack_270 lo90_b vss vss sg13_lv_nmos w=2.85u l=0.13u ng=1 ad=0.969p as=0.969p pd=6.38u ps=6.38u ; matches the mux rising edge
+
+* LAST STAGES
+Xlast_ip ip_b lo_ip vdd vss lo_last
+Xlast_in in_b lo_in vdd vss lo_last
+Xlast_qp qp_b lo_qp vdd vss lo_last
+Xlast_qn qn_b lo_qn vdd vss lo_last
+Xlast_ib ib_b lo_ib vdd vss lo_last
+Xlast_qb qb_b lo_qb vdd vss lo_last
+
+* LOAD REGISTER
+Xload_reg lo270 load load_reg vdd vss lo_load_reg
+Cwire_load_reg load_reg vss 4f ; 20 um to the strobe gates
+
+* STROBES
+XMnstrobe_qa strobe_q_b lo0 strobe_q_stack vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; also opens the sign latch
+XMnstrobe_qb strobe_q_stack load_reg vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; also opens the sign latch
+XMpstrobe_qa strobe_q_b lo0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; also opens the sign latch
+XMpstrobe_qb strobe_q_b load_reg vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; also opens the sign latch
+XMnstrobe_q_early strobe_q_early strobe_q_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; fan-out 3
+XMpstrobe_q_early strobe_q_early strobe_q_b vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u ; fan-out 3
+XMnstrobe_q_drive strobe_q_drive strobe_q_early vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; fan-out 3
+XMpstrobe_q_drive strobe_q_drive strobe_q_early vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; sized for a 250 ps strobe
+XMnstrobe_q strobe_q strobe_q_drive vss vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; drives 36 latch clocks
+XMpstrobe_q strobe_q strobe_q_drive vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u ; drives 36 latch clocks
+XMnstrobe_q_clock strobe_q_clock strobe_q_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives the sign latch only
+XMpstrobe_q_clock strobe_q_clock strobe_q_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; drives the sign latch only
+XMnstrobe_ia strobe_i_b lo90 strobe_i_stack vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; also opens the sign latch
+XMnstrobe_ib strobe_i_stack load_reg vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; also opens the sign latch
+XMpstrobe_ia strobe_i_b lo90 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; also opens the sign latch
+XMpstrobe_ib strobe_i_b load_reg vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; also opens the sign latch
+XMnstrobe_i_early strobe_i_early strobe_i_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; fan-out 3
+XMpstrobe_i_early strobe_i_early strobe_i_b vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u ; fan-out 3
+XMnstrobe_i_drive strobe_i_drive strobe_i_early vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; fan-out 3
+XMpstrobe_i_drive strobe_i_drive strobe_i_early vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; sized for a 250 ps strobe
+XMnstrobe_i strobe_i strobe_i_drive vss vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; drives 36 latch clocks
+XMpstrobe_i strobe_i strobe_i_drive vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u ; drives 36 latch clocks
+XMnstrobe_i_clock strobe_i_clock strobe_i_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives the sign latch only
+XMpstrobe_i_clock strobe_i_clock strobe_i_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; drives the sign latch only
+
+* SIGN LATCHES
+* Both rails are written at once so sel and sel_b switch together. They must settle
+* while both lines of the pair are low, within about 250 ps of the strobe phase edge.
+XMnsign_i_b sign_i_b sign_i vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; supplies the write current
+XMpsign_i_b sign_i_b sign_i vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; supplies the write current
+XMnsign_i_buf sign_i_buf sign_i_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; supplies the write current
+XMpsign_i_buf sign_i_buf sign_i_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; supplies the write current
+XMnwrite_i_pass latch_i strobe_i_clock sign_i_b vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; fast write
+XMpwrite_i_pass latch_i strobe_i_b sign_i_b vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; fast write
+XMnwrite_i_b_pass latch_i_b strobe_i_clock sign_i_buf vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; fast write
+XMpwrite_i_b_pass latch_i_b strobe_i_b sign_i_buf vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; fast write
+XMnsel_i sel_i latch_i vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives four TG gates
+XMpsel_i sel_i latch_i vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; drives four TG gates
+XMnsel_i_b sel_i_b latch_i_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives four TG gates
+XMpsel_i_b sel_i_b latch_i_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; drives four TG gates
+XMnhold_i_pass latch_i strobe_i_b sel_i_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; hold path only
+XMphold_i_pass latch_i strobe_i_clock sel_i_b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; hold path only
+XMnhold_i_b_pass latch_i_b strobe_i_b sel_i vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; hold path only
+XMphold_i_b_pass latch_i_b strobe_i_clock sel_i vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; hold path only
+Cwire_sel_i sel_i vss 4f ; 20 um to both muxes
+Cwire_sel_i_b sel_i_b vss 4f ; 20 um to both muxes
+
+XMnsign_q_b sign_q_b sign_q vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; supplies the write current
+XMpsign_q_b sign_q_b sign_q vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; supplies the write current
+XMnsign_q_buf sign_q_buf sign_q_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; supplies the write current
+XMpsign_q_buf sign_q_buf sign_q_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; supplies the write current
+XMnwrite_q_pass latch_q strobe_q_clock sign_q_b vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; fast write
+XMpwrite_q_pass latch_q strobe_q_b sign_q_b vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; fast write
+XMnwrite_q_b_pass latch_q_b strobe_q_clock sign_q_buf vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; fast write
+XMpwrite_q_b_pass latch_q_b strobe_q_b sign_q_buf vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; fast write
+XMnsel_q sel_q latch_q vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives four TG gates
+XMpsel_q sel_q latch_q vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; drives four TG gates
+XMnsel_q_b sel_q_b latch_q_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives four TG gates
+XMpsel_q_b sel_q_b latch_q_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; drives four TG gates
+XMnhold_q_pass latch_q strobe_q_b sel_q_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; hold path only
+XMphold_q_pass latch_q strobe_q_clock sel_q_b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; hold path only
+XMnhold_q_b_pass latch_q_b strobe_q_b sel_q vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; hold path only
+XMphold_q_b_pass latch_q_b strobe_q_clock sel_q vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; hold path only
+Cwire_sel_q sel_q vss 4f ; 20 um to both muxes
+Cwire_sel_q_b sel_q_b vss 4f ; 20 um to both muxes
+
+.ends
