@@ -4,25 +4,26 @@ import os
 import sys
 from pathlib import Path
 
-from measure.fullscale import NAMES, run_figures
-from measure.waveform import MeasurementError, read_wrdata
+from measure.fullscale import NAMES
+from measure.waveform import MeasurementError, phasor, read_wrdata
 
 CARRIER = 1.8e9
+START_PERIODS = 2.6
 
 
-def figures(folder, vdd, vct):
+def figures(folder):
+    """The fundamental over two whole periods from a fixed time, so a weak LO still gives a figure."""
     run = read_wrdata(Path(folder) / "carrier_i.txt", NAMES)
     period = 1 / CARRIER
-    values = run_figures(run, vdd, vct, period=period, after=2.4 * period)
-    return {"fund_i_ma": abs(values["current"]) * 1e3, "pulse_width_ps": values["width"] * 1e12}
+    difference = run["i(vprobe_p)"] - run["i(vprobe_n)"]
+    current = phasor(run["time"], difference, START_PERIODS * period, period, 2)
+    return {"fund_i_ma": abs(current) * 1e3}
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    vct = float(os.environ.get("SIGNOFF_VCT", str(vdd)))
     try:
-        values = figures(folder, vdd, vct)
+        values = figures(folder)
     except MeasurementError as error:
         print(f"carrier_1g8: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,8 @@ import numpy as np
 
 from measure.waveform import MeasurementError, phasor, pulse_widths, read_wrdata, window_start, wrap_degrees
 
-NAMES = ["i(vprobe_p)", "i(vprobe_n)", "v(lo_tx0)", "v(xdut.xarray.xcell0.drain)", "i(vsupply)", "i(vcentre)"]
+NAMES = ["i(vprobe_p)", "i(vprobe_n)", "v(lo_tx0)", "v(xdut.xarray.xcell0.drain)", "v(xdut.g_ip0)", "v(xdut.g_qp0)",
+         "v(xdut.g_mid0)", "i(vsupply)", "i(vcentre)"]
 PERIOD = 1e-9
 WINDOW_AFTER = 2.4e-9
 CYCLES = 2
@@ -29,12 +30,14 @@ def run_figures(run, vdd, vct, period=PERIOD, after=WINDOW_AFTER):
     stop = start + CYCLES * period
     inside = (time >= start) & (time <= stop)
 
-    # drain-current width from the pin that carries the pulses
-    pulses = -run["i(vprobe_p)"]
-    if pulses[inside].max() - pulses[inside].min() < 1e-3:
-        pulses = -run["i(vprobe_n)"]
-    low, high = pulses[inside].min(), pulses[inside].max()
-    widths = pulse_widths(time, pulses, start, stop, (low + high) / 2)
+    # DRAIN-CURRENT WIDTH
+    # Unit 0's phase switch and MID share a source and have saturated drains, so its current
+    # changes hands where their gates cross. The pin current also carries the output
+    # capacitance's charge and cannot give the width.
+    phase_gate = run["v(xdut.g_ip0)"]
+    if phase_gate[inside].max() < vdd / 2:
+        phase_gate = run["v(xdut.g_qp0)"]
+    widths = pulse_widths(time, phase_gate - run["v(xdut.g_mid0)"], start, stop, 0.0)
 
     drain = run["v(xdut.xarray.xcell0.drain)"][inside]
     supply = -(run["i(vsupply)"] * vdd + run["i(vcentre)"] * vct)

@@ -22,7 +22,7 @@ HOLD = """.include {root}/benches/frontend.inc
 .include {root}/benches/stimulus.inc
 .include {root}/benches/core.inc
 
-.param fc=1e9 cout_typ=150f r_load=50 r_step=0 t_step=1 tone_amp=0 tone_phase=0
+.param fc=1e9 cout_typ=240f r_load=50 r_step=0 t_step=1 tone_amp=0 tone_phase=0
 .param t_clock=0 t_stop={stop} t_reset=0.30n t_load1=0.9n t_load2=20n
 .param code_i=1023 code_q=0 negative_i=0 negative_q=0
 
@@ -40,7 +40,7 @@ write held.raw
 NOISE = """.include {root}/benches/frontend.inc
 .include {root}/benches/core.inc
 
-.param fc=1e9 cout_typ=150f r_load=50 r_step=0 t_step=1 tone_amp=0 tone_phase=0
+.param fc=1e9 cout_typ=240f r_load=50 r_step=0 t_step=1 tone_amp=0 tone_phase=0
 .param code_i=1023 code_q=0 negative_i=0 negative_q=0
 
 * STATIC PINS
@@ -53,6 +53,11 @@ Vreset reset_src 0 {{vdd}}
 Rreset reset_src reset_n 1k
 Vload load_src 0 0
 Rload_pin load_src load 1k
+
+* NOISE INPUT
+* .noise needs an input source with an AC value; this one drives nothing but its own resistor.
+Vnoise_in noise_in 0 dc 0 ac 1
+Rnoise_in noise_in 0 1k
 
 * PORT CURRENT
 * One volt per ampere of i(outp) - i(outn), for .noise to report.
@@ -67,9 +72,9 @@ op
 let pin_ma = 1e3 * abs(i(vprobe_p) - i(vprobe_n))
 echo "held_pin_ma = $&pin_ma"
 {gates}
-noise v(port_p, port_n) Iref lin 1 {frequency} {frequency}
+noise v(port_p, port_n) Vnoise_in lin 1 {frequency} {frequency}
 setplot noise1
-let in_pa = 1e12 * onoise_spectrum[0]
+let in_pa = 1e12 * onoise_spectrum
 echo "noise_in_pa = $&in_pa"
 .endc
 .end

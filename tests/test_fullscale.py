@@ -8,7 +8,8 @@ from measure.waveform import MeasurementError
 VDD = 1.2
 
 
-def synthetic_run(path, i_start, q_start=None, delay=0.0, drain_step=0.02, extra_energy=0.0, amplitude=8e-3):
+def synthetic_run(path, i_start, q_start=None, delay=0.0, drain_step=0.02, extra_energy=0.0, amplitude=8e-3,
+                  gate_width=PERIOD / 4):
     """A fullscale run: pulses of the pins, lo_tx0 at 0.6 ns, a steady supply and an optional extra charge."""
     time = np.linspace(0, 4.8e-9, 48001)
     start = (i_start if q_start is None else q_start) + delay
@@ -22,6 +23,10 @@ def synthetic_run(path, i_start, q_start=None, delay=0.0, drain_step=0.02, extra
         "i(vprobe_n)": -amplitude * pulse(time, start + PERIOD / 2, PERIOD / 4),
         "v(lo_tx0)": VDD * pulse(time, 0.6e-9, PERIOD / 4),
         "v(xdut.xarray.xcell0.drain)": 0.55 + drain_step * pulse(time, start, 10e-12, edge=5e-12),
+        "v(xdut.g_ip0)": VDD * pulse(time, start, gate_width, edge=30e-12),
+        "v(xdut.g_qp0)": VDD * pulse(time, start, gate_width, edge=30e-12),
+        "v(xdut.g_mid0)": VDD * (1 - pulse(time, start, gate_width, edge=30e-12)
+                                 - pulse(time, start + PERIOD / 2, gate_width, edge=30e-12)),
         "i(vsupply)": supply,
         "i(vcentre)": -amplitude * np.ones_like(time),
     })
@@ -53,6 +58,9 @@ def test_q_on_the_wrong_edge_reads_as_skew(tmp_path):
 
 def test_pulse_width(tmp_path):
     assert figures(tmp_path)["pulse_width_ps"] == pytest.approx(250, abs=0.5)
+    synthetic_run(tmp_path / "fullscale_i.txt", 0.6e-9, gate_width=230e-12)
+    synthetic_run(tmp_path / "fullscale_q.txt", 0.6e-9, q_start=0.85e-9, gate_width=230e-12)
+    assert fullscale.figures(tmp_path, VDD, VDD)["pulse_width_ps"] == pytest.approx(230, abs=0.5)
 
 
 def test_power_counts_one_load_in_eight(tmp_path):

@@ -1,0 +1,53 @@
+# Mondra
+
+Mondra is a 10-bit mixing current DAC on IHP SG13G2 for a low-band FDD transceiver. It builds a
+replica of the transmitter leakage current in shunt with the receiver input, which virtually
+shorts the transmit signal there so that the off-chip SAW duplexer can go. The carrier is
+1.0 GHz, the supply 1.2 V (1.08 to 1.32 V) and the temperature range -40 to 125 C.
+
+The DAC has 31 thermometer units of 32 LSB and five binary cells of 16 to 1 LSB, 8 mA of tail
+current in all. Each cell is a static tail under five hard-switched cascode switches to outp,
+outn (through the I and Q phases) and the transformer center tap (MID). Every switch gate is a
+data bit combined with one of four 25% LO phases at the same logic depth, so a cell serves I, Q
+or both. The I and Q words are independent sign-magnitude codes over a square set.
+
+```
+ck_p, ck_n ─► lo_divider ─► lo_buffer ─┬─► lo_tx[3:0] ─► transmit last buffer (bench)
+reset_n ───►  ÷2, 25%       shared     └─► lo_driver ─► lines, MID lines, strobes
+sign_i, sign_q, load ─────────────────────► (signs, retimed load)
+sel_i[35:0], sel_q[35:0] ─► cell_driver ×36 ─► switch gates
+iref ─► tail_bias ─► vtail ─► dac_array ─► outp, outn, ct;  tail_rtn ─► 500 pH ─► ground
+```
+
+The circuit is hand-written SPICE on sg13_lv devices in `circuits/`, one block a file. The
+design notes are in `doc/`.
+
+## Results
+
+Every figure below is from the schematic with estimated wire loads (no block is drawn yet),
+from the run named beside it. Rows not yet met or not yet built are listed in
+`signoff/pending`, which CI prints.
+
+RESULTS_TABLE
+
+## Running
+
+The project needs `signoff`, the sign-off command installed on the chip machines, together with
+ngspice 45 and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` whose last line is
+SIGNOFF PASS is signed off.
+
+Set up and run the main job, the whole circuit cancelling a leakage tone at the typical corner:
+
+    python3 -m pip install -r requirements.txt && make cancel
+
+Run the tests (the measurement tests, then `signoff run` on every configuration, then the
+pending list):
+
+    make test
+
+One bench at one corner is `make fullscale CORNER=ss_cold` and likewise for unit_match, rout,
+noise, cancel_tone and carrier_1g8. `make blocks` runs the block testbenches in
+`benches/blocks/`, and `make netlists` rewrites the generated netlists from
+`tools/gen_core.py`.
+
+TIMING_NOTE
