@@ -10,7 +10,7 @@ from measure.waveform import MeasurementError, phasor, read_wrdata, window_start
 
 PERIOD = 1e-9
 WINDOW_AFTER = 2.4e-9
-STOP = "4.8n"
+STOP = "5n"
 TONE_AMPLITUDE = "3m"
 TONE_PHASE = 30
 NAMES = ["v(outp_fe)", "v(outn_fe)", "v(lo_tx0)"]
@@ -74,6 +74,18 @@ def cancellation_db(leakage, residual):
     return 20 * math.log10(abs(leakage) / abs(residual))
 
 
+def refined_code(constellation, code, residual):
+    """The code that moves the output by minus the residual, with the model as the slope.
+
+    The first code leaves a residual because the calibration cannot see how the DAC's own output
+    admittance, which changes with the code, shares the tone with the receiver load.
+    """
+    code_i, code_q = code
+    sign_i, sign_q = (1 if code_i >= 0 else -1), (1 if code_q >= 0 else -1)
+    predicted = constellation.output(abs(code_i), abs(code_q), sign_i, sign_q)
+    return constellation.nearest(predicted - residual)
+
+
 def main():
     try:
         environment = ngspice.Environment()
@@ -83,15 +95,25 @@ def main():
         leakage = measured["leakage"]
         constellation = Constellation(measured["i_only"] - leakage, measured["q_only"] - leakage,
                                       measured["both"] - leakage)
-        code_i, code_q = constellation.nearest(-leakage)
-        ngspice.run(folder, "cancelled", deck(environment, "cancel_tone: nearest code", [("cancelled", code_i, code_q)]))
+
+        # FIRST CODE
+        first = constellation.nearest(-leakage)
+        ngspice.run(folder, "first", deck(environment, "cancel_tone: nearest code", [("first", *first)]))
+        first_residual = receiver_phasor(folder, "first", environment.vdd)
+
+        # ONE CORRECTION FROM THE MEASURED RESIDUAL
+        final = refined_code(constellation, first, first_residual)
+        ngspice.run(folder, "cancelled", deck(environment, "cancel_tone: corrected code", [("cancelled", *final)]))
         residual = receiver_phasor(folder, "cancelled", environment.vdd)
     except MeasurementError as error:
         print(f"cancel_tone: {error}", file=sys.stderr)
         return 1
     print(f"leakage_mv = {abs(leakage) * 1e3:.6g}")
-    print(f"code_i = {code_i}")
-    print(f"code_q = {code_q}")
+    print(f"first_code_i = {first[0]}")
+    print(f"first_code_q = {first[1]}")
+    print(f"first_cancellation_db = {cancellation_db(leakage, first_residual):.6g}")
+    print(f"code_i = {final[0]}")
+    print(f"code_q = {final[1]}")
     print(f"residual_mv = {abs(residual) * 1e3:.6g}")
     print(f"cancellation_db = {cancellation_db(leakage, residual):.6g}")
     return 0

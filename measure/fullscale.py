@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.waveform import MeasurementError, phasor, pulse_widths, read_wrdata, window_start, wrap_degrees
+from measure.waveform import (MeasurementError, crossings, phasor, read_wrdata, window_start,
+                              wrap_degrees)
 
 NAMES = ["i(vprobe_p)", "i(vprobe_n)", "v(lo_tx0)", "v(xdut.xarray.xcell0.drain)", "v(xdut.g_ip0)", "v(xdut.g_qp0)",
          "v(xdut.g_mid0)", "i(vsupply)", "i(vcentre)"]
@@ -16,6 +17,26 @@ WINDOW_AFTER = 2.4e-9
 CYCLES = 2
 LOAD_EVERY = 8
 integrate = getattr(np, "trapezoid", None) or np.trapz
+
+
+def handover_widths(time, phase_gate, mid_gate, start, stop, vdd):
+    """Time from the phase gate rising through MID to falling back through it, for each pulse.
+
+    Both gates are low while another line of the cell conducts, so crossings there are skipped.
+    """
+    rises = crossings(time, phase_gate - mid_gate, 0.0, rising=True)
+    falls = crossings(time, phase_gate - mid_gate, 0.0, rising=False)
+    widths = []
+    for rise in rises[(rises >= start) & (rises < stop)]:
+        later = falls[falls > rise]
+        if not len(later) or later[0] > stop:
+            continue
+        inside = (time >= rise) & (time <= later[0])
+        if inside.any() and phase_gate[inside].max() > vdd / 2:
+            widths.append(float(later[0] - rise))
+    if not widths:
+        raise MeasurementError("no whole phase pulse of unit 0 in the window")
+    return widths
 
 
 def run_figures(run, vdd, vct, period=PERIOD, after=WINDOW_AFTER):
@@ -37,7 +58,7 @@ def run_figures(run, vdd, vct, period=PERIOD, after=WINDOW_AFTER):
     phase_gate = run["v(xdut.g_ip0)"]
     if phase_gate[inside].max() < vdd / 2:
         phase_gate = run["v(xdut.g_qp0)"]
-    widths = pulse_widths(time, phase_gate - run["v(xdut.g_mid0)"], start, stop, 0.0)
+    widths = handover_widths(time, phase_gate, run["v(xdut.g_mid0)"], start, stop, vdd)
 
     drain = run["v(xdut.xarray.xcell0.drain)"][inside]
     supply = -(run["i(vsupply)"] * vdd + run["i(vcentre)"] * vct)

@@ -3,7 +3,6 @@
 ngspice has no periodic noise analysis, so the figure is an estimate from .noise in the held state.
 """
 
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -15,8 +14,10 @@ FREQUENCY = "1.04e9"
 TAIL = 8e-3
 CELLS = 36
 
-# clock stop: time, and the level at which ck_p is held
-STOPS = {"ph0": ("2.6n", 1), "ph90": ("2.85n", 0)}
+# CLOCK STOP
+# The clock stops in the middle of a ph0 pulse, with ck_p held high.
+STOP_TIME = "2.6n"
+STOP_LEVEL = 1
 
 HOLD = """.include {root}/benches/frontend.inc
 .include {root}/benches/stimulus.inc
@@ -131,9 +132,7 @@ def printed(log, name):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--stop", choices=sorted(STOPS), default="ph0")
-    stop, level = STOPS[parser.parse_args().stop]
+    stop, level = STOP_TIME, STOP_LEVEL
     try:
         environment = ngspice.Environment()
         folder = environment.folder

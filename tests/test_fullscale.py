@@ -82,6 +82,17 @@ def test_drain_excursion_takes_the_worse_run_in_either_order(tmp_path):
     assert second == pytest.approx(30, abs=0.5)
 
 
+def test_handover_width_skips_pulses_of_other_lines():
+    time = np.linspace(0, 3e-9, 30001)
+    phase = VDD * pulse(time, 0.6e-9, 240e-12)
+    mid = VDD * (1 - pulse(time, 0.6e-9, 240e-12) - pulse(time, 1.1e-9, 240e-12))
+    # small wiggles while both gates are low must not count as pulses
+    mid = mid + 0.01 * np.sin(2 * np.pi * time / 20e-12)
+    widths = fullscale.handover_widths(time, phase, mid, 0.5e-9, 2.6e-9, VDD)
+    assert len(widths) == 2
+    assert np.mean(widths) == pytest.approx(240e-12, abs=1e-12)
+
+
 def test_missing_q_run_fails(tmp_path):
     synthetic_run(tmp_path / "fullscale_i.txt", 0.6e-9)
     with pytest.raises(MeasurementError):
