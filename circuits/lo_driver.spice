@@ -1,6 +1,6 @@
 .subckt lo_last a y vdd vss
-XMn1 stage1 a vss vss sg13_lv_nmos w=3.8u l=0.13u ng=1 ad=1.292p as=1.292p pd=8.28u ps=8.28u ; small load on the LO phases
-XMp1 stage1 a vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=2 ad=1.425p as=2.55p pd=8.26u ps=16.36u ; 2:1 for equal edges
+XMn1 stage1 a vss vss sg13_lv_nmos w=7.6u l=0.13u ng=2 ad=1.444p as=2.584p pd=8.36u ps=16.56u ; fan-out 3, keeps 250 ps pulses at ss_cold
+XMp1 stage1 a vdd vdd sg13_lv_pmos w=15u l=0.13u ng=2 ad=2.85p as=5.1p pd=15.76u ps=31.56u ; 2:1 for equal edges
 XMn2 stage2 stage1 vss vss sg13_lv_nmos w=15u l=0.13u ng=4 ad=2.85p as=3.975p pd=16.52u ps=24.62u ; fan-out 4
 XMp2 stage2 stage1 vdd vdd sg13_lv_pmos w=34u l=0.13u ng=6 ad=6.46p as=8.16p pd=36.28u ps=48.2133u ; fan-out 4
 XMn3 y stage2 vss vss sg13_lv_nmos w=38u l=0.13u ng=10 ad=7.22p as=8.36p pd=41.8u ps=50u ; 300 fF line in under 30 ps
@@ -36,14 +36,14 @@ XMnslave_keep_data slave_keep_n q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.
 .subckt lo_driver lo0 lo90 lo180 lo270 sign_i sign_q load lo_ip lo_qp lo_in lo_qn lo_ib lo_qb strobe_i strobe_q vdd vss
 
 * PHASE INVERTERS
-XMnlo0 lo0_b lo0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drives two TGs and a MID gate
-XMplo0 lo0_b lo0 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; equal edges
-XMnlo90 lo90_b lo90 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drives two TGs and a MID gate
-XMplo90 lo90_b lo90 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; equal edges
-XMnlo180 lo180_b lo180 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drives two TGs and a MID gate
-XMplo180 lo180_b lo180 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; equal edges
-XMnlo270 lo270_b lo270 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drives two TGs and a MID gate
-XMplo270 lo270_b lo270 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; equal edges
+XMnlo0 lo0_b lo0 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; drives two TGs, a MID gate and a last stage at ss_cold
+XMplo0 lo0_b lo0 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u ; equal edges
+XMnlo90 lo90_b lo90 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; drives two TGs, a MID gate and a last stage at ss_cold
+XMplo90 lo90_b lo90 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u ; equal edges
+XMnlo180 lo180_b lo180 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; drives two TGs, a MID gate and a last stage at ss_cold
+XMplo180 lo180_b lo180 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u ; equal edges
+XMnlo270 lo270_b lo270 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; drives two TGs, a MID gate and a last stage at ss_cold
+XMplo270 lo270_b lo270 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u ; equal edges
 Cwire_lo0_b lo0_b vss 4f ; 20 um to the muxes and MID gate
 Cwire_lo90_b lo90_b vss 4f ; 20 um to the muxes and MID gate
 Cwire_lo180_b lo180_b vss 4f ; 20 um to the muxes and MID gate
