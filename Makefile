@@ -1,9 +1,9 @@
 CONFIG := signoff/mondra.toml
 CORNER ?= tt
 BENCHES := fullscale unit_match rout noise cancel_tone carrier_1g8
-BLOCKS := lo_divider lo_driver cell_driver
+BLOCKS := lo_divider lo_driver cell_driver lo_path
 
-.PHONY: test unit sign-off cancel netlists blocks unit-match-cold $(BENCHES)
+.PHONY: test unit sign-off cancel netlists blocks unit-match-cold plots timing $(BENCHES)
 
 # TESTS
 test: unit sign-off
@@ -35,3 +35,13 @@ blocks:
 # GENERATED NETLISTS
 netlists:
 	python3 tools/gen_core.py
+
+# PLOTS
+# Needs matplotlib, and a fullscale run at tt in build/.
+plots:
+	python3 tools/plot_fullscale.py build/signoff/mondra.sim.fullscale/spec/fullscale/tt doc/fullscale_tt.png
+
+# TIMING
+# One 6 ns transient of the whole core at tt, by hand, for the CPU budget.
+timing:
+	time tools/blockrun benches/blocks/timing.sp tt

@@ -15,7 +15,7 @@ fullscale: I-only and Q-only at full scale
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 5n 0 5p
+tran 2p 6n 0 5p
 wrdata fullscale_i.txt i(vprobe_p) i(vprobe_n) v(lo_tx0) v(xdut.xarray.xcell0.drain) v(xdut.g_ip0) v(xdut.g_qp0) v(xdut.g_mid0) i(vsupply) i(vcentre)
 
 * The Q-only run releases reset at another clock phase and takes a second load, whose strobe power
@@ -23,9 +23,9 @@ wrdata fullscale_i.txt i(vprobe_p) i(vprobe_n) v(lo_tx0) v(xdut.xarray.xcell0.dr
 alterparam code_i=0
 alterparam code_q=1023
 alterparam t_reset=0.45n
-alterparam t_load2=2.9n
+alterparam t_load2=3.9n
 reset
-tran 2p 5n 0 5p
+tran 2p 6n 0 5p
 wrdata fullscale_q.txt i(vprobe_p) i(vprobe_n) v(lo_tx0) v(xdut.xarray.xcell0.drain) v(xdut.g_ip0) v(xdut.g_qp0) v(xdut.g_mid0) i(vsupply) i(vcentre)
 .endc
 .end

@@ -81,3 +81,33 @@ R2-1 to R2-4.
      - Costs stretch margin
      - carrier_1g8 retunes the secondary through its carrier parameter.
      - The carrier_1g8 stretch row.
+   * - R2-1
+     - The wideband row is computed on sample-rate envelopes, but the circuit holds each code
+       for a whole sample and applies new Q bits from ph90 and new I bits from ph180 of the
+       update cycle. A search that ignores the hold and the I-to-Q delay leaves about 37 dB.
+     - Costs the cancellation row
+     - The model must compute the residual from the held output with I and Q changing at their
+       own strobe times, and the search must target that waveform.
+     - Not built yet. The rule is written into the model's row in signoff/pending.
+   * - R2-2
+     - load had no phase against the LO, so a strobe could be cut short or open while a line
+       was high.
+     - Breaks code updates
+     - lo_driver registers load on the rising edge of lo_tx270 and opens one full strobe_q in
+       the next ph0 and one full strobe_i in the next ph90. load needs 150 ps of setup and
+       0 ps of hold against that edge at the pin.
+     - The lo_driver block testbench (strobe and setup checks) and the code_step bench. The
+       matching constraint on select is pending with select.
+   * - R2-3
+     - No transistor bench changed a code or a sign while the LO ran, so a late bit or a sign
+       multiplexer that never swaps passed every row.
+     - Breaks code updates at a corner
+     - The code_step bench changes both words and both signs with load one cycle in eight and
+       checks every LO slot of two cells for the right switch and for whole pulses.
+     - code_step_slots and code_step_pulses, the project's own rows, at every corner.
+   * - R2-4
+     - The power row left out the selection logic and the strobe power.
+     - Breaks power
+     - fullscale.power_mw counts one load event in eight LO cycles. The routed select's power
+       must be added when select is built.
+     - The power row. The select part is pending with select.

@@ -9,8 +9,8 @@ from measure.predistortion import Constellation
 from measure.waveform import MeasurementError, phasor, read_wrdata, window_start
 
 PERIOD = 1e-9
-WINDOW_AFTER = 2.4e-9
-STOP = "5n"
+WINDOW_AFTER = 2.9e-9
+STOP = "6n"
 TONE_AMPLITUDE = "3m"
 TONE_PHASE = 30
 NAMES = ["v(outp_fe)", "v(outn_fe)", "v(lo_tx0)"]

@@ -16,7 +16,7 @@ CELLS = 36
 
 # CLOCK STOP
 # The clock stops in the middle of a ph0 pulse, with ck_p held high.
-STOP_TIME = "2.6n"
+STOP_TIME = "3.6n"
 STOP_LEVEL = 1
 
 HOLD = """.include {root}/benches/frontend.inc
@@ -32,7 +32,7 @@ HOLD = """.include {root}/benches/frontend.inc
 .control
 set num_threads=1
 set filetype=ascii
-tran 5p 3.6n 3.59n 20p
+tran 5p 4.6n 4.59n 20p
 write held.raw
 .endc
 .end

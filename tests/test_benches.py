@@ -11,7 +11,7 @@ VDD = 1.2
 
 
 def receiver_run(path, amplitude, phase_degrees):
-    time = np.linspace(0, 4.8e-9, 48001)
+    time = np.linspace(0, 6e-9, 60001)
     voltage = amplitude * np.cos(2 * math.pi * time / PERIOD + math.radians(phase_degrees))
     write_wrdata(path, {"time": time, "v(outp_fe)": 1.2 + voltage / 2, "v(outn_fe)": 1.2 - voltage / 2,
                         "v(lo_tx0)": VDD * pulse(time, 0.6e-9, PERIOD / 4)})

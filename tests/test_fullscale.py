@@ -11,12 +11,12 @@ VDD = 1.2
 def synthetic_run(path, i_start, q_start=None, delay=0.0, drain_step=0.02, extra_energy=0.0, amplitude=8e-3,
                   gate_width=PERIOD / 4):
     """A fullscale run: pulses of the pins, lo_tx0 at 0.6 ns, a steady supply and an optional extra charge."""
-    time = np.linspace(0, 4.8e-9, 48001)
+    time = np.linspace(0, 6e-9, 60001)
     start = (i_start if q_start is None else q_start) + delay
     supply = -10e-3 * np.ones_like(time)
     if extra_energy:
         # one extra burst of supply current inside the measured window
-        supply -= extra_energy / VDD / 0.1e-9 * ((time > 3.0e-9) & (time < 3.1e-9))
+        supply -= extra_energy / VDD / 0.1e-9 * ((time > 4.0e-9) & (time < 4.1e-9))
     write_wrdata(path, {
         "time": time,
         "i(vprobe_p)": -amplitude * pulse(time, start, PERIOD / 4),

@@ -12,13 +12,13 @@ VDD = 1.2
 
 def port_run(path, conductance, capacitance, source=3.6e-3):
     """A Norton port: source current in parallel with G and C, loaded by 50 then 100 ohm."""
-    time = np.linspace(0, 6e-9, 60001)
+    time = np.linspace(0, 7e-9, 70001)
     omega = 2 * math.pi / PERIOD
     admittance = conductance + 1j * omega * capacitance
     columns = {"time": time}
     current = np.zeros_like(time)
     voltage = np.zeros_like(time)
-    for load, inside in ((50, time < 4.0e-9), (100, time >= 4.0e-9)):
+    for load, inside in ((50, time < 5.0e-9), (100, time >= 5.0e-9)):
         # out-of-core current I = -Y V, and the load takes -I: V = I_s / (1/R + Y)
         port_voltage = source / (1 / load + admittance)
         port_current = source - admittance * port_voltage
