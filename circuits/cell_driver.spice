@@ -63,7 +63,7 @@ XMmid_p2 stack_mid_i data_ib vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=
 XMmid_p3 mid_b lo_qb stack_mid_q vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u  ; line load near 4 fF
 XMmid_p4 stack_mid_q data_qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; static, 2.5 times the line device
 XMdrive_midp g_mid mid_b vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=2 ad=0.836p as=1.496p pd=5.16u ps=10.16u  ; rise leads the phase fall
-XMdrive_midn g_mid mid_b vss vss sg13_lv_nmos w=0.9u l=0.13u ng=2 ad=0.171p as=0.306p pd=1.66u ps=3.16u  ; fall trails the phase rise
+XMdrive_midn g_mid mid_b vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2 ad=0.456p as=0.816p pd=3.16u ps=6.16u  ; fall trails the phase rise, but must reach ground inside a slot at ss_cold
 
 * WIRE
 Cg_ip g_ip vss 4f  ; 20 um to the switch gate

@@ -1,10 +1,10 @@
 .subckt lo_last a y vdd vss
 XMn1 stage1 a vss vss sg13_lv_nmos w=7.6u l=0.13u ng=2 ad=1.444p as=2.584p pd=8.36u ps=16.56u ; fan-out 3, keeps 250 ps pulses at ss_cold
 XMp1 stage1 a vdd vdd sg13_lv_pmos w=15u l=0.13u ng=2 ad=2.85p as=5.1p pd=15.76u ps=31.56u ; 2:1 for equal edges
-XMn2 stage2 stage1 vss vss sg13_lv_nmos w=15u l=0.13u ng=4 ad=2.85p as=3.975p pd=16.52u ps=24.62u ; fan-out 4
-XMp2 stage2 stage1 vdd vdd sg13_lv_pmos w=34u l=0.13u ng=6 ad=6.46p as=8.16p pd=36.28u ps=48.2133u ; fan-out 4
-XMn3 y stage2 vss vss sg13_lv_nmos w=38u l=0.13u ng=10 ad=7.22p as=8.36p pd=41.8u ps=50u ; 300 fF line in under 30 ps
-XMp3 y stage2 vdd vdd sg13_lv_pmos w=86u l=0.13u ng=12 ad=16.34p as=18.49p pd=90.56u ps=105.4933u ; 300 fF line in under 30 ps
+XMn2 stage2 stage1 vss vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u ; fan-out 4
+XMp2 stage2 stage1 vdd vdd sg13_lv_pmos w=27u l=0.13u ng=6 ad=5.13p as=6.48p pd=29.28u ps=38.88u ; fan-out 4
+XMn3 y stage2 vss vss sg13_lv_nmos w=30u l=0.13u ng=8 ad=5.7p as=6.825p pd=33.04u ps=41.14u ; 270 fF line, sized down for power
+XMp3 y stage2 vdd vdd sg13_lv_pmos w=68u l=0.13u ng=10 ad=12.92p as=14.96p pd=71.8u ps=86u ; 270 fF line, sized down for power
 .ends
 
 .subckt lo_load_reg clock d q vdd vss

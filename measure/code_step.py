@@ -91,7 +91,7 @@ def check(run, vdd):
         for centre, slot, code in slots:
             want = expected_gate(slot, codes[code], SIGNS[code])
             # sample past the two gate stages that follow the lines
-            at = centre + 40e-12
+            at = centre + 80e-12
             for gate in GATES:
                 level = np.interp(at, time, run[f"v(xdut.{gate}{cell})"])
                 if (gate == want) != (level > vdd / 2):

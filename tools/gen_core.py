@@ -103,6 +103,11 @@ def mondra():
     out.append("Xdriver lo_tx0 lo_tx90 lo_tx180 lo_tx270 sign_i sign_q load lo_ip lo_qp lo_in lo_qn lo_ib lo_qb"
                " strobe_i strobe_q vdd vss lo_driver")
     out.append("")
+    out.append("* LINE WIRES")
+    out.append("* Each line runs past 36 cell drivers, about 540 um at 0.15 fF/um.")
+    for line in ("lo_ip", "lo_qp", "lo_in", "lo_qn", "lo_ib", "lo_qb", "strobe_i", "strobe_q"):
+        out.append(f"Cwire_{line} {line} vss 80f")
+    out.append("")
     out.append("* CELL DRIVERS")
     for i in range(CELLS):
         out.append(f"Xcd{i} sel_i{i} sel_q{i} strobe_i strobe_q lo_ip lo_qp lo_in lo_qn lo_ib lo_qb "

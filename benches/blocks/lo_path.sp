@@ -33,12 +33,12 @@ Ctx270 tx270 0 300f
 
 * LINE LOADS
 * 36 cell-driver inputs and the wire along them
-Cip lo_ip 0 250f
-Cqp lo_qp 0 250f
-Cin lo_in 0 250f
-Cqn lo_qn 0 250f
-Cib lo_ib 0 250f
-Cqb lo_qb 0 250f
+Cip lo_ip 0 270f
+Cqp lo_qp 0 270f
+Cin lo_in 0 270f
+Cqn lo_qn 0 270f
+Cib lo_ib 0 270f
+Cqb lo_qb 0 270f
 Csi strobe_i 0 250f
 Csq strobe_q 0 250f
 
