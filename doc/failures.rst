@@ -54,6 +54,47 @@ lo_driver takes 9.6 mW at tt in its block testbench against 2.5 mW in its budget
 stage that gives 30 ps edges into them costs most of the rest. The power row is still met at
 tt (fullscale bench), so this is left open.
 
+LO lines died at ss_cold
+-----------------------
+
+In the whole circuit at ss_cold, lo_ip and lo_in stopped after the first cycle, so no cell
+conducted and the rout bench read no port current. The block testbench of lo_driver had passed
+at ss_cold with ideal 25 ps input edges, but in the core the shared buffer drove 90 fF and
+narrowed its pulses to 233 ps, and the first stage of lo_last (3.8/7.5 um into 49 um of gate)
+rose so slowly that the narrowed pulse never crossed it. The shared buffer's last stage went
+to 7/14 um, the input inverters of lo_driver to 6/14 um and the first stage of lo_last to
+7.6/15 um. The lo_path block testbench (divider, buffer and driver together, lines loaded with
+270 fF) now gives 248 ps lines at ss_cold and 256 ps at tt.
+
+MID stayed partly on at ss_cold
+-------------------------------
+
+The code_step bench at ss_cold found g_mid at 0.7 to 0.9 V while the phase gate of a one-bit
+cell was high, so MID shared the cell's current. The MID driver's pull-down was 0.9 um, skewed
+for a trailing fall, and at ss_cold it could not reach ground inside a 250 ps slot. It is now
+2.4 um. In the cell_driver testbench this also widened the drain-current pulse from 225 to
+231 ps at tt and from 211 to 219 ps at ss_cold.
+
+Measurement windows before the slow corner settled
+--------------------------------------------------
+
+The first rout run at ss_cold gave a negative port conductance. Its first window started at
+2.92 ns, while the new bits reached the switches only at about 2.75 ns and the output was
+still rising. Every window now starts at the first lo_tx0 edge after 3.2 ns (3.71 ns at tt, 3.92 ns at ss_cold), and the runs are
+1 ns longer.
+
+First-pass tone cancellation
+----------------------------
+
+The first cancel_tone run at tt gave 33.9 dB against 45 dB. Separate runs at tt without the
+tone showed three errors of about 1% each: the calibration with the tone present carries the
+change of the DAC's own output admittance between the idle and full-scale codes (1.1 degrees),
+half scale sits 0.7 degrees off the full-scale line (code-dependent line loading), and a
+negative Q word is 0.5 degrees off the mirror of the positive one. The bench now measures the
+residual at the first code and takes one corrective step with the calibrated constellation as
+the slope, which is what the receiver's adaptation loop will do in use. The first-pass figure
+is still printed (first_cancellation_db).
+
 The 1.8 GHz carrier at the slow corner
 --------------------------------------
 

@@ -9,7 +9,7 @@ from measure.predistortion import Constellation
 from measure.waveform import MeasurementError, phasor, read_wrdata, window_start
 
 PERIOD = 1e-9
-WINDOW_AFTER = 2.9e-9
+WINDOW_AFTER = 3.2e-9
 STOP = "6n"
 TONE_AMPLITUDE = "3m"
 TONE_PHASE = 30

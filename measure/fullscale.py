@@ -13,7 +13,7 @@ from measure.waveform import (MeasurementError, crossings, phasor, read_wrdata, 
 NAMES = ["i(vprobe_p)", "i(vprobe_n)", "v(lo_tx0)", "v(xdut.xarray.xcell0.drain)", "v(xdut.g_ip0)", "v(xdut.g_qp0)",
          "v(xdut.g_mid0)", "i(vsupply)", "i(vcentre)"]
 PERIOD = 1e-9
-WINDOW_AFTER = 2.9e-9
+WINDOW_AFTER = 3.2e-9
 CYCLES = 2
 LOAD_EVERY = 8
 integrate = getattr(np, "trapezoid", None) or np.trapz

@@ -9,7 +9,7 @@ from measure.waveform import MeasurementError, phasor, read_wrdata, window_start
 
 NAMES = ["i(vprobe_p)", "i(vprobe_n)", "v(outp)", "v(outn)", "v(lo_tx0)"]
 PERIOD = 1e-9
-BEFORE_STEP = 2.9e-9
+BEFORE_STEP = 3.2e-9
 AFTER_STEP = 5.4e-9
 
 

@@ -1,0 +1,89 @@
+Mondra datasheet
+================
+
+Mondra is a 10-bit mixing current DAC on IHP SG13G2 that builds a replica of the transmitter
+leakage in shunt with the receiver input of a low-band FDD transceiver. Its 8 mA tail is split
+into 31 thermometer units of 32 LSB and five binary cells of 16 to 1 LSB. Each cell switches its
+tail current to outp, outn or the transformer center tap with four 25% LO phases, so one cell
+serves I, Q or both. The two words are sign-magnitude codes over a square set of
+|I|, |Q| <= 1023 LSB.
+
+Every figure below is from the schematic with junction areas and estimated wire loads. No block
+is drawn yet, so there is no extracted figure.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - ck_p, ck_n
+     - in
+     - 2 GHz differential clock, rail to rail
+   * - reset_n
+     - in
+     - holds the divider in reset; release it while ck_p is low
+   * - iref
+     - in
+     - 100 uA reference into the tail mirror
+   * - sel_i[35:0], sel_q[35:0]
+     - in
+     - cell selection; cells 0 to 30 are the units, 31 to 35 the binary cells from 16 LSB down
+   * - sign_i, sign_q
+     - in
+     - signs of the I and Q words, high for negative
+   * - load
+     - in
+     - registered on the rising edge of lo_tx270 (150 ps setup, 0 ps hold); the new Q bits
+       and sign act from the next ph90, the new I bits and sign from the next ph180
+   * - outp, outn
+     - out
+     - differential current into the transformer secondary
+   * - ct
+     - inout
+     - transformer center tap, the return of the MID switches
+   * - tail_rtn
+     - inout
+     - common source of the tails, to ground through the package inductance
+   * - lo_tx0, lo_tx90, lo_tx180, lo_tx270
+     - out
+     - shared 25% LO phases for the transmitter's last buffer
+   * - vdd, vss
+     - supply
+     - 1.2 V (1.08 to 1.32 V) and ground
+
+Operation
+---------
+
+The divider starts from reset, so ph0 is always the first phase after reset_n rises and every
+run has the same LO phase. A selection word may change at any time away from a strobe's closing
+edge. One load pulse, one LO cycle wide, is registered by lo_driver, which then opens strobe_q
+during the next ph0 and strobe_i during the next ph90. Each line therefore changes only while it
+is low, and no pulse is cut (code_step bench).
+
+Results
+-------
+
+RESULTS
+
+Port from the reference design
+------------------------------
+
+The design follows the 65 nm canceller of the IEEE Journal of Solid-State Circuits paper on
+active transmitter cancellation with a shared antenna interface (August 2017), Sections II
+and III.B. We changed the following:
+
+- The carrier is 1.0 GHz, below the 1.3 GHz of the reference's measurements (Section IV.A),
+  because 130 nm gate edges of 30 to 45 ps take too large a share of a 25% pulse at higher
+  carriers. The 1.8 GHz stretch row shows the limit.
+- The supply is 1.2 V on sg13_lv devices, with 1.08 V at the slow corner. The unit tails are
+  26 by 4 um for matching at the cold overdrive, and the switches stay at minimum length.
+- MID is driven at the same logic depth as the phase switches from complement lines made in
+  lo_driver, where the reference's NAND-based MID was one gate deeper.
+- The tail bias has a replica switch in its diode branch, which holds the tail current within
+  1% over corners.
+- The transmitter's last LO buffer is a copy on its own supply in the testbenches, fed from the
+  same shared buffers, so the transmit and replica phase noise stay correlated.
