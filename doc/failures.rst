@@ -34,25 +34,36 @@ The first noise run named the reference source as the noise input, and ngspice a
 analysis because that source had no AC value. A dedicated source with an AC value of 1 now
 serves as the input. It drives only its own resistor.
 
-Cell driver edges narrow the drain-current pulse
-------------------------------------------------
+Tail drain excursion at the handovers
+-------------------------------------
 
-The first cell_driver drives each 12 um switch gate with 40 to 45 ps edges. The tail drain
-follows the rising switch gate through its overlap capacitance, and while the drain is pulled
-back the tail current goes into its capacitance instead of the switches. In the whole circuit
-at tt the drain-current pulse is 217 ps wide against 250 ps, and the tail drain moves by
-109 mV against the 50 mV target (fullscale bench at tt). The full-scale fundamental still
-meets its row (6.80 mA), because a 217 ps pulse keeps 95% of the fundamental of a 250 ps one.
-This is open: the fix is either a smaller switch with less gate charge or faster final stages,
-and it is left for the polishing step.
+The cell driver drives each 12 um switch gate with 40 to 45 ps edges. The tail drain follows the
+rising switch gate through its overlap capacitance, and the drain moves by 132 mV at tt against
+the 50 mV target of the plan (fullscale bench at tt, this revision). The first whole-circuit run
+also had a 217 ps drain-current pulse, which the stronger LO path and MID pull-down brought to
+254 ps at tt (228 ps at ss_cold). The full-scale fundamental meets its row at every corner, so
+the excursion is left open for the polishing step. The fix is either a smaller switch with less
+gate charge or faster final stages, and both cost power that the tt power row cannot take today.
+
+MID lags in one-bit cells at ss_cold
+------------------------------------
+
+At ss_cold the code_step bench finds g_mid still above half swing 80 ps into the slot of a cell
+that has only one bit set, in 18 of 82 checked slots, and two phase pulses more than 20 ps off
+the median width. The first stage of the MID path is an OAI22 whose pull-up is two PMOS in
+series (1.6 um line device, 4 um data device), so mid_b rises about 90 ps later than the phase
+gates at ss_cold. Wider pull-up devices fix it but load lo_ib and lo_qb, which toggle at 2 GHz,
+and add about 0.3 mW that the tt power row (27.9 mW against 28 mW) cannot take. This is open
+and listed in signoff/pending.
 
 LO driver power
 ---------------
 
-lo_driver takes 9.6 mW at tt in its block testbench against 2.5 mW in its budget. Six lines of
-300 fF cost 3.5 mW alone, because lo_ib and lo_qb toggle twice in each LO cycle, and the last
-stage that gives 30 ps edges into them costs most of the rest. The power row is still met at
-tt (fullscale bench), so this is left open.
+lo_driver took 9.6 mW at tt in its first block testbench against 2.5 mW in its budget. Six
+lines of 300 fF cost 3.5 mW alone, because lo_ib and lo_qb toggle twice in each LO cycle, and
+the last stage that gives 30 ps edges into them costs most of the rest. Its last stage was
+sized down for 270 fF lines, and the power row is met at tt at 27.9 mW (fullscale bench), with
+no margin left for the select logic's budgeted 1 mW.
 
 LO lines died at ss_cold
 -----------------------
