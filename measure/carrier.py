@@ -1,11 +1,10 @@
 """Full-scale I-only fundamental at the 1.8 GHz carrier, from the carrier_1g8 bench."""
 
-import os
 import sys
 from pathlib import Path
 
 from measure.fullscale import NAMES
-from measure.waveform import MeasurementError, phasor, read_wrdata
+from measure.waveform import phasor, read_wrdata, report
 
 CARRIER = 1.8e9
 START_PERIODS = 2.6
@@ -21,16 +20,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        values = figures(folder)
-    except MeasurementError as error:
-        print(f"carrier_1g8: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return report("carrier_1g8", lambda folder, vdd, vct: figures(folder))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -4,13 +4,12 @@ A slot is one quarter of the LO cycle. In each slot exactly one of a cell's five
 be high: the line that owns the slot if the cell's bit for that line is set, otherwise MID.
 """
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure.waveform import MeasurementError, crossings, read_wrdata
+from measure.waveform import MeasurementError, crossings, read_wrdata, report
 
 CELLS = {0: {"a": (1, 1), "b": (1, 1)}, 20: {"a": (0, 1), "b": (1, 0)}}  # (bit_i, bit_q) in codes A and B
 SIGNS = {"a": (1, -1), "b": (-1, 1)}
@@ -117,17 +116,7 @@ def check(run, vdd):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    try:
-        values = check(read_wrdata(folder / "code_step.txt", names()), vdd)
-    except MeasurementError as error:
-        print(f"code_step: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return report("code_step", lambda folder, vdd, vct: check(read_wrdata(Path(folder) / "code_step.txt", names()), vdd))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,13 +1,12 @@
 """Figures of the fullscale bench, from the two runs that its deck writes."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure.waveform import (MeasurementError, crossings, phasor, read_wrdata, window_start,
+from measure.waveform import (MeasurementError, crossings, phasor, read_wrdata, report, window_start,
                               wrap_degrees)
 
 NAMES = ["i(vprobe_p)", "i(vprobe_n)", "v(lo_tx0)", "v(xdut.xarray.xcell0.drain)", "v(xdut.g_ip0)", "v(xdut.g_qp0)",
@@ -86,18 +85,7 @@ def figures(folder, vdd, vct):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    vct = float(os.environ.get("SIGNOFF_VCT", str(vdd)))
-    try:
-        values = figures(folder, vdd, vct)
-    except MeasurementError as error:
-        print(f"fullscale: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return report("fullscale", figures)
 
 if __name__ == "__main__":
     sys.exit(main())

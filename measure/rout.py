@@ -1,11 +1,10 @@
 """Parallel output resistance and capacitance of the differential port, from the rout bench."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
-from measure.waveform import MeasurementError, phasor, read_wrdata, window_start
+from measure.waveform import MeasurementError, phasor, read_wrdata, report, window_start
 
 NAMES = ["i(vprobe_p)", "i(vprobe_n)", "v(outp)", "v(outn)", "v(lo_tx0)"]
 PERIOD = 1e-9
@@ -43,17 +42,7 @@ def figures(folder, vdd):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    try:
-        values = figures(folder, vdd)
-    except MeasurementError as error:
-        print(f"rout: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return report("rout", lambda folder, vdd, vct: figures(folder, vdd))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,6 +1,8 @@
 """Waveform files written by the benches, and the basic measurements on them."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -108,3 +110,21 @@ def wrap_degrees(angle):
     if folded <= 0:
         folded += 360.0
     return folded - 180.0
+
+
+def report(bench, compute):
+    """Runs compute(folder, vdd, vct) on the bench's run folder and prints its figures for signoff.
+
+    Returns the exit status: a measurement that cannot be made gives no figure and fails.
+    """
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    vct = float(os.environ.get("SIGNOFF_VCT", str(vdd)))
+    try:
+        values = compute(folder, vdd, vct)
+    except MeasurementError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
