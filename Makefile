@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCHES := fullscale unit_match rout noise cancel_tone carrier_1g8
 BLOCKS := lo_divider lo_driver cell_driver lo_path
 
-.PHONY: test unit sign-off cancel netlists blocks unit-match-cold plots timing $(BENCHES)
+.PHONY: test unit sign-off cancel netlists blocks unit-match-cold noise-guard plots timing $(BENCHES)
 
 # TESTS
 test: unit sign-off
@@ -22,6 +22,15 @@ cancel:
 # ONE BENCH AT ONE CORNER
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# NOISE GUARD
+# Passes when the noise bench gives a figure. The planted fault that stops the clock in ph90
+# must make it fail, because the bench gives no figure unless the held state is I+.
+noise-guard:
+	@mkdir -p build
+	@signoff sim $(CONFIG) noise --corner tt > build/noise_guard.log 2>&1 || true
+	@if grep -q "in_pa=" build/noise_guard.log; then echo "noise bench gave a figure"; \
+	else echo "noise bench gave no figure"; exit 1; fi
 
 # UNIT MATCHING AT THE COLD CORNER
 # The row is judged at tt; this records the cold figure, where the tails have the least overdrive.

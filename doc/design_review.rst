@@ -55,7 +55,8 @@ R2-1 to R2-4.
      - The held state is reached by a transient with the clock stopped in ph0 and carried into
        the operating point as node sets.
      - The noise bench gives no figure unless every g_ip is at vdd, every g_mid is low and the
-       pins carry 8 mA within 1%. Its ph90 stop is a make target (make noise-ph90).
+       pins carry 8 mA within 1%. The planted fault noise_stop_ph90 stops the clock in ph90 and
+       must leave the bench without a figure (make noise-guard).
    * - DR-6
      - About 2,300 MOSFETs made the run list take 38 minutes on 8 cores.
      - CI time
