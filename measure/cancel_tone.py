@@ -15,7 +15,7 @@ TONE_AMPLITUDE = "3m"
 TONE_PHASE = 30
 NAMES = ["v(outp_fe)", "v(outn_fe)", "v(lo_tx0)"]
 
-# name, code_i, code_q, negative_i, negative_q
+# run name, signed I code, signed Q code
 CALIBRATION = [("leakage", 0, 0), ("i_only", 1023, 0), ("q_only", 0, 1023), ("both", 1023, 1023)]
 
 BODY = """.include {root}/benches/frontend.inc

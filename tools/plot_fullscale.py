@@ -10,14 +10,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure.fullscale import NAMES  # noqa: E402
+from measure.fullscale import NAMES, WINDOW_AFTER  # noqa: E402
 from measure.waveform import read_wrdata, window_start  # noqa: E402
 
 
 def main(folder, output, vdd=1.2):
     run = read_wrdata(Path(folder) / "fullscale_i.txt", NAMES)
     time = run["time"]
-    start = window_start(time, run["v(lo_tx0)"], vdd / 2, 2.4e-9)
+    start = window_start(time, run["v(lo_tx0)"], vdd / 2, WINDOW_AFTER)
     inside = (time >= start) & (time <= start + 2e-9)
     t = (time[inside] - start) * 1e9
 
