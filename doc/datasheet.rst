@@ -67,7 +67,77 @@ is low, and no pulse is cut (code_step bench).
 Results
 -------
 
-RESULTS
+The figures come from a clean-clone CI run (signoff run) at tt (1.2 V, 27 C), ss_cold
+(1.08 V, -40 C) and ff_hot (1.32 V, 125 C). The unit mismatch comes from make unit_match at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Full-scale I-only fundamental of i(outp) - i(outn) (mA)
+     - at least 6.0
+     - 7.39
+     - 6.80
+     - 7.08
+   * - Quadrature skew (deg)
+     - within 5
+     - 1.54
+     - 3.85
+     - 1.06
+   * - Quadrature skew over 6 mismatch samples (deg)
+     - within 5
+     - 0.93 to 2.73
+     -
+     -
+   * - Unit current mismatch, mean sigma of 30 samples (%)
+     - at most 0.5
+     - 0.17
+     -
+     -
+   * - Parallel output resistance (ohm)
+     - at least 1000
+     - 5652
+     - 6396
+     - 4345
+   * - Parallel output capacitance (fF)
+     - reported
+     - 246
+     - 254
+     - 246
+   * - Output noise at 1.04 GHz, estimate from .noise (pA/rtHz)
+     - at most 30
+     - 19.6
+     - 19.2
+     - 20.1
+   * - Power, one load in eight LO cycles (mW)
+     - at most 28 at tt
+     - 27.9
+     - 22.8
+     - 34.0
+   * - Single-tone cancellation of a 3.0 mA tone (dB)
+     - 45 at tt, 40 at each corner
+     - 53.4
+     - 52.7
+     - 61.7
+   * - Drain-current width of unit 0 (ps)
+     - 250 planned
+     - 254
+     - 228
+     - 247
+   * - Tail-drain excursion of unit 0 (mV)
+     - 50 planned
+     - 132
+     - 120
+     - 162
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise in the
+held I+ state. The wideband cancellation and the model agreement need the model, which is not
+built yet. The 1.8 GHz stretch fundamental at ss_cold is zero, because the LO path cannot pass
+139 ps phases at that corner.
 
 Port from the reference design
 ------------------------------

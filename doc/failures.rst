@@ -98,13 +98,23 @@ First-pass tone cancellation
 ----------------------------
 
 The first cancel_tone run at tt gave 33.9 dB against 45 dB. Separate runs at tt without the
-tone showed three errors of about 1% each: the calibration with the tone present carries the
-change of the DAC's own output admittance between the idle and full-scale codes (1.1 degrees),
-half scale sits 0.7 degrees off the full-scale line (code-dependent line loading), and a
+tone showed three errors of about 1% each. The calibration with the tone present carries the
+change of the DAC's own output admittance between the idle and full-scale codes (1.1 degrees).
+Half scale sits 0.7 degrees off the full-scale line, from code-dependent line loading. A
 negative Q word is 0.5 degrees off the mirror of the positive one. The bench now measures the
 residual at the first code and takes one corrective step with the calibrated constellation as
 the slope, which is what the receiver's adaptation loop will do in use. The first-pass figure
-is still printed (first_cancellation_db).
+is still printed (first_cancellation_db). In the CI run the step took tt from 34.0 to 53.4 dB,
+ss_cold from 30.9 to 52.7 dB and ff_hot from 38.8 to 61.7 dB.
+
+A unit operating point that settled wrong
+-----------------------------------------
+
+The first CI run read a unit mismatch of 7.5%. In one of its thirty samples the operating point
+for unit 28 settled with 5.2 mA in that unit after gmin stepping, and that sample's sigma was
+219% while the other 29 lay between 0.12% and 0.21%. The unit_match bench now starts the bias
+nodes at the diode voltage with node sets, and the same 30 samples give a mean of 0.17%
+(make unit_match at tt).
 
 The 1.8 GHz carrier at the slow corner
 --------------------------------------

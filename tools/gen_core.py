@@ -187,6 +187,11 @@ Vprobe_p vct_pin outp 0
 Vprobe_n vct_pin outn 0
 Vprobe_ct vct_pin ct 0
 
+* START
+* Without node sets, one operating point in thirty mismatch samples settled with 5 mA in a
+* single unit. The bias nodes start at the diode voltage instead.
+.nodeset v(vtail)=0.67 v(iref)=0.67
+
 """
 
 UNIT_MATCH_TAIL = """
@@ -215,7 +220,7 @@ echo "unit_current_ua = $&unit_current_ua"
 
 def unit_match():
     """The unit_match deck: each unit in turn steered to outp, every other cell to MID."""
-    lines = [UNIT_MATCH_HEAD.format().rstrip("\n"), "* GATES", "Vlow gate_low 0 0", "Vhigh gate_high 0 {vdd}"]
+    lines = [UNIT_MATCH_HEAD.format().rstrip("\n"), "", "* GATES", "Vlow gate_low 0 0", "Vhigh gate_high 0 {vdd}"]
     ports = []
     for k in range(CELLS):
         if k < UNITS:

@@ -24,11 +24,35 @@ design notes are in `doc/`.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no block is drawn yet),
-from the run named beside it. Rows not yet met or not yet built are listed in
-`signoff/pending`, which CI prints.
+Figures are from a clean-clone run of `.ci/run` (`signoff run signoff/mondra.toml`) on the
+schematic with junction areas and estimated wire loads. No block is drawn yet, so no figure is
+from an extracted layout. The unit mismatch comes from `make unit_match` after the node-set fix
+in doc/failures.rst, because that CI run read 7.5% from one failed operating point.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Full-scale I-only fundamental, i(outp) - i(outn) (mA) | at least 6.0 | 7.39 | 6.80 | 7.08 | met |
+| Quadrature skew (deg) | within 5 | 1.54 | 3.85 | 1.06 | met |
+| Quadrature skew, 6 mismatch samples at tt (deg) | within 5 | 0.93 to 2.73 | | | met |
+| Unit current mismatch, mean sigma of 30 samples (%) | at most 0.5 | 0.17 | | | met |
+| Parallel output resistance (ohm) | at least 1000 | 5652 | 6396 | 4345 | met |
+| Parallel output capacitance (fF) | reported | 246 | 254 | 246 | stretch row |
+| Output noise at 1.04 GHz, estimate from .noise (pA/rtHz) | at most 30 | 19.6 | 19.2 | 20.1 | met |
+| Power at tt, one load in eight cycles (mW) | at most 28 | 27.9 | | | met |
+| Single-tone cancellation (dB) | 45 at tt, 40 at each corner | 53.4 | 52.7 | 61.7 | met |
+| Single-tone cancellation, first pass before the corrective step (dB) | none | 34.0 | 30.9 | 38.8 | printed |
+| Wideband cancellation and model agreement (model) | 45 dB, 0.5 dB | | | | model not built, pending |
+| 1.8 GHz carrier fundamental (mA) | 5.0 at ss_cold | | 0.0 | | stretch, unmet |
+| code_step, wrong or missing slots | 0 | 0 | 18 | 0 | open at ss_cold, pending |
+| code_step, cut or merged pulses | 0 | 0 | 2 | 0 | open at ss_cold, pending |
+| Selection logic bench, reset and flow rows | | | | | not built, pending |
+
+The fullscale bench also prints the drain-current width of unit 0 (254, 228 and 247 ps) and
+the excursion of its tail drain (132, 120 and 162 mV), against the plan's 250 ps and 50 mV.
+
+![Full-scale I-only run at tt](doc/fullscale_tt.png)
+
+Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
 ## Running
 
