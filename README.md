@@ -79,5 +79,6 @@ noise, cancel_tone and carrier_1g8. `make blocks` runs the block testbenches in
 One 6 ns transient of the whole core (2,263 MOSFETs) at tt took 4 min 51 s of wall time on one
 core, with six other simulations sharing the 8-core machine (`make timing`). A bench at one
 corner takes 10 to 13 minutes for fullscale and code_step, 5 to 7 for rout and noise, and 30 to
-35 for cancel_tone, which runs six transients in turn. CI runs every bench at the three corners
-plus six mismatch samples of fullscale and thirty operating points of unit_match.
+55 for cancel_tone, which runs six transients in turn. The whole clean-clone `.ci/run` took
+67 minutes on 8 cores (55 for the spec check, 9 for the planted fault), well over the 30 minutes
+that CI aims at. cancel_tone at ff_hot is the longest single run.
