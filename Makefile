@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCHES := fullscale unit_match rout noise cancel_tone carrier_1g8
 BLOCKS := lo_divider lo_driver cell_driver lo_path
 
-.PHONY: test unit sign-off cancel netlists blocks unit-match-cold noise-guard plots timing $(BENCHES)
+.PHONY: test unit sign-off cancel stimulus blocks unit-match-cold noise-guard plots timing $(BENCHES)
 
 # TESTS
 test: unit sign-off
@@ -41,9 +41,9 @@ unit-match-cold:
 blocks:
 	for block in $(BLOCKS); do tools/blockrun benches/blocks/$$block.sp $(CORNER) || exit 1; done
 
-# GENERATED NETLISTS
-netlists:
-	python3 tools/gen_core.py
+# GENERATED STIMULUS
+stimulus:
+	python3 tools/gen_stimulus.py
 
 # PLOTS
 # Needs matplotlib, and a fullscale run at tt in build/.

@@ -19,7 +19,8 @@ sel_i[35:0], sel_q[35:0] ─► cell_driver ×36 ─► switch gates
 iref ─► tail_bias ─► vtail ─► dac_array ─► outp, outn, ct;  tail_rtn ─► 500 pH ─► ground
 ```
 
-The circuit is hand-written SPICE on sg13_lv devices in `circuits/`, one block a file. The
+The circuit is hand-written SPICE on sg13_lv devices in `circuits/`, one block a file, with
+the reason for each size beside its device. The
 design notes are in `doc/`.
 
 ## Results
@@ -71,8 +72,8 @@ pending list):
 
 One bench at one corner is `make fullscale CORNER=ss_cold` and likewise for unit_match, rout,
 noise, cancel_tone and carrier_1g8. `make blocks` runs the block testbenches in
-`benches/blocks/`, and `make netlists` rewrites the generated netlists from
-`tools/gen_core.py`.
+`benches/blocks/`, and `make stimulus` rewrites the selection-pin stimulus and the unit_match
+deck from `tools/gen_stimulus.py`.
 
 ## Run time
 
