@@ -3,7 +3,8 @@ CORNER ?= tt
 BENCHES := fullscale unit_match rout noise cancel_tone carrier_1g8
 BLOCKS := lo_divider lo_driver cell_driver lo_path
 
-.PHONY: test unit sign-off cancel stimulus blocks unit-match-cold noise-guard plots timing $(BENCHES)
+.PHONY: test unit sign-off cancel stimulus blocks unit-match-cold noise-guard plots timing layout tail-rtn-drop \
+	layout-plot $(BENCHES)
 
 # TESTS
 test: unit sign-off
@@ -54,3 +55,19 @@ plots:
 # One 6 ns transient of the whole core at tt, by hand, for the CPU budget.
 timing:
 	time tools/blockrun benches/blocks/timing.sp tt
+
+# LAYOUT
+# The unit array is drawn by a script; its GDS is built, never committed.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2
+
+layout:
+	@mkdir -p build/layout
+	$(KLAYOUT) -r layout/dac_array.py
+
+# The drop row rebuilds the drawing in its own run folder, so it never races the checks that read
+# build/layout.
+tail-rtn-drop:
+	@DAC_ARRAY_GDS=$${SIGNOFF_DIR:-build/layout}/tail_rtn_check.gds $(KLAYOUT) -r layout/dac_array.py
+
+layout-plot: layout
+	$(KLAYOUT) -r tools/plot_layout.py

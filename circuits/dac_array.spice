@@ -8,7 +8,6 @@ XMsin outn g_in drain vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=1
 XMsqp outp g_qp drain vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u  ; as ip
 XMsqn outn g_qn drain vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u  ; as ip
 XMsmid ct g_mid drain vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u  ; as ip, so the drain stays put at each handover
-Cdrain drain vss 5f  ; wire estimate, tail drain to five switches
 .ends dac_cell32
 
 * BINARY CELLS
@@ -22,7 +21,6 @@ XMsin outn g_in drain vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.
 XMsqp outp g_qp drain vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u  ; 16/32 of a unit switch
 XMsqn outn g_qn drain vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u  ; 16/32 of a unit switch
 XMsmid ct g_mid drain vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u  ; 16/32 of a unit switch
-Cdrain drain vss 5f  ; wire estimate, tail drain to five switches
 .ends dac_cell16
 
 .subckt dac_cell8 g_ip g_qp g_in g_qn g_mid vtail outp outn ct tail_rtn vss
@@ -32,7 +30,6 @@ XMsin outn g_in drain vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.
 XMsqp outp g_qp drain vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; 8/32 of a unit switch
 XMsqn outn g_qn drain vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; 8/32 of a unit switch
 XMsmid ct g_mid drain vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; 8/32 of a unit switch
-Cdrain drain vss 5f  ; wire estimate, tail drain to five switches
 .ends dac_cell8
 
 .subckt dac_cell4 g_ip g_qp g_in g_qn g_mid vtail outp outn ct tail_rtn vss
@@ -42,7 +39,6 @@ XMsin outn g_in drain vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=
 XMsqp outp g_qp drain vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; 4/32 of a unit switch
 XMsqn outn g_qn drain vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; 4/32 of a unit switch
 XMsmid ct g_mid drain vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; 4/32 of a unit switch
-Cdrain drain vss 5f  ; wire estimate, tail drain to five switches
 .ends dac_cell4
 
 .subckt dac_cell2 g_ip g_qp g_in g_qn g_mid vtail outp outn ct tail_rtn vss
@@ -52,7 +48,6 @@ XMsin outn g_in drain vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p 
 XMsqp outp g_qp drain vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; 2/32 of a unit switch
 XMsqn outn g_qn drain vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; 2/32 of a unit switch
 XMsmid ct g_mid drain vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; 2/32 of a unit switch
-Cdrain drain vss 5f  ; wire estimate, tail drain to five switches
 .ends dac_cell2
 
 .subckt dac_cell1 g_ip g_qp g_in g_qn g_mid vtail outp outn ct tail_rtn vss
@@ -62,7 +57,6 @@ XMsin outn g_in drain vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p p
 XMsqp outp g_qp drain vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u  ; 1/32 of a unit switch
 XMsqn outn g_qn drain vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u  ; 1/32 of a unit switch
 XMsmid ct g_mid drain vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u  ; 1/32 of a unit switch
-Cdrain drain vss 5f  ; wire estimate, tail drain to five switches
 .ends dac_cell1
 
 * ARRAY
@@ -116,9 +110,4 @@ Xcell32 g_ip32 g_qp32 g_in32 g_qn32 g_mid32 vtail outp outn ct tail_rtn vss dac_
 Xcell33 g_ip33 g_qp33 g_in33 g_qn33 g_mid33 vtail outp outn ct tail_rtn vss dac_cell4
 Xcell34 g_ip34 g_qp34 g_in34 g_qn34 g_mid34 vtail outp outn ct tail_rtn vss dac_cell2
 Xcell35 g_ip35 g_qp35 g_in35 g_qn35 g_mid35 vtail outp outn ct tail_rtn vss dac_cell1
-
-* OUTPUT LINES
-Coutp outp vss 40f  ; wire estimate, 900 um line over 36 cells
-Coutn outn vss 40f  ; wire estimate, 900 um line over 36 cells
-Cct ct vss 40f  ; wire estimate, 900 um line over 36 cells
 .ends dac_array
