@@ -1,3 +1,4 @@
+import math
 import os
 import re
 
@@ -5,12 +6,13 @@ import numpy
 import pya
 
 # UNIT SIZES
-TAIL_W = 26.0
-TAIL_L = 4.0
+TAIL_W = 40.0
+TAIL_L = 2.5
 TAIL_FINGERS = 4
-SWITCH_W = 12.0
+SWITCH_W = 6.0
 SWITCH_L = 0.13
-SWITCH_FINGERS = 4
+SWITCH_FINGERS = 2
+NARROWEST_SWITCH = 0.25  # the 1 LSB switch, wider than 1/32 of a unit switch
 
 # FLOORPLAN
 ROWS = 3
@@ -98,8 +100,9 @@ def grid(value):
 
 
 # DEVICES
-# The kit's nmos PCell puts source and drain strips of Metal1 0.16 um wide at a pitch of
-# l + 0.38 um, from x = 0.07 um, and runs its poly 0.18 um past the active at both ends.
+# The kit's nmos PCell draws Metal1 strips 0.16 um wide and runs its poly 0.18 um past the
+# active. Fingers under 0.3 um get 0.3 um contact pads and a wider pitch, so every position is
+# read back from the PCell rather than computed.
 devices = {}
 
 
@@ -111,31 +114,44 @@ def nmos(width, length, fingers):
     return devices[key]
 
 
+def shapes(cell, name):
+    """Boxes of a layer in a cell, in um, left to right."""
+    found = [shape.bbox() for shape in cell.each_shape(layer[name]) if not shape.is_text()]
+    return sorted(((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000) for box in found))
+
+
 class Device:
+    """A placed PCell, with its strips and fingers read back from the kit's drawing."""
+
     def __init__(self, cell, width, length, fingers, x, y):
-        self.pitch = length + 0.38
-        self.length = length
+        pcell = nmos(width, length, fingers)
+        place(cell, pcell, x, y)
+        active = max(shapes(pcell, "Activ"), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+        self.strips = [(x + box[0], x + box[2]) for box in shapes(pcell, "Metal1")]
+        self.gates = [(x + box[0], x + box[2]) for box in shapes(pcell, "GatPoly")]
+        assert len(self.strips) == fingers + 1 and len(self.gates) == fingers
         self.fingers = fingers
-        self.height = width / fingers
-        self.x, self.y = x, y
-        self.right = x + fingers * self.pitch + 0.3
-        self.top = y + self.height
-        place(cell, nmos(width, length, fingers), x, y)
+        self.x, self.right = x, x + active[2]
+        self.y, self.top = y + active[1], y + active[3]
 
     def strip(self, k):
-        return self.x + k * self.pitch + 0.07, self.x + k * self.pitch + 0.23
+        return self.strips[k]
 
     def centre(self, k):
-        return self.x + k * self.pitch + 0.15
+        return sum(self.strips[k]) / 2
 
     def gate(self, k):
-        return self.x + k * self.pitch + 0.34, self.x + k * self.pitch + 0.34 + self.length
+        return self.gates[k]
 
 
 unit_height = TAIL_W / TAIL_FINGERS
 switch_height = SWITCH_W / SWITCH_FINGERS
-tail_width = TAIL_FINGERS * (TAIL_L + 0.38) + 0.3
-switch_width = SWITCH_FINGERS * (SWITCH_L + 0.38) + 0.3
+def device_width(width, length, fingers):
+    return nmos(width, length, fingers).bbox().width() / 1000
+
+
+tail_width = device_width(TAIL_W, TAIL_L, TAIL_FINGERS)
+switch_width = device_width(SWITCH_W, SWITCH_L, SWITCH_FINGERS)
 
 # SLOT LEVELS
 # Heights are for a slot whose switches face the top; the lower rows are mirrored.
@@ -157,9 +173,24 @@ for index, net in enumerate(["outp", "outn", "ct"]):
     LINES[net] = (bottom, bottom + LINE_WIDTH)
 SLOT_HEIGHT = LINES["ct"][1] + 0.45
 RING_HEIGHT = GATE[1] + 0.45
-SLOT_WIDTH = 23.0
 STACK_X = 0.8  # tail_rtn stacks, from each side of the slot
-TRACK_OFFSET = 0.75  # gate wire from the centre of its switch
+TRACK_OFFSET = 0.75  # gate wire from the gate contact of its switch
+SWITCH_PITCH = 3.0
+MID_GAP = 4.0  # from in to mid and from mid to qn
+GROUP_GAP = 0.45  # between the binary cells' switch groups
+BINARY = (16, 8, 4, 2, 1)
+
+
+def binary_switch(weight):
+    fingers = max(1, SWITCH_FINGERS * weight // 32)
+    return max(grid(SWITCH_W * weight / 32), NARROWEST_SWITCH), fingers
+
+
+switch_row = 2 * SWITCH_PITCH + 2 * MID_GAP + switch_width
+binary_row = sum(device_width(5 * binary_switch(weight)[0], SWITCH_L, 5 * binary_switch(weight)[1])
+                 for weight in BINARY) + 4 * GROUP_GAP + 0.7
+binary_tails = 2 * device_width(TAIL_W / TAIL_FINGERS, TAIL_L, 1) + device_width(2 * TAIL_W / TAIL_FINGERS, TAIL_L, 2) + 0.6
+SLOT_WIDTH = math.ceil(2 * (max(switch_row + 2 * TRACK_OFFSET, binary_row, binary_tails) + 3.6)) / 2
 
 
 def ptap(cell, x1, x2):
@@ -243,9 +274,9 @@ def unit_cell(name, dummy=False):
             extend(cell, tail, k, tail.top, BAR[1])
 
     # MID sits between the I pair and the Q pair, the same distance from in and from qn
-    pitch = switch_width + 0.66
-    last = tail.right - switch_width
-    positions = {"ip": tail.x, "in": tail.x + pitch, "mid": (tail.x + last) / 2, "qn": last - pitch, "qp": last}
+    start = (SLOT_WIDTH - switch_row) / 2
+    positions = {"ip": start, "in": start + SWITCH_PITCH, "mid": start + SWITCH_PITCH + MID_GAP,
+                 "qn": start + SWITCH_PITCH + 2 * MID_GAP, "qp": start + 2 * SWITCH_PITCH + 2 * MID_GAP}
     tracks = {}
     for net, position in positions.items():
         switch = Device(cell, SWITCH_W, SWITCH_L, SWITCH_FINGERS, position, SWITCH_Y)
@@ -263,7 +294,7 @@ def unit_cell(name, dummy=False):
             extend(cell, switch, k, switch.top, LINES["ct"][1])
             strip_via(cell, switch, k, line[0] + 0.1, line[1] - 0.1)
         tracks[net] = centre
-    rect(cell, "Metal1", tail.x, BAR[0], tail.right, BAR[1])
+    rect(cell, "Metal1", min(tail.x, start), BAR[0], max(tail.right, start + switch_row), BAR[1])
     return cell, tracks
 
 
@@ -273,14 +304,6 @@ def unit_cell(name, dummy=False):
 # fingers stacked in the fourth column, sharing its poly. Each cell's five switches share one
 # diffusion. Pairs that share a drain strip cannot take mirror-image tracks, and g_mid rises
 # on Metal4 beside them.
-BINARY = (16, 8, 4, 2, 1)
-
-
-def binary_switch(weight):
-    fingers = max(1, SWITCH_FINGERS * weight // 32)
-    return max(grid(SWITCH_W * weight / 32), 0.4), fingers
-
-
 def switch_group(cell, x, weight):
     """The five switches of one binary cell; returns the device, its gate tracks and drains."""
     width, fingers = binary_switch(weight)
@@ -315,9 +338,7 @@ def binary_cell():
     cell = layout.create_cell("dac_binary")
     ptap(cell, 0.0, SLOT_WIDTH)
     rtn_stacks(cell, 0.4, SLOT_WIDTH - 0.4)
-    column = TAIL_L + 0.38
-    span = 4 * column + 1.5
-    x = (SLOT_WIDTH - span) / 2
+    x = (SLOT_WIDTH - binary_tails) / 2
     t16 = Device(cell, 2 * unit_height, TAIL_L, 2, x, TAIL_Y)
     t8 = Device(cell, unit_height, TAIL_L, 1, t16.right + 0.3, TAIL_Y)
     t4 = Device(cell, grid(unit_height / 2), TAIL_L, 1, t8.right + 0.3, TAIL_Y)
@@ -338,28 +359,25 @@ def binary_cell():
 
     # SWITCH GROUPS
     groups = {}
-    x = t16.x
+    x = (SLOT_WIDTH - binary_row) / 2
     for weight in BINARY:
-        groups[weight] = switch_group(cell, x, weight)
-        x = groups[weight][0].right + 0.45
-        if weight == 8:
-            x = max(x, t8.strip(0)[1] + 0.35)
-    bars = {weight: [device.x, device.right] for weight, (device, _) in groups.items()}
-    bars[8][1] = max(bars[8][1], t8.strip(0)[1] + 0.05)
-    bars[1][1] = max(bars[1][1], t1.strip(1)[1] + 0.05)
-    for weight, (left, right) in bars.items():
-        rect(cell, "Metal1", left, BAR[0], right, BAR[1])
+        device, pads = groups[weight] = switch_group(cell, x, weight)
+        rect(cell, "Metal1", device.x, BAR[0], device.right, BAR[1])
+        x = device.right + GROUP_GAP
 
     # DRAINS
-    extend(cell, t16, 1, t16.top, BAR[1])
-    extend(cell, t8, 0, t8.top, BAR[1])
-    extend(cell, t1, 1, t1.top, BAR[1])
-    for device, weight in ((t4, 4), (t2, 2)):
-        y = (device.y + device.top) / 2 + (0.4 if device is t4 else 0.0)
-        strip_via(cell, device, 1, y - 0.2, y + 0.2)
+    # Each tail drain runs on Metal2 at its own height to below its group, then up to the
+    # group's bar. The runs climb from 16 to 1 LSB, so no rise crosses a later run.
+    runs = {16: (t16, 1, STRAP[1] + 0.5), 8: (t8, 0, STRAP[1] + 1.2), 4: (t4, 1, STRAP[1] + 1.9),
+            2: (t2, 1, (t2.y + t2.top) / 2), 1: (t1, 1, (t1.y + t1.top) / 2)}
+    heights = [y for _, _, y in runs.values()]
+    assert heights == sorted(heights) and runs[4][2] + 0.4 < t4.top
+    for weight, (device, strip, y) in runs.items():
         target = groups[weight][0].centre(2)  # clear of the low gate pads at strips 1 and 3
-        rect(cell, "Metal2", target - 0.15, y - 0.15, device.centre(1), y + 0.15)
-        rect(cell, "Metal2", target - 0.15, y - 0.15, target + 0.15, BAR[1])
+        strip_via(cell, device, strip, y - 0.2, y + 0.2)
+        rect(cell, "Metal2", min(target, device.centre(strip)) - 0.15, y - 0.2,
+             max(target, device.centre(strip)) + 0.15, y + 0.2)
+        rect(cell, "Metal2", target - 0.15, y - 0.2, target + 0.15, BAR[1])
         cuts(cell, "Via1", target - 0.1, BAR[0] + 0.05, target + 0.1, BAR[1] - 0.05)
 
     # GATE TRACKS
