@@ -165,13 +165,14 @@ SWITCH_Y = BAR[1] + 0.9
 switch_top = SWITCH_Y + switch_height
 GATE = (switch_top + 0.36, switch_top + 0.66)
 LOW_GATE = (SWITCH_Y - 0.66, SWITCH_Y - 0.36)
-LINE_WIDTH = 1.0
-LINE_GAP = 0.45
+LINE_WIDTH = 0.8
+LINE_GAP = 0.8
 LINES = {}
-for index, net in enumerate(["outp", "outn", "ct"]):
+for index, net in enumerate(["ct", "outp", "outn"]):  # ct takes the gate pads' coupling, so outp and outn load alike
     bottom = GATE[1] + 0.4 + index * (LINE_WIDTH + LINE_GAP)
     LINES[net] = (bottom, bottom + LINE_WIDTH)
-SLOT_HEIGHT = LINES["ct"][1] + 0.45
+LINES_TOP = max(top for _, top in LINES.values())
+SLOT_HEIGHT = LINES_TOP + 0.45
 RING_HEIGHT = GATE[1] + 0.45
 STACK_X = 0.8  # tail_rtn stacks, from each side of the slot
 TRACK_OFFSET = 0.75  # gate wire from the gate contact of its switch
@@ -291,7 +292,7 @@ def unit_cell(name, dummy=False):
         gate_pad(cell, centre, GATE)
         line = LINES["outp" if net in ("ip", "qp") else "outn" if net in ("in", "qn") else "ct"]
         for k in range(1, SWITCH_FINGERS, 2):
-            extend(cell, switch, k, switch.top, LINES["ct"][1])
+            extend(cell, switch, k, switch.top, LINES_TOP)
             strip_via(cell, switch, k, line[0] + 0.1, line[1] - 0.1)
         tracks[net] = centre
     rect(cell, "Metal1", min(tail.x, start), BAR[0], max(tail.right, start + switch_row), BAR[1])
@@ -327,7 +328,7 @@ def switch_group(cell, x, weight):
         line = LINES["outp" if net in ("ip", "qp") else "outn" if net in ("in", "qn") else "ct"]
         for k in range(min(finger_list), max(finger_list) + 2):
             if k % 2 == 1:
-                extend(cell, device, k, device.top, LINES["ct"][1])
+                extend(cell, device, k, device.top, LINES_TOP)
                 strip_via(cell, device, k, line[0] + 0.1, line[1] - 0.1)
     for k in range(0, 5 * fingers + 1, 2):
         extend(cell, device, k, BAR[0], device.y)
