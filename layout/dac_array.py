@@ -661,15 +661,44 @@ def solve_sheet(sheets, plane, feed, sinks, step=0.5):
     return [volts[node] for node in nodes]
 
 
-unit_current = TAIL_CURRENT_MA * 1e-3 * 32 / 1023
+def drawn_shares():
+    shares = {index: 32.0 for index in range(31)}
+    shares.update({31 + index: float(weight) for index, weight in enumerate(BINARY)})
+    return shares
+
+
+def extracted_shares(path):
+    """W/L of the tails that the extraction found on each cell's drain."""
+    shares = {}
+    size = re.compile(r"\b([wl])=([0-9.eE+-]+)(u?)")
+    with open(path) as netlist:
+        for line in netlist:
+            fields = line.split()
+            if len(fields) < 6 or fields[0][:1].upper() not in "XM" or fields[2] != "vtail":
+                continue
+            ends = {fields[1], fields[3]}
+            drain = re.fullmatch(r"xcell(\d+)_drain", (ends - {"tail_rtn"}).pop()) if "tail_rtn" in ends else None
+            if drain is None:
+                raise ValueError(f"a tail on vtail outside any cell: {line.strip()}")
+            values = {key: float(number) * (1e-6 if unit else 1.0) for key, number, unit in size.findall(line)}
+            index = int(drain.group(1))
+            shares[index] = shares.get(index, 0.0) + values["w"] / values["l"]
+    if sorted(shares) != list(range(36)):
+        raise ValueError(f"{path} has tails for cells {sorted(shares)}, not 0 to 35")
+    return shares
+
+
+# The tail_rtn bench passes the extracted netlist, so the drop is that of the tails LVS found.
+netlist = os.environ.get("SIGNOFF_NETLIST")
+shares = extracted_shares(netlist) if netlist else drawn_shares()
+amps = {index: TAIL_CURRENT_MA * 1e-3 * share / sum(shares.values()) for index, share in shares.items()}
 sinks, owners = [], []
-for slot, index in cell_at.items():
+slots = {index: slot for slot, index in cell_at.items()}
+slots.update({31 + index: BINARY_SLOT for index in range(len(BINARY))})
+for index, slot in slots.items():
     for x in (STACK_X + 0.3, SLOT_WIDTH - STACK_X - 0.3):
-        sinks.append((slot_x(slot[1]) + x, level(slot[0], sum(STRAP) / 2), unit_current / 2))
-        owners.append(index)
-for x in (STACK_X + 0.3, SLOT_WIDTH - STACK_X - 0.3):
-    sinks.append((slot_x(BINARY_SLOT[1]) + x, level(BINARY_SLOT[0], sum(STRAP) / 2), unit_current * 31 / 64))
-    owners.append(None)
+        sinks.append((slot_x(slot[1]) + x, level(slot[0], sum(STRAP) / 2), amps[index] / 2))
+        owners.append(index if index < 31 else None)
 potentials = solve_sheet([(sheet_resistance(name), boxes) for name, boxes in voids.items()], plane, feed, sinks)
 per_unit = {}
 for owner, volts in zip(owners, potentials):
