@@ -53,3 +53,30 @@ Own bench
 
 The code_step bench is not in the plan. It changes both words and both signs while the LO runs
 and checks every LO slot of two cells, with two rows of the project's own.
+
+Driver rows of the array
+------------------------
+
+The plan suggests a row of 18 cell drivers along each long side of the array. The middle row of
+slots faces down with the bottom row, so that the output lines of each row run straight, and its
+gate wires leave at the bottom edge. The drivers are therefore planned as 15 along the top edge
+(the top row's 10 units and the 5 binary cells) and 21 along the bottom.
+
+Gate wires of the binary cells
+------------------------------
+
+The five switches of a binary cell share one diffusion, and ip with qp and in with qn share a
+drain strip. Their gate contacts alternate above and below the switches at a 0.51 um pitch, and
+the phase wires rise straight from them in the order ip, qp, in, qn, without the mirror-image
+neighbours of the units. Neighbouring phase wires of a binary cell couple by 3.1 fF. g_mid of the
+binary cells runs on Metal4 beside the group, 0.2 fF or less from any phase wire. The binary
+cells together carry 31 of the 1023 LSB.
+
+Limit of the tail_rtn drop
+--------------------------
+
+The plan allows 0.2 mV of drop between units. The Metal5 and TopMetal1 planes give 0.042 mV fed
+from the centre and 0.14 mV fed from one end, so a 0.2 mV row could not see the feed at the
+wrong end. The project's own row holds the drop to 0.1 mV instead. At the settled unit sizes
+the tail current moves by 0.79% per mV at ss_cold, so 0.2 mV would take about a third of the
+mismatch budget.

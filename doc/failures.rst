@@ -123,3 +123,28 @@ At ss_cold with a 3.6 GHz clock the 139 ps phases do not reach full swing throug
 (lo_tx0 peaks at 0.71 V), so the switches never turn on and the stretch row reads no
 fundamental (carrier_1g8 bench at ss_cold). This is a stretch row and gates nothing. It stays
 open.
+
+Narrow fingers in the binary switches
+-------------------------------------
+
+The first drawing of the binary slot placed every poly and strip extension at a pitch of
+l + 0.38 um. The kit's nmos PCell gives fingers under 0.3 um (the 1 LSB switches, 0.25 um) a
+0.3 um contact pad and a 0.57 um pitch, so the extensions of the 1 LSB group missed its fingers
+and the kit's DRC deck reported GatPoly spacing, contact and Metal1 area errors. The script now
+reads every strip, finger and active edge back from the PCell it placed.
+
+Output lines loaded unevenly
+----------------------------
+
+With the lines in the order outp, outn, ct at 0.45 um spacing, the extracted array had 107 fF
+between outp and outn, and the gate pads and wires next to outp coupled 64 fF into it against
+27 fF into outn. The lines are now ct, outp, outn at 0.8 um spacing, so the gate pads face ct, and
+outp and outn carry 258 fF each with 27 fF from the gate wiring (signoff extract
+signoff/dac_array.toml, commit e3a8254).
+
+The end-feed slip inside the plan's drop limit
+----------------------------------------------
+
+The planted fault that feeds tail_rtn from one end gave 0.17 mV on the first planes, within the
+plan's 0.2 mV, so the row could not catch it. The planes stayed as drawn, and the project's own
+row was tightened to 0.1 mV (see the departures).

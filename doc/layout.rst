@@ -129,11 +129,12 @@ planes through a Via2 to Via4 stack at each end of its source strap. Both planes
 hole at every inner slot corner, because the kit allows no plate wider than 30 um without a slit.
 
 The script solves the potential of the two planes on a 0.5 um grid with the sheet resistances
-of the kit's typical ITF file (Metal5 0.088, TopMetal1 0.018 ohm per square), each unit drawing
-8 mA x 32/1023 at its stacks. The worst drop between two units is 0.042 mV. With the feed moved to
-the left end of the array it is 0.17 mV. The project's own row holds the drop to 0.1 mV, twice the
-drawn figure and half the plan's 0.2 mV, and the planted fault ``tail_rtn_end_feed`` moves the
-feed pad to the left end, which must fail that row.
+of the kit's typical ITF file (Metal5 0.088, TopMetal1 0.018 ohm per square). Each cell draws its
+share of 8 mA at its two stacks, in proportion to the W/L of its tails. The tail_rtn bench of
+``signoff/dac_array.toml`` takes those tails from the extracted netlist, and ``make layout`` from
+the drawn sizes. The worst drop between two units is 0.042 mV. The project's own row holds it
+to 0.1 mV, and the planted fault ``tail_rtn_end_feed`` moves the feed pad to the left end of the
+array, where the drop is 0.136 mV and the row fails.
 
 vtail carries no DC current and runs as one Metal1 and Metal2 line under each row of tails, joined
 by the end straps.
@@ -153,15 +154,23 @@ capacitance extraction, the unit_mismatch row, the drop row and the planted faul
    * - DRC, KLayout deck
      - 0 errors
    * - LVS
-     - circuits match uniquely; 198 dummies dropped
+     - circuits match uniquely; the 33 dummy slots are dropped as shorted devices
    * - Wiring capacitance (Magic)
-     - 2,817 fF in all
+     - 2,732 fF in all
    * - unit_mismatch, 30 samples at tt
-     - see below
+     - mean sigma 0.274% (at most 0.5), 0.18 to 0.34% per sample, 249 uA a unit
    * - tail_rtn_drop
      - 0.042 mV (at most 0.1)
+   * - mid_coupling (stretch)
+     - 0.127 fF (at most 0.35)
    * - tail_rtn_end_feed fault
-     - see below
+     - caught: 0.136 mV on the patched copy
+
+DRC, LVS and extraction are from ``signoff run signoff/dac_array.toml -j 3`` at commit e3a8254,
+and the three rows and the fault from ``signoff run signoff/dac_array.toml -j 3 --only faults``
+at commit ce245e6, which runs every row on the clean copy first. Both runs took tail_bias from
+helper/circuit (f977438), because this branch still has the bias of the old unit. With this
+branch's own bias the units carry 586 uA and the mismatch reads 0.280%.
 
 The tail drain of unit 0 carries the label xcell0_drain on Metal1, so the whole-core benches'
 probe v(xdut.xarray.xcell0.drain) resolves on the extracted array, under a layout fault too.

@@ -95,7 +95,7 @@ def label(cell, name, text, x1, y1, x2, y2):
 
 
 def grid(value):
-    """Down to the 5 nm grid."""
+    """Onto the 5 nm grid, towards zero."""
     return int(value * 200 + 1e-6) / 200 if value >= 0 else -grid(-value)
 
 
@@ -144,12 +144,12 @@ class Device:
         return self.gates[k]
 
 
-unit_height = TAIL_W / TAIL_FINGERS
-switch_height = SWITCH_W / SWITCH_FINGERS
 def device_width(width, length, fingers):
     return nmos(width, length, fingers).bbox().width() / 1000
 
 
+tail_finger = TAIL_W / TAIL_FINGERS
+switch_finger = SWITCH_W / SWITCH_FINGERS
 tail_width = device_width(TAIL_W, TAIL_L, TAIL_FINGERS)
 switch_width = device_width(SWITCH_W, SWITCH_L, SWITCH_FINGERS)
 
@@ -159,10 +159,10 @@ PTAP = (0.20, 0.50)
 VTAIL = (0.82, 1.18)
 TAIL_Y = 1.45
 STRAP = (TAIL_Y + 0.25, TAIL_Y + 0.85)
-tail_top = TAIL_Y + unit_height
+tail_top = TAIL_Y + tail_finger
 BAR = (tail_top + 0.35, tail_top + 0.75)
 SWITCH_Y = BAR[1] + 0.9
-switch_top = SWITCH_Y + switch_height
+switch_top = SWITCH_Y + switch_finger
 GATE = (switch_top + 0.36, switch_top + 0.66)
 LOW_GATE = (SWITCH_Y - 0.66, SWITCH_Y - 0.36)
 LINE_WIDTH = 0.8
@@ -224,7 +224,7 @@ def extend(cell, device, k, y1, y2):
 
 
 def switch_gate(cell, device, contact_strip, bar, fingers=None, side="top", cut=True):
-    """Poly bar over the chosen fingers and a contact over a source strip beside them."""
+    """Poly bar over the chosen fingers, with a contact above or below the given strip."""
     fingers = fingers if fingers is not None else range(device.fingers)
     centre = device.centre(contact_strip)
     lefts = [device.gate(k)[0] for k in fingers] + [centre - 0.15]
@@ -274,7 +274,8 @@ def unit_cell(name, dummy=False):
         for k in (0, TAIL_FINGERS):
             extend(cell, tail, k, tail.top, BAR[1])
 
-    # MID sits between the I pair and the Q pair, the same distance from in and from qn
+    # SWITCHES
+    # mid sits between the I pair and the Q pair, as far from in as from qn.
     start = (SLOT_WIDTH - switch_row) / 2
     positions = {"ip": start, "in": start + SWITCH_PITCH, "mid": start + SWITCH_PITCH + MID_GAP,
                  "qn": start + SWITCH_PITCH + 2 * MID_GAP, "qp": start + 2 * SWITCH_PITCH + 2 * MID_GAP}
@@ -306,7 +307,7 @@ def unit_cell(name, dummy=False):
 # diffusion. Pairs that share a drain strip cannot take mirror-image tracks, and g_mid rises
 # on Metal4 beside them.
 def switch_group(cell, x, weight):
-    """The five switches of one binary cell; returns the device, its gate tracks and drains."""
+    """The five switches of one binary cell; returns the device and its gate contacts."""
     width, fingers = binary_switch(weight)
     device = Device(cell, 5 * width, SWITCH_L, 5 * fingers, x, SWITCH_Y)
     if fingers == 1:
@@ -340,11 +341,11 @@ def binary_cell():
     ptap(cell, 0.0, SLOT_WIDTH)
     rtn_stacks(cell, 0.4, SLOT_WIDTH - 0.4)
     x = (SLOT_WIDTH - binary_tails) / 2
-    t16 = Device(cell, 2 * unit_height, TAIL_L, 2, x, TAIL_Y)
-    t8 = Device(cell, unit_height, TAIL_L, 1, t16.right + 0.3, TAIL_Y)
-    t4 = Device(cell, grid(unit_height / 2), TAIL_L, 1, t8.right + 0.3, TAIL_Y)
-    t2 = Device(cell, grid(unit_height / 4), TAIL_L, 1, t4.x, t4.top + 0.3)
-    t1 = Device(cell, grid(unit_height / 8), TAIL_L, 1, t4.x, t2.top + 0.3)
+    t16 = Device(cell, 2 * tail_finger, TAIL_L, 2, x, TAIL_Y)
+    t8 = Device(cell, tail_finger, TAIL_L, 1, t16.right + 0.3, TAIL_Y)
+    t4 = Device(cell, grid(tail_finger / 2), TAIL_L, 1, t8.right + 0.3, TAIL_Y)
+    t2 = Device(cell, grid(tail_finger / 4), TAIL_L, 1, t4.x, t4.top + 0.3)
+    t1 = Device(cell, grid(tail_finger / 8), TAIL_L, 1, t4.x, t2.top + 0.3)
     assert t1.top <= tail_top + 1e-6
 
     # VTAIL
@@ -515,11 +516,11 @@ for net in STRAP_NETS:
     label(top, "Metal3", net, x1, high - 1.0, x2, high)
 
 # GATE WIRES
-# Each phase switch has two track positions half a micron either side of its gate contact. The
-# middle row's wires pass over the bottom row on the positions that the bottom row leaves free,
-# which gives every I wire and its Q twin mirror-image neighbours (ip, in, qn, qp both ways).
+# Each switch has two track positions, one either side of its gate contact. The middle row's
+# wires pass over the bottom row on the positions that the bottom row leaves free, which gives
+# every I wire and its Q twin mirror-image neighbours (ip, in, qn, qp both ways). g_mid runs on
+# Metal4.
 SIDE = {"ip": -1, "in": -1, "qn": 1, "qp": 1, "mid": -1}
-MID_METAL = os.environ.get("MID_METAL", "Metal4")
 wire_lengths = {}
 openings = []
 
@@ -545,7 +546,7 @@ for slot, index in cell_at.items():
     passing = not up and row < ROWS - 1
     for net, centre in unit_tracks.items():
         side = SIDE[net] * (-1 if passing else 1)
-        gate_wire(f"g_{net}{index}", MID_METAL if net == "mid" else "Metal3",
+        gate_wire(f"g_{net}{index}", "Metal4" if net == "mid" else "Metal3",
                   slot_x(column) + centre + side * TRACK_OFFSET, level(row, (GATE[0] + GATE[1]) / 2), up)
 for name, metal, x, y in binary_tracks:
     gate_wire(name, metal, slot_x(BINARY_SLOT[1]) + x, level(BINARY_SLOT[0], y), BINARY_SLOT[0] in UP_ROWS,
@@ -570,14 +571,13 @@ for row in range(0, ROWS + 1):
         x = grid(slot_x(column))
         holes.append((x - HOLE / 2, y - HOLE / 2, x + HOLE / 2, y + HOLE / 2))
 
-# Metal5 is opened over every Metal4 g_mid wire of the units, which keeps that wire's
-# capacitance near that of a Metal3 wire.
-
 
 def region(boxes):
     return pya.Region([pya.Box(*[dbu(value) for value in box]) for box in boxes])
 
 
+# Metal5 is opened over every Metal4 g_mid wire of the units, which keeps that wire's
+# capacitance near that of a Metal3 wire.
 voids = {"Metal5": holes + openings, "TopMetal1": holes}
 for name, boxes in voids.items():
     top.shapes(layer[name]).insert(region([plane]) - region(boxes))
