@@ -172,5 +172,47 @@ at commit ce245e6, which runs every row on the clean copy first. Both runs took 
 helper/circuit (f977438), because this branch still has the bias of the old unit. With this
 branch's own bias the units carry 586 uA and the mismatch reads 0.280%.
 
-The tail drain of unit 0 carries the label xcell0_drain on Metal1, so the whole-core benches'
-probe v(xdut.xarray.xcell0.drain) resolves on the extracted array, under a layout fault too.
+Whole core on the extracted array
+---------------------------------
+
+``signoff/mondra.toml`` gives dac_array its layout with parasitics "c", so every whole-core bench
+simulates the extracted array. We ran the fullscale bench at tt once on it and once with
+``--schematic`` (``signoff sim signoff/mondra.toml fullscale --corner tt --samples 0 -j 1``, commit
+403c84c, tail_bias from helper/circuit f977438). The schematic run has no wire load on the array,
+since its estimated capacitors are gone from ``circuits/dac_array.spice``. The cell driver's own
+4 fF a gate stands for the wire from the driver to the array edge in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - fund_i_ma
+     - 7.120
+     - 7.295
+   * - fund_q_ma
+     - 6.983
+     - 7.033
+   * - skew_deg
+     - 2.10
+     - 1.70
+   * - power_mw
+     - 26.81
+     - 27.64
+   * - pulse_width_ps
+     - 248.6
+     - 252.9
+   * - drain_excursion_mv
+     - 108.3
+     - 113.6
+
+The drawn gate wires add 0.83 mW. Their slower edges widen unit 0's current pulse by 4 ps, which
+raises the I fundamental by 2.5%.
+
+On the extracted array, signoff names unit 0's tail drain xcell0_drain (the tail drain of unit 0
+also carries that label on Metal1). It rewrites a probe v(xarray.xcell0.drain) in a deck that
+places the array itself, but not v(xdut.xarray.xcell0.drain) in the whole-core decks, where the
+array sits inside the schematic core. The fullscale and carrier_1g8 benches therefore stop with
+"no such vector xdut.xarray.xcell0.drain" on the extracted array. The extracted figures above
+come from a copy whose fullscale deck and measurement read v(xdut.xarray.xcell0_drain) instead.
