@@ -169,8 +169,9 @@ capacitance extraction, the unit_mismatch row, the drop row and the planted faul
 DRC, LVS and extraction are from ``signoff run signoff/dac_array.toml -j 3`` at commit e3a8254,
 and the three rows and the fault from ``signoff run signoff/dac_array.toml -j 3 --only faults``
 at commit ce245e6, which runs every row on the clean copy first. Both runs took tail_bias from
-helper/circuit (f977438), because this branch still has the bias of the old unit. With this
-branch's own bias the units carry 586 uA and the mismatch reads 0.280%.
+helper/circuit (f977438), because this branch still has the bias of the old unit. On this
+branch's own bias the units carry 586 uA, and ``signoff run signoff/dac_array.toml -j 3`` at
+commit c8191d1 ends in SIGNOFF PASS with a mismatch of 0.283%.
 
 Whole core on the extracted array
 ---------------------------------
