@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCHES := fullscale unit_match rout noise cancel_tone carrier_1g8
 BLOCKS := lo_divider lo_driver cell_driver lo_path
 
-.PHONY: test unit sign-off cancel stimulus blocks unit-match-cold noise-guard plots timing $(BENCHES)
+.PHONY: test unit sign-off cancel stimulus blocks unit-match-cold skew-mismatch noise-guard plots timing $(BENCHES)
 
 # TESTS
 test: unit sign-off
@@ -36,6 +36,11 @@ noise-guard:
 # The row is judged at tt; this records the cold figure, where the tails have the least overdrive.
 unit-match-cold:
 	signoff sim $(CONFIG) unit_match --corner ss_cold --samples 30
+
+# SKEW OVER MISMATCH AT THE EXTREME CORNERS
+# The row is judged at tt; this records the six samples at ss_cold and ff_hot.
+skew-mismatch:
+	signoff sim $(CONFIG) fullscale --corner ss_cold,ff_hot --samples 6
 
 # BLOCK TESTBENCHES
 blocks:

@@ -8,7 +8,6 @@ fullscale: I-only and Q-only at full scale
 .param t_clock=0 t_stop=1 t_reset=0.30n t_load1=0.9n t_load2=20n
 .param code_i=1023 code_q=0 negative_i=0 negative_q=0
 
-.options method=gear reltol=1e-4
 .save i(vprobe_p) i(vprobe_n) v(lo_tx0) v(xdut.xarray.xcell0.drain) v(xdut.g_ip0) v(xdut.g_qp0) v(xdut.g_mid0) i(vsupply) i(vcentre)
 
 .control

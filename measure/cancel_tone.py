@@ -26,37 +26,25 @@ BODY = """.include {root}/benches/frontend.inc
 .param t_clock=0 t_stop=1 t_reset=0.30n t_load1=0.9n t_load2=20n
 .param code_i={code_i} code_q={code_q} negative_i={negative_i} negative_q={negative_q}
 
-.options method=gear reltol=1e-4
 .save v(outp_fe) v(outn_fe) v(lo_tx0)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-{runs}
+tran 2p {stop} 0 5p
+wrdata {name}.txt v(outp_fe) v(outn_fe) v(lo_tx0)
 .endc
 .end
 """
 
-RUN = """alterparam code_i={code_i}
-alterparam code_q={code_q}
-alterparam negative_i={negative_i}
-alterparam negative_q={negative_q}
-reset
-tran 2p {stop} 0 5p
-wrdata {name}.txt v(outp_fe) v(outn_fe) v(lo_tx0)"""
 
-
-def deck(environment, title, runs):
-    """One deck that runs each (name, code_i, code_q) in turn and writes its receiver voltage."""
-    first = runs[0]
-    lines = []
-    for name, code_i, code_q in runs:
-        lines.append(RUN.format(code_i=abs(code_i), code_q=abs(code_q), negative_i=int(code_i < 0),
-                                negative_q=int(code_q < 0), stop=STOP, name=name))
-    body = BODY.format(root=ngspice.ROOT, amplitude=TONE_AMPLITUDE, phase=TONE_PHASE, code_i=abs(first[1]),
-                       code_q=abs(first[2]), negative_i=int(first[1] < 0), negative_q=int(first[2] < 0),
-                       runs="\n".join(lines))
+def deck(environment, title, name, code):
+    """A deck that runs one signed code (code_i, code_q) and writes its receiver voltage to NAME.txt."""
+    code_i, code_q = code
+    body = BODY.format(root=ngspice.ROOT, amplitude=TONE_AMPLITUDE, phase=TONE_PHASE, code_i=abs(code_i),
+                       code_q=abs(code_q), negative_i=int(code_i < 0), negative_q=int(code_q < 0), stop=STOP,
+                       name=name)
     return environment.deck(title, body)
 
 
@@ -90,7 +78,9 @@ def main():
     try:
         environment = ngspice.Environment()
         folder = environment.folder
-        ngspice.run(folder, "calibration", deck(environment, "cancel_tone: leakage and calibration runs", CALIBRATION))
+        # CALIBRATION
+        ngspice.run_side_by_side(folder, [(name, deck(environment, f"cancel_tone: {name} calibration", name, code))
+                                          for name, *code in CALIBRATION])
         measured = {name: receiver_phasor(folder, name, environment.vdd) for name, _, _ in CALIBRATION}
         leakage = measured["leakage"]
         constellation = Constellation(measured["i_only"] - leakage, measured["q_only"] - leakage,
@@ -98,12 +88,12 @@ def main():
 
         # FIRST CODE
         first = constellation.nearest(-leakage)
-        ngspice.run(folder, "first", deck(environment, "cancel_tone: nearest code", [("first", *first)]))
+        ngspice.run(folder, "first", deck(environment, "cancel_tone: nearest code", "first", first))
         first_residual = receiver_phasor(folder, "first", environment.vdd)
 
         # ONE CORRECTION FROM THE MEASURED RESIDUAL
         final = refined_code(constellation, first, first_residual)
-        ngspice.run(folder, "cancelled", deck(environment, "cancel_tone: corrected code", [("cancelled", *final)]))
+        ngspice.run(folder, "cancelled", deck(environment, "cancel_tone: corrected code", "cancelled", final))
         residual = receiver_phasor(folder, "cancelled", environment.vdd)
     except MeasurementError as error:
         print(f"cancel_tone: {error}", file=sys.stderr)

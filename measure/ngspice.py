@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from measure.waveform import MeasurementError
@@ -63,3 +64,25 @@ def run(folder, name, text):
     if result.returncode != 0:
         raise MeasurementError(f"{name}: ngspice exited with {result.returncode} (see {log})")
     return output
+
+
+def run_side_by_side(folder, decks):
+    """Runs each (name, text) of decks as its own ngspice process at once; any failed run raises.
+
+    MONDRA_NGSPICE_JOBS caps how many run at once, for a machine shared with other work.
+    """
+    jobs = int(os.environ.get("MONDRA_NGSPICE_JOBS", len(decks)))
+    if jobs < 1:
+        raise MeasurementError(f"MONDRA_NGSPICE_JOBS is {jobs}")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(run, folder, name, text) for name, text in decks]
+    failures = []
+    logs = []
+    for future in futures:
+        try:
+            logs.append(future.result())
+        except MeasurementError as error:
+            failures.append(str(error))
+    if failures:
+        raise MeasurementError("; ".join(failures))
+    return logs

@@ -35,9 +35,60 @@ def test_deck_carries_signs_and_magnitudes():
     class Stub:
         def deck(self, title, body):
             return title + "\n" + body
-    text = cancel_tone.deck(Stub(), "title", [("cancelled", -700, 35)])
-    assert "alterparam code_i=700" in text and "alterparam negative_i=1" in text
-    assert "alterparam code_q=35" in text and "alterparam negative_q=0" in text
+    text = cancel_tone.deck(Stub(), "title", "cancelled", (-700, 35))
+    assert ".param code_i=700 code_q=35 negative_i=1 negative_q=0" in text
+    assert "wrdata cancelled.txt" in text
+    assert text.count("tran ") == 1
+
+
+class Bench:
+    """Stands in for signoff's environment; its decks name the run and its codes."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.vdd = VDD
+
+    def deck(self, title, body):
+        return title + "\n" + body
+
+
+def fake_ngspice(started, fail=None, dac=(3.0e-3, -2.9e-3j)):
+    """A stand-in for ngspice.run: writes the receiver voltage of a linear DAC and a fixed leakage."""
+    leakage = 0.1 * np.exp(1j * math.radians(40))
+    i_full, q_full = dac
+
+    def run(folder, name, text):
+        started.append(name)
+        if name == fail:
+            raise MeasurementError(f"{name}: timestep too small")
+        line = next(line for line in text.splitlines() if line.startswith(".param code_i="))
+        values = dict(item.split("=") for item in line[len(".param "):].split())
+        code_i = int(values["code_i"]) * (-1 if values["negative_i"] == "1" else 1)
+        code_q = int(values["code_q"]) * (-1 if values["negative_q"] == "1" else 1)
+        total = leakage + 50 * (code_i * i_full + code_q * q_full) / 1023
+        receiver_run(folder / f"{name}.txt", abs(total), math.degrees(np.angle(total)))
+        return ""
+    return run
+
+
+def test_calibration_runs_side_by_side(tmp_path, monkeypatch, capsys):
+    started = []
+    monkeypatch.setattr(cancel_tone.ngspice, "Environment", lambda: Bench(tmp_path))
+    monkeypatch.setattr(cancel_tone.ngspice, "run", fake_ngspice(started))
+    assert cancel_tone.main() == 0
+    assert sorted(started[:4]) == ["both", "i_only", "leakage", "q_only"]
+    assert started[4:] == ["first", "cancelled"]
+    printed = capsys.readouterr().out
+    # a linear DAC cancels to within the nearest code at the first pass
+    assert float(printed.split("first_cancellation_db = ")[1].split()[0]) > 50
+
+
+def test_failed_calibration_run_fails_the_bench(tmp_path, monkeypatch):
+    started = []
+    monkeypatch.setattr(cancel_tone.ngspice, "Environment", lambda: Bench(tmp_path))
+    monkeypatch.setattr(cancel_tone.ngspice, "run", fake_ngspice(started, fail="q_only"))
+    assert cancel_tone.main() == 1
+    assert "first" not in started
 
 
 RAW = """Title: held
