@@ -16,22 +16,21 @@ CELLS = 36
 
 # CLOCK STOP
 # The clock stops in the middle of a ph0 pulse, with ck_p held high.
-STOP_TIME = 2.6e-9
+STOP_TIME = "3.6n"
 STOP_LEVEL = 1
-HELD_FOR = 0.5e-9
 
 HOLD = """.include {root}/benches/frontend.inc
 .include {root}/benches/stimulus.inc
 .include {root}/benches/core.inc
 
 .param fc=1e9 cout_typ=240f r_load=50 r_step=0 t_step=1 tone_amp=0 tone_phase=0
-.param t_clock=0 t_stop={stop:.4g} t_reset=0.30n t_load1=0.9n t_load2=20n
+.param t_clock=0 t_stop={stop} t_reset=0.30n t_load1=0.9n t_load2=20n
 .param code_i=1023 code_q=0 negative_i=0 negative_q=0
 
 .control
 set num_threads=1
 set filetype=ascii
-tran 5p {end:.4g} {save:.4g} 20p
+tran 5p 4.6n 4.59n 20p
 write held.raw
 .endc
 .end
@@ -136,8 +135,7 @@ def main():
         environment = ngspice.Environment()
         folder = environment.folder
         ngspice.run(folder, "hold", environment.deck("noise: clock stopped to hold a phase",
-                                                     HOLD.format(root=ngspice.ROOT, stop=stop, end=stop + HELD_FOR,
-                                                                 save=stop + HELD_FOR - 10e-12)))
+                                                     HOLD.format(root=ngspice.ROOT, stop=stop)))
         (folder / "held.nodeset").write_text(nodeset_lines(read_last_point(folder / "held.raw")))
         vdd = environment.vdd
         log = ngspice.run(folder, "noise", environment.deck(
