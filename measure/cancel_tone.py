@@ -26,6 +26,9 @@ BODY = """.include {root}/benches/frontend.inc
 .param t_clock=0 t_stop=1 t_reset=0.30n t_load1=0.9n t_load2=20n
 .param code_i={code_i} code_q={code_q} negative_i={negative_i} negative_q={negative_q}
 
+* The cancelled residual lies within an LSB of the code grid, and at reltol 1e-3 the chosen code
+* moved by one or two LSB and the figure by 5 dB, so this bench keeps 1e-4.
+.options method=gear reltol=1e-4
 .save v(outp_fe) v(outn_fe) v(lo_tx0)
 
 .control

@@ -39,6 +39,7 @@ def test_deck_carries_signs_and_magnitudes():
     assert ".param code_i=700 code_q=35 negative_i=1 negative_q=0" in text
     assert "wrdata cancelled.txt" in text
     assert text.count("tran ") == 1
+    assert ".options method=gear reltol=1e-4" in text
 
 
 class Bench:
