@@ -1,0 +1,189 @@
+Run time
+========
+
+signoff runs the benches of every corner side by side, so the wall time of the spec check is set
+by the total CPU time of all transients and by the longest chain of transients in one bench at one
+corner. The clean-clone CI run before this change took 67 minutes on 8 cores, 55 of them for the
+spec check and 9 for the planted noise fault, which runs after it. Its longest chain was
+cancel_tone, six 6 ns transients one after another at each corner.
+
+Solver
+------
+
+Every simulation now runs gear at reltol 1e-3, set once in the [spice] options of
+signoff/mondra.toml. The decks no longer carry their own copy, except two:
+
+- cancel_tone keeps reltol 1e-4. Its final residual lies within an LSB of the code grid, so a
+  small change in the calibration moves the chosen code by one or two LSB and the figure by
+  several dB. At reltol 1e-3 it read 58.5 dB at tt (53.4 dB at 1e-4) and 50.0 dB at ss_cold
+  (52.7 dB), both more than a tenth of the margin away.
+- rout keeps reltol 1e-4. Its resistance comes from the small change of the port phasors between
+  the two loads, and at reltol 1e-3 it read 4733 ohm at ff_hot against 4345 ohm, which is more
+  than a tenth of the margin (334 ohm).
+
+We tried a larger largest step on the fullscale deck at tt (10 ps and 20 ps in place of 5 ps).
+Neither was faster at reltol 1e-3, and the power moved by 0.05 and 0.07 mW, so the step stays at
+5 ps. KLU is not used. It gained 5% on one transient, breaks .noise, and [spice] applies to the
+noise bench too.
+
+Benches
+-------
+
+- cancel_tone writes each calibration run (leakage, I-only, Q-only and I = Q) as its own deck
+  and runs the four as separate ngspice processes side by side, one thread each. Its chain is
+  three transients (the slowest calibration, the nearest code and the corrected code). A failed
+  run in any of them fails the bench. MONDRA_NGSPICE_JOBS caps how many run at once on a shared
+  machine, and our own runs below used 3.
+- code_step takes its second load three LO cycles after the first (3.9 ns) and ends at 8.8 ns in
+  place of 12.8 ns. Code B reaches the gates at about 5.8 ns at ss_cold, so three LO cycles of
+  code B are still checked. The count of checked slots fell from 41 to 25 or 26, against a floor
+  of 20 below which the bench gives no figure.
+- fullscale, rout, noise and carrier_1g8 keep their lengths and windows. Their windows start at
+  the first lo_tx0 edge after 3.2 ns, and the I bits reach the switches at about 2.75 ns at
+  ss_cold, so no earlier window is settled.
+- The noise bench's clock stop was tried one LO cycle earlier (2.6 ns, held 0.5 ns). At ss_cold
+  strobe_i is open from 2.52 to 2.75 ns, and the held state carried no pin current, so the bench
+  gave no figure. The stop stays at 3.6 ns and the hold at 4.6 ns. The planted fault's run
+  (make noise-guard) is shorter through the solver alone.
+- The benches are listed in mondra.toml with the longest chain first.
+
+Figures before and after
+------------------------
+
+Before is the last clean-clone CI run at reltol 1e-4 (README), on the same circuit. After is
+`signoff sim signoff/mondra.toml BENCH --corner C` on this branch (decks and settings of commit
+825cd85, fullscale with --samples 0 and once with its six samples at tt). The cancel_tone run at
+tt took reltol 1e-4 from [spice] instead of from its deck. The power before is also given from a
+fullscale run at reltol 1e-4 beside the run at 1e-3, because the README rounds it to 0.1 mW and
+the row allows a move of 0.01 mW.
+
+============================== ======== ============ ============ ================
+Row                            Corner   Before       After        Tenth of margin
+============================== ======== ============ ============ ================
+fullscale_fundamental (mA)     tt       7.39         7.387        0.139
+fullscale_fundamental (mA)     ss_cold  6.80         6.799        0.080
+fullscale_fundamental (mA)     ff_hot   7.08         7.071        0.108
+quadrature_skew (deg)          tt       1.54         1.567        0.346
+quadrature_skew (deg)          ss_cold  3.85         3.869        0.115
+quadrature_skew (deg)          ff_hot   1.06         1.076        0.394
+quadrature_skew_mismatch (deg) tt       0.93 to 2.73 0.98 to 2.77 0.227
+unit_mismatch (%)              tt       0.17         0.175        0.033
+output_resistance (ohm)        tt       5652         5636         465
+output_resistance (ohm)        ss_cold  6396         6396         540
+output_resistance (ohm)        ff_hot   4345         4345         335
+output_capacitance (fF)        tt       246          246.5        stretch
+output_capacitance (fF)        ss_cold  254          253.9        stretch
+output_capacitance (fF)        ff_hot   246          245.9        stretch
+output_noise (pA/rtHz)         tt       19.6         19.63        1.04
+output_noise (pA/rtHz)         ss_cold  19.2         19.16        1.08
+output_noise (pA/rtHz)         ff_hot   20.1         20.10        0.99
+power (mW)                     tt       27.9, 27.916 27.923       0.010
+tone_cancellation (dB)         tt       53.4         53.39        0.84
+tone_cancellation (dB)         ss_cold  52.7         52.66        1.27
+tone_cancellation (dB)         ff_hot   61.7         61.75        2.17
+code_step_slots                tt       0            0            0
+code_step_slots                ss_cold  18 of 41     8 of 25      open
+code_step_slots                ff_hot   0            0            0
+code_step_pulses               tt       0            0            0
+code_step_pulses               ss_cold  2            2            open
+code_step_pulses               ff_hot   0            0            0
+carrier_1g8 (mA)               ss_cold  0.0          0.0          stretch
+============================== ======== ============ ============ ================
+
+Notes on the table:
+
+- The rout figures are at reltol 1e-4 in both columns. The 16 ohm at tt is a difference between
+  the CI run and ours at the same settings, which we did not trace.
+- The first-pass cancellation, which is printed and has no limit, read 33.8, 30.9 and 38.8 dB
+  (34.0, 30.9 and 38.8 dB before).
+- code_step at ss_cold counts slots, so the shorter run finds fewer wrong ones. The 12.8 ns run
+  at reltol 1e-3 gave 18 of 41 and 2 pulses, exactly the CI figures, so the solver does not move
+  them. The row is open at ss_cold.
+- The 1e-4 run beside the power run gave 7.392 mA and 1.538 degrees at tt, so the fundamental
+  moved by 0.006 mA and the skew by 0.03 degrees at reltol 1e-3.
+
+Wall time of each bench
+-----------------------
+
+Our own runs, at most three of our simulations at once on the shared 8-core machine. The last
+column counts the ngspice processes on the machine during the run, this one included, averaged
+over samples every 15 s. CPU is the ngspice CPU time.
+
+=========== ======= ====== ======== =========== ==================
+Bench       Corner  reltol Wall (s) CPU (s)     ngspice on machine
+=========== ======= ====== ======== =========== ==================
+fullscale   tt      1e-3   251      not sampled 2 to 5
+fullscale   ss_cold 1e-3   403      385         up to 9
+fullscale   ff_hot  1e-3   312      274         8.8
+fullscale   tt, 1+6 1e-3   1058     2468        6.1
+unit_match  tt      1e-3   471      not sampled 3
+rout        tt      1e-4   296      279         5.6
+rout        ss_cold 1e-4   366      354         4.1
+rout        ff_hot  1e-4   286      274         5.7
+noise       tt      1e-3   101      86          8.0
+noise       ss_cold 1e-3   128      not sampled not recorded
+noise       ff_hot  1e-3   126      103         8.0
+code_step   tt      1e-3   292      247         8.9
+code_step   ss_cold 1e-3   314      not sampled not recorded
+code_step   ff_hot  1e-3   251      236         7.5
+carrier_1g8 ss_cold 1e-3   125      118         5.4
+cancel_tone tt      1e-4   1124     1485        6.3
+cancel_tone ss_cold 1e-4   1197     1682        5.0
+cancel_tone ff_hot  1e-4   1250     1743        6.5
+=========== ======= ====== ======== =========== ==================
+
+fullscale with samples ran seven decks, three at a time. unit_match ran its 30 samples one after
+another. cancel_tone ran three calibrations at a time and the fourth when one had finished, so
+its chain here was four transients. With all four at once its chain is the slowest calibration
+plus two runs, about 875 s at tt, 870 s at ss_cold and 940 s at ff_hot from the times above.
+
+CI estimate
+-----------
+
+The CPU time of every transient in the spec check, from the CPU column above at light load, is
+165 CPU-minutes, against 223 before (the old settings scaled from the same runs: reltol 1e-4 is
+1.8 times slower on the fullscale deck, and code_step was 12.8 ns). Spread over 8 cores that is
+21 minutes at best. We modelled the run as the benches in file order, at most 8, 16 or any number
+of jobs at once, sharing the 8 cores evenly:
+
+============================================ ========= ============ ==============
+Settings                                     CPU (min) Model (min)  Estimate (min)
+============================================ ========= ============ ==============
+Before (reltol 1e-4, six-transient chain)    223       38 to 41     55 measured
+This branch                                  165       21 to 27     29 to 38
+This branch with cancel_tone at reltol 1e-3  135       17 to 21     24 to 29
+============================================ ========= ============ ==============
+
+The model gives 38 to 41 minutes for the old settings where CI took 55, because the CPU time of
+a run grows with the load (the nominal fullscale run at tt took 251 s beside two to four other
+simulations and 318 CPU seconds beside about eight). The estimate therefore scales the model by 1.4. The planted
+fault then adds the noise bench at tt alone, about 2 minutes at reltol 1e-3 (9 before), and the
+set-up and the measurement tests about 2 minutes. The clean-clone .ci/run should take 33 to
+42 minutes on 8 cores with this branch, or 28 to 33 with cancel_tone at reltol 1e-3. The lower
+end needs signoff to start cancel_tone early, which we have not checked, and the upper end is
+the model with every job started at once.
+
+The cancel_tone chain is three transients at reltol 1e-4, 870 to 940 s at light load, so about
+20 minutes under the load of a full run. It stays below the CPU bound only if cancel_tone starts
+in the first few minutes of the run.
+
+What else could be cut
+----------------------
+
+The estimate leaves no room for the extracted array, whose extra capacitors slow every
+whole-core transient, nor for the model bench and the faults still to come. In order of what
+they save:
+
+- cancel_tone at reltol 1e-3 saves 30 CPU-minutes and 7 minutes of its chain at light load. Its
+  figure moves by more than a tenth of the margin at any change of the numerics, because it
+  depends on which code lies nearest. At reltol 1e-3 the first-pass cancellation moved by up to
+  0.7 dB and the chosen codes by one or two LSB. Judging that row by the code it picks, or
+  printing the residual in LSB beside the dB figure, would let this bench follow the others.
+- rout at reltol 3e-4 might hold a tenth of its margin at about two thirds of the 1e-4 time (not
+  tried). That saves at most 5 CPU-minutes.
+- The fullscale mismatch samples cost 25 CPU-minutes, a sixth of the total. Their count is set by
+  the locked specification.
+- unit_match costs 8 CPU-minutes for 30 samples of 31 operating points each.
+- If signoff starts more than 8 jobs at once, `signoff run -j 8` may start cancel_tone's chain
+  earlier. The model gains up to 6 minutes from it, but we have not seen how signoff orders its
+  jobs.
