@@ -27,8 +27,6 @@ HOLD = """.include {root}/benches/frontend.inc
 .param t_clock=0 t_stop={stop} t_reset=0.30n t_load1=0.9n t_load2=20n
 .param code_i=1023 code_q=0 negative_i=0 negative_q=0
 
-.options method=gear reltol=1e-4
-
 .control
 set num_threads=1
 set filetype=ascii
