@@ -8,14 +8,14 @@ fullscale: I-only and Q-only at full scale
 .param t_clock=0 t_stop=1 t_reset=0.30n t_load1=0.9n t_load2=20n
 .param code_i=1023 code_q=0 negative_i=0 negative_q=0
 
-.save i(vprobe_p) i(vprobe_n) v(lo_tx0) v(xdut.xarray.xcell0.drain) v(xdut.g_ip0) v(xdut.g_qp0) v(xdut.g_mid0) i(vsupply) i(vcentre)
+.save i(vprobe_p) i(vprobe_n) v(lo_tx0) v(xdut.xarray.drain0) v(xdut.g_ip0) v(xdut.g_qp0) v(xdut.g_mid0) i(vsupply) i(vcentre)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2p 6n 0 5p
-wrdata fullscale_i.txt i(vprobe_p) i(vprobe_n) v(lo_tx0) v(xdut.xarray.xcell0.drain) v(xdut.g_ip0) v(xdut.g_qp0) v(xdut.g_mid0) i(vsupply) i(vcentre)
+wrdata fullscale_i.txt i(vprobe_p) i(vprobe_n) v(lo_tx0) v(xdut.xarray.drain0) v(xdut.g_ip0) v(xdut.g_qp0) v(xdut.g_mid0) i(vsupply) i(vcentre)
 
 * The Q-only run releases reset at another clock phase and takes a second load, whose strobe power
 * is counted in the power figure.
@@ -25,6 +25,6 @@ alterparam t_reset=0.45n
 alterparam t_load2=3.9n
 reset
 tran 2p 6n 0 5p
-wrdata fullscale_q.txt i(vprobe_p) i(vprobe_n) v(lo_tx0) v(xdut.xarray.xcell0.drain) v(xdut.g_ip0) v(xdut.g_qp0) v(xdut.g_mid0) i(vsupply) i(vcentre)
+wrdata fullscale_q.txt i(vprobe_p) i(vprobe_n) v(lo_tx0) v(xdut.xarray.drain0) v(xdut.g_ip0) v(xdut.g_qp0) v(xdut.g_mid0) i(vsupply) i(vcentre)
 .endc
 .end

@@ -211,9 +211,10 @@ since its estimated capacitors are gone from ``circuits/dac_array.spice``. The c
 The drawn gate wires add 0.83 mW. Their slower edges widen unit 0's current pulse by 4 ps, which
 raises the I fundamental by 2.5%.
 
-On the extracted array, signoff names unit 0's tail drain xcell0_drain (the tail drain of unit 0
-also carries that label on Metal1). It rewrites a probe v(xarray.xcell0.drain) in a deck that
-places the array itself, but not v(xdut.xarray.xcell0.drain) in the whole-core decks, where the
-array sits inside the schematic core. The fullscale and carrier_1g8 benches therefore stop with
-"no such vector xdut.xarray.xcell0.drain" on the extracted array. The extracted figures above
-come from a copy whose fullscale deck and measurement read v(xdut.xarray.xcell0_drain) instead.
+Every cell's tail drain is a net of the array (drain0 to drain35), so whole-core benches probe
+unit 0's drain as v(xdut.xarray.drain0) on the schematic and on the extracted array alike. At
+first the drain was internal to the cell subcircuit, and signoff rewrote a probe
+v(xarray.xcell0.drain) in a deck that places the array itself but not
+v(xdut.xarray.xcell0.drain) in the whole-core decks, which then stopped with "no such vector"
+on the extracted array. The figures in the table above come from a copy whose decks read the
+extracted name.

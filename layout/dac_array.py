@@ -558,7 +558,7 @@ centre_row, centre_column = order[0]
 probe_y = span(centre_row, *BAR)
 probe_x = slot_x(centre_column) + SLOT_WIDTH / 2
 top.shapes(layout.layer(LAYERS["Metal1"], 25)).insert(
-    pya.Text("xcell0_drain", pya.Trans(dbu(probe_x), dbu(sum(probe_y) / 2))))
+    pya.Text("drain0", pya.Trans(dbu(probe_x), dbu(sum(probe_y) / 2))))
 
 # TAIL RETURN PLANES
 # Both planes have a 3 um hole at every inner slot corner, so no plate is wider than the 30 um
@@ -677,7 +677,7 @@ def extracted_shares(path):
             if len(fields) < 6 or fields[0][:1].upper() not in "XM" or fields[2] != "vtail":
                 continue
             ends = {fields[1], fields[3]}
-            drain = re.fullmatch(r"xcell(\d+)_drain", (ends - {"tail_rtn"}).pop()) if "tail_rtn" in ends else None
+            drain = re.fullmatch(r"drain(\d+)", (ends - {"tail_rtn"}).pop()) if "tail_rtn" in ends else None
             if drain is None:
                 raise ValueError(f"a tail on vtail outside any cell: {line.strip()}")
             values = {key: float(number) * (1e-6 if unit else 1.0) for key, number, unit in size.findall(line)}

@@ -9,7 +9,7 @@ import numpy as np
 from measure.waveform import (MeasurementError, crossings, phasor, read_wrdata, report, window_start,
                               wrap_degrees)
 
-NAMES = ["i(vprobe_p)", "i(vprobe_n)", "v(lo_tx0)", "v(xdut.xarray.xcell0.drain)", "v(xdut.g_ip0)", "v(xdut.g_qp0)",
+NAMES = ["i(vprobe_p)", "i(vprobe_n)", "v(lo_tx0)", "v(xdut.xarray.drain0)", "v(xdut.g_ip0)", "v(xdut.g_qp0)",
          "v(xdut.g_mid0)", "i(vsupply)", "i(vcentre)"]
 PERIOD = 1e-9
 WINDOW_AFTER = 3.2e-9
@@ -59,7 +59,7 @@ def run_figures(run, vdd, vct, period=PERIOD, after=WINDOW_AFTER):
         phase_gate = run["v(xdut.g_qp0)"]
     widths = handover_widths(time, phase_gate, run["v(xdut.g_mid0)"], start, stop, vdd)
 
-    drain = run["v(xdut.xarray.xcell0.drain)"][inside]
+    drain = run["v(xdut.xarray.drain0)"][inside]
     supply = -(run["i(vsupply)"] * vdd + run["i(vcentre)"] * vct)
     grid = np.linspace(start, stop, 4001)
     energy = integrate(np.interp(grid, time, supply), grid)

@@ -22,7 +22,7 @@ def synthetic_run(path, i_start, q_start=None, delay=0.0, drain_step=0.02, extra
         "i(vprobe_p)": -amplitude * pulse(time, start, PERIOD / 4),
         "i(vprobe_n)": -amplitude * pulse(time, start + PERIOD / 2, PERIOD / 4),
         "v(lo_tx0)": VDD * pulse(time, 0.6e-9, PERIOD / 4),
-        "v(xdut.xarray.xcell0.drain)": 0.55 + drain_step * pulse(time, start, 10e-12, edge=5e-12),
+        "v(xdut.xarray.drain0)": 0.55 + drain_step * pulse(time, start, 10e-12, edge=5e-12),
         "v(xdut.g_ip0)": VDD * pulse(time, start, gate_width, edge=30e-12),
         "v(xdut.g_qp0)": VDD * pulse(time, start, gate_width, edge=30e-12),
         "v(xdut.g_mid0)": VDD * (1 - pulse(time, start, gate_width, edge=30e-12)

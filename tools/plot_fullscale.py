@@ -28,7 +28,7 @@ def main(folder, output, vdd=1.2):
         axes[1].plot(t, run[name][inside], label=label)
     axes[1].set_ylabel("V")
     axes[1].legend(loc="upper right", fontsize=7)
-    axes[2].plot(t, run["v(xdut.xarray.xcell0.drain)"][inside])
+    axes[2].plot(t, run["v(xdut.xarray.drain0)"][inside])
     axes[2].set_ylabel("unit 0 tail drain (V)")
     axes[2].set_xlabel("time from lo_tx0 rising (ns)")
     for axis in axes:

@@ -15,7 +15,7 @@ timing: one 6 ns full-scale transient of the whole core
 .param code_i=1023 code_q=0 negative_i=0 negative_q=0
 
 .options method=gear reltol=1e-4
-.save i(vprobe_p) i(vprobe_n) v(lo_tx0) v(xdut.xarray.xcell0.drain) v(xdut.g_ip0) v(xdut.g_qp0) v(xdut.g_mid0) i(vsupply) i(vcentre)
+.save i(vprobe_p) i(vprobe_n) v(lo_tx0) v(xdut.xarray.drain0) v(xdut.g_ip0) v(xdut.g_qp0) v(xdut.g_mid0) i(vsupply) i(vcentre)
 
 .control
 set num_threads=1
