@@ -1,4 +1,5 @@
 CONFIG := signoff/mondra.toml
+ARRAY_CONFIG := signoff/dac_array.toml
 CORNER ?= tt
 BENCHES := fullscale unit_match rout noise cancel_tone carrier_1g8
 BLOCKS := lo_divider lo_driver cell_driver lo_path
@@ -12,8 +13,14 @@ test: unit sign-off
 unit:
 	python3 -m pytest -q tests
 
-sign-off:
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# The drawn array's own check is short, so it runs on two cores beside the whole core's, whose
+# longest chain leaves cores idle towards its end.
+sign-off: layout
+	@mkdir -p build; status=0; \
+	signoff run $(ARRAY_CONFIG) -j 2 > build/dac_array.signoff.log 2>&1 & array=$$!; \
+	signoff run $(CONFIG) || status=$$?; \
+	wait $$array || status=$$?; \
+	echo "== $(ARRAY_CONFIG)"; cat build/dac_array.signoff.log; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # MAIN JOB
