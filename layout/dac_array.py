@@ -1,9 +1,12 @@
 import math
 import os
-import re
+import sys
 
-import numpy
 import pya
+
+# KLayout runs this script with its own Python, which does not look beside the script.
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from tail_return import drawn_shares, extracted_shares, sheet_resistance, solve_sheet, worst_drop  # noqa: E402
 
 # UNIT SIZES
 TAIL_W = 40.0
@@ -597,100 +600,11 @@ cuts(top, "TopVia2", feed[0] + 0.5, feed[1] + 0.5, feed[2] - 0.5, feed[3] - 0.5)
 label(top, "TopMetal2", "tail_rtn", *feed)
 
 # TAIL RETURN DROP
-# The sheet resistances are the kit's typical ones from libs.tech/parasitics/itf/sg13g2_typ.itf.
 # Metal5 and TopMetal1 are solved as one sheet of both conductances, because the TopVia1 grid
 # ties them every 3 um.
-def sheet_resistance(name):
-    path = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf")
-    with open(path) as itf:
-        match = re.search(r"CONDUCTOR\s+" + name + r"\s*\{[^}]*RPSQ=([0-9.eE+-]+)", itf.read())
-    return float(match.group(1))
-
-
-def solve_sheet(sheets, plane, feed, sinks, step=0.5):
-    """Potential of stacked resistive sheets (ohm/sq and their voids) held at zero over the feed."""
-    nx = int(round((plane[2] - plane[0]) / step)) + 1
-    ny = int(round((plane[3] - plane[1]) / step)) + 1
-    xs = plane[0] + step * numpy.arange(nx)
-    ys = plane[1] + step * numpy.arange(ny)
-    fixed = ((xs[None, :] >= feed[0]) & (xs[None, :] <= feed[2])
-             & (ys[:, None] >= feed[1]) & (ys[:, None] <= feed[3]))
-    across_metal = numpy.zeros((ny, nx - 1))
-    along_metal = numpy.zeros((ny - 1, nx))
-    for resistance, boxes in sheets:
-        metal = numpy.ones((ny, nx), dtype=bool)
-        for x1, y1, x2, y2 in boxes:
-            metal &= ~((xs[None, :] > x1) & (xs[None, :] < x2) & (ys[:, None] > y1) & (ys[:, None] < y2))
-        across_metal += (metal[:, 1:] & metal[:, :-1]) / resistance
-        along_metal += (metal[1:, :] & metal[:-1, :]) / resistance
-    current = numpy.zeros((ny, nx))
-    nodes = []
-    for x, y, amps in sinks:
-        node = (int(round((y - plane[1]) / step)), int(round((x - plane[0]) / step)))
-        current[node] += amps
-        nodes.append(node)
-
-    def laplacian(v):
-        out = numpy.zeros_like(v)
-        across = (v[:, 1:] - v[:, :-1]) * across_metal
-        out[:, 1:] += across
-        out[:, :-1] -= across
-        along = (v[1:, :] - v[:-1, :]) * along_metal
-        out[1:, :] += along
-        out[:-1, :] -= along
-        out[fixed] = 0.0
-        return out
-
-    volts = numpy.zeros((ny, nx))
-    residual = current.copy()
-    residual[fixed] = 0.0
-    direction = residual.copy()
-    norm = numpy.sum(residual * residual)
-    for _ in range(20 * (nx + ny)):
-        applied = laplacian(direction)
-        alpha = norm / numpy.sum(direction * applied)
-        volts += alpha * direction
-        residual -= alpha * applied
-        new_norm = numpy.sum(residual * residual)
-        if new_norm < 1e-30 * max(1.0, numpy.sum(current * current)):
-            break
-        direction = residual + new_norm / norm * direction
-        norm = new_norm
-    else:
-        raise RuntimeError("tail_rtn sheet did not converge")
-    return [volts[node] for node in nodes]
-
-
-def drawn_shares():
-    shares = {index: 32.0 for index in range(31)}
-    shares.update({31 + index: float(weight) for index, weight in enumerate(BINARY)})
-    return shares
-
-
-def extracted_shares(path):
-    """W/L of the tails that the extraction found on each cell's drain."""
-    shares = {}
-    size = re.compile(r"\b([wl])=([0-9.eE+-]+)(u?)")
-    with open(path) as netlist:
-        for line in netlist:
-            fields = line.split()
-            if len(fields) < 6 or fields[0][:1].upper() not in "XM" or fields[2] != "vtail":
-                continue
-            ends = {fields[1], fields[3]}
-            drain = re.fullmatch(r"drain(\d+)", (ends - {"tail_rtn"}).pop()) if "tail_rtn" in ends else None
-            if drain is None:
-                raise ValueError(f"a tail on vtail outside any cell: {line.strip()}")
-            values = {key: float(number) * (1e-6 if unit else 1.0) for key, number, unit in size.findall(line)}
-            index = int(drain.group(1))
-            shares[index] = shares.get(index, 0.0) + values["w"] / values["l"]
-    if sorted(shares) != list(range(36)):
-        raise ValueError(f"{path} has tails for cells {sorted(shares)}, not 0 to 35")
-    return shares
-
-
 # The tail_rtn bench passes the extracted netlist, so the drop is that of the tails LVS found.
 netlist = os.environ.get("SIGNOFF_NETLIST")
-shares = extracted_shares(netlist) if netlist else drawn_shares()
+shares = extracted_shares(netlist, 31 + len(BINARY)) if netlist else drawn_shares(31, BINARY)
 amps = {index: TAIL_CURRENT_MA * 1e-3 * share / sum(shares.values()) for index, share in shares.items()}
 sinks, owners = [], []
 slots = {index: slot for slot, index in cell_at.items()}
@@ -704,7 +618,7 @@ per_unit = {}
 for owner, volts in zip(owners, potentials):
     if owner is not None:
         per_unit[owner] = per_unit.get(owner, 0.0) + volts / 2
-drop = max(per_unit.values()) - min(per_unit.values())
+drop = worst_drop(per_unit)
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)
