@@ -22,9 +22,12 @@ def read_capacitors(path):
     with open(path) as netlist:
         for line in netlist:
             fields = line.split()
-            if len(fields) >= 4 and fields[0][:1].upper() == "C":
-                first, second = sorted(fields[1:3])
-                pairs[first, second] += farads(fields[3]) * 1e15
+            if not fields or fields[0][:1].upper() != "C":
+                continue
+            if len(fields) < 4:
+                raise ValueError(f"capacitor without two nets and a value: {line.strip()}")
+            first, second = sorted(fields[1:3])
+            pairs[first, second] += farads(fields[3]) * 1e15
     if not pairs:
         raise ValueError(f"no capacitors in {path}")
     return pairs
