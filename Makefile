@@ -70,7 +70,9 @@ timing:
 
 # LAYOUT
 # The unit array is drawn by a script; its GDS is built, never committed.
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2
+# The kit's PCell library writes a scratch module under a fixed name in the temp folder, so
+# every run gets a temp folder of its own, or runs that start together race for that file.
+KLAYOUT = TMPDIR=$$(mktemp -d) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2
 
 layout:
 	@mkdir -p build/layout
