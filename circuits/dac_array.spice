@@ -2,12 +2,12 @@
 * The tail length sets the matching and the overdrive; the switches stay at minimum length
 * because their gate charge grows with L squared.
 .subckt dac_cell32 g_ip g_qp g_in g_qn g_mid vtail outp outn ct tail_rtn vss
-XMtail drain vtail tail_rtn vss sg13_lv_nmos w=26u l=4u ng=4 ad=4.94p as=6.89p pd=27.52u ps=41.12u  ; 104 um2 for 0.4% at the cold overdrive, Vov near 0.35 V hot
-XMsip outp g_ip drain vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u  ; min length, tail drain at 0.37 V at ss_cold
-XMsin outn g_in drain vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u  ; as ip
-XMsqp outp g_qp drain vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u  ; as ip
-XMsqn outn g_qn drain vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u  ; as ip
-XMsmid ct g_mid drain vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u  ; as ip, so the drain stays put at each handover
+XMtail drain vtail tail_rtn vss sg13_lv_nmos w=40u l=2.5u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u  ; 100 um2 for 0.26% at tt, and 80 mV less Vov than at 4 um, which the switches take as headroom
+XMsip outp g_ip drain vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u  ; half the gate charge of 12 um, with the tail drain 75 mV above Vdsat at ss_cold
+XMsin outn g_in drain vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u  ; as ip
+XMsqp outp g_qp drain vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u  ; as ip
+XMsqn outn g_qn drain vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u  ; as ip
+XMsmid ct g_mid drain vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u  ; as ip, so the drain stays put at each handover
 Cdrain drain vss 5f  ; wire estimate, tail drain to five switches
 .ends dac_cell32
 
@@ -16,52 +16,52 @@ Cdrain drain vss 5f  ; wire estimate, tail drain to five switches
 * tail drain sits at the unit's voltage. 16 and 8 LSB are two fingers and one finger of a unit
 * tail, and 4, 2 and 1 LSB are single narrow fingers on the 5 nm grid.
 .subckt dac_cell16 g_ip g_qp g_in g_qn g_mid vtail outp outn ct tail_rtn vss
-XMtail drain vtail tail_rtn vss sg13_lv_nmos w=13u l=4u ng=2 ad=2.47p as=4.42p pd=13.76u ps=27.36u  ; two unit fingers
-XMsip outp g_ip drain vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u  ; 16/32 of a unit switch
-XMsin outn g_in drain vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u  ; 16/32 of a unit switch
-XMsqp outp g_qp drain vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u  ; 16/32 of a unit switch
-XMsqn outn g_qn drain vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u  ; 16/32 of a unit switch
-XMsmid ct g_mid drain vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u  ; 16/32 of a unit switch
+XMtail drain vtail tail_rtn vss sg13_lv_nmos w=20u l=2.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u  ; two unit fingers
+XMsip outp g_ip drain vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; 16/32 of a unit switch
+XMsin outn g_in drain vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; 16/32 of a unit switch
+XMsqp outp g_qp drain vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; 16/32 of a unit switch
+XMsqn outn g_qn drain vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; 16/32 of a unit switch
+XMsmid ct g_mid drain vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; 16/32 of a unit switch
 Cdrain drain vss 5f  ; wire estimate, tail drain to five switches
 .ends dac_cell16
 
 .subckt dac_cell8 g_ip g_qp g_in g_qn g_mid vtail outp outn ct tail_rtn vss
-XMtail drain vtail tail_rtn vss sg13_lv_nmos w=6.5u l=4u ng=1 ad=2.21p as=2.21p pd=13.68u ps=13.68u  ; one unit finger
-XMsip outp g_ip drain vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; 8/32 of a unit switch
-XMsin outn g_in drain vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; 8/32 of a unit switch
-XMsqp outp g_qp drain vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; 8/32 of a unit switch
-XMsqn outn g_qn drain vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; 8/32 of a unit switch
-XMsmid ct g_mid drain vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; 8/32 of a unit switch
+XMtail drain vtail tail_rtn vss sg13_lv_nmos w=10u l=2.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  ; one unit finger
+XMsip outp g_ip drain vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; 8/32 of a unit switch
+XMsin outn g_in drain vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; 8/32 of a unit switch
+XMsqp outp g_qp drain vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; 8/32 of a unit switch
+XMsqn outn g_qn drain vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; 8/32 of a unit switch
+XMsmid ct g_mid drain vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; 8/32 of a unit switch
 Cdrain drain vss 5f  ; wire estimate, tail drain to five switches
 .ends dac_cell8
 
 .subckt dac_cell4 g_ip g_qp g_in g_qn g_mid vtail outp outn ct tail_rtn vss
-XMtail drain vtail tail_rtn vss sg13_lv_nmos w=3.25u l=4u ng=1 ad=1.105p as=1.105p pd=7.18u ps=7.18u  ; quarter finger
-XMsip outp g_ip drain vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; 4/32 of a unit switch
-XMsin outn g_in drain vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; 4/32 of a unit switch
-XMsqp outp g_qp drain vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; 4/32 of a unit switch
-XMsqn outn g_qn drain vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; 4/32 of a unit switch
-XMsmid ct g_mid drain vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; 4/32 of a unit switch
+XMtail drain vtail tail_rtn vss sg13_lv_nmos w=5u l=2.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; half finger
+XMsip outp g_ip drain vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; 4/32 of a unit switch
+XMsin outn g_in drain vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; 4/32 of a unit switch
+XMsqp outp g_qp drain vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; 4/32 of a unit switch
+XMsqn outn g_qn drain vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; 4/32 of a unit switch
+XMsmid ct g_mid drain vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; 4/32 of a unit switch
 Cdrain drain vss 5f  ; wire estimate, tail drain to five switches
 .ends dac_cell4
 
 .subckt dac_cell2 g_ip g_qp g_in g_qn g_mid vtail outp outn ct tail_rtn vss
-XMtail drain vtail tail_rtn vss sg13_lv_nmos w=1.625u l=4u ng=1 ad=0.5525p as=0.5525p pd=3.93u ps=3.93u  ; eighth finger
-XMsip outp g_ip drain vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; 2/32 of a unit switch
-XMsin outn g_in drain vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; 2/32 of a unit switch
-XMsqp outp g_qp drain vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; 2/32 of a unit switch
-XMsqn outn g_qn drain vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; 2/32 of a unit switch
-XMsmid ct g_mid drain vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; 2/32 of a unit switch
+XMtail drain vtail tail_rtn vss sg13_lv_nmos w=2.5u l=2.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u  ; quarter finger
+XMsip outp g_ip drain vss sg13_lv_nmos w=0.375u l=0.13u ng=1 ad=0.1275p as=0.1275p pd=1.43u ps=1.43u  ; 2/32 of a unit switch
+XMsin outn g_in drain vss sg13_lv_nmos w=0.375u l=0.13u ng=1 ad=0.1275p as=0.1275p pd=1.43u ps=1.43u  ; 2/32 of a unit switch
+XMsqp outp g_qp drain vss sg13_lv_nmos w=0.375u l=0.13u ng=1 ad=0.1275p as=0.1275p pd=1.43u ps=1.43u  ; 2/32 of a unit switch
+XMsqn outn g_qn drain vss sg13_lv_nmos w=0.375u l=0.13u ng=1 ad=0.1275p as=0.1275p pd=1.43u ps=1.43u  ; 2/32 of a unit switch
+XMsmid ct g_mid drain vss sg13_lv_nmos w=0.375u l=0.13u ng=1 ad=0.1275p as=0.1275p pd=1.43u ps=1.43u  ; 2/32 of a unit switch
 Cdrain drain vss 5f  ; wire estimate, tail drain to five switches
 .ends dac_cell2
 
 .subckt dac_cell1 g_ip g_qp g_in g_qn g_mid vtail outp outn ct tail_rtn vss
-XMtail drain vtail tail_rtn vss sg13_lv_nmos w=0.81u l=4u ng=1 ad=0.2754p as=0.2754p pd=2.3u ps=2.3u  ; sixteenth finger, 0.3% under on the grid
-XMsip outp g_ip drain vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u  ; 1/32 of a unit switch
-XMsin outn g_in drain vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u  ; 1/32 of a unit switch
-XMsqp outp g_qp drain vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u  ; 1/32 of a unit switch
-XMsqn outn g_qn drain vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u  ; 1/32 of a unit switch
-XMsmid ct g_mid drain vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u  ; 1/32 of a unit switch
+XMtail drain vtail tail_rtn vss sg13_lv_nmos w=1.25u l=2.5u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u  ; eighth finger
+XMsip outp g_ip drain vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u  ; 1/32 would be 0.19 um, where the narrow-width Vth rise takes the tail headroom
+XMsin outn g_in drain vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u  ; as ip
+XMsqp outp g_qp drain vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u  ; as ip
+XMsqn outn g_qn drain vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u  ; as ip
+XMsmid ct g_mid drain vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u  ; as ip
 Cdrain drain vss 5f  ; wire estimate, tail drain to five switches
 .ends dac_cell1
 
