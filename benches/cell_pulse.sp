@@ -82,13 +82,13 @@ Xarray
 Xbias iref vtail tail_rtn vdd_pin 0 tail_bias
 
 .options method=gear reltol=1e-4
-.save v(lo_ip) v(g_ip) v(g_mid) v(xarray.xcell0.drain) i(vprobe_p) i(vprobe_n) i(vprobe_ct)
+.save v(lo_ip) v(g_ip) v(g_in) v(g_mid) v(xarray.xcell0.drain) i(vprobe_p) i(vprobe_n) i(vprobe_ct)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2p 3.4n 0 2p
-wrdata cell_pulse.txt v(lo_ip) v(g_ip) v(g_mid) v(xarray.xcell0.drain) i(vprobe_p) i(vprobe_n) i(vprobe_ct)
+wrdata cell_pulse.txt v(lo_ip) v(g_ip) v(g_in) v(g_mid) v(xarray.xcell0.drain) i(vprobe_p) i(vprobe_n) i(vprobe_ct)
 .endc
 .end

@@ -1,10 +1,10 @@
 .subckt lo_last a y vdd vss
-XMn1 stage1 a vss vss sg13_lv_nmos w=7.6u l=0.13u ng=2 ad=1.444p as=2.584p pd=8.36u ps=16.56u ; fan-out 3, keeps 250 ps pulses at ss_cold
-XMp1 stage1 a vdd vdd sg13_lv_pmos w=15u l=0.13u ng=2 ad=2.85p as=5.1p pd=15.76u ps=31.56u ; 2:1 for equal edges
-XMn2 stage2 stage1 vss vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u ; fan-out 4
-XMp2 stage2 stage1 vdd vdd sg13_lv_pmos w=27u l=0.13u ng=6 ad=5.13p as=6.48p pd=29.28u ps=38.88u ; fan-out 4
-XMn3 y stage2 vss vss sg13_lv_nmos w=30u l=0.13u ng=8 ad=5.7p as=6.825p pd=33.04u ps=41.14u ; 270 fF line, sized down for power
-XMp3 y stage2 vdd vdd sg13_lv_pmos w=68u l=0.13u ng=10 ad=12.92p as=14.96p pd=71.8u ps=86u ; 270 fF line, sized down for power
+XMn1 stage1 a vss vss sg13_lv_nmos w=6.35u l=0.13u ng=2 ad=1.2065p as=2.159p pd=7.11u ps=14.06u ; fan-out 3, keeps 250 ps pulses at ss_cold
+XMp1 stage1 a vdd vdd sg13_lv_pmos w=12.55u l=0.13u ng=2 ad=2.3845p as=4.267p pd=13.31u ps=26.46u ; 2:1 for equal edges
+XMn2 stage2 stage1 vss vss sg13_lv_nmos w=8.4u l=0.13u ng=4 ad=1.596p as=2.226p pd=9.92u ps=14.72u ; fan-out 4
+XMp2 stage2 stage1 vdd vdd sg13_lv_pmos w=18.9u l=0.13u ng=6 ad=3.591p as=4.536p pd=21.18u ps=28.08u ; fan-out 4
+XMn3 y stage2 vss vss sg13_lv_nmos w=21u l=0.13u ng=8 ad=3.99p as=4.7775p pd=24.04u ps=29.89u ; line of 220 to 260 fF, sized down for power
+XMp3 y stage2 vdd vdd sg13_lv_pmos w=47.6u l=0.13u ng=10 ad=9.044p as=10.472p pd=51.4u ps=61.52u ; line of 220 to 260 fF, sized down for power
 .ends
 
 .subckt lo_load_reg clock d q vdd vss
@@ -84,14 +84,14 @@ XMpqn1_pass qn_b sel_q_b lo90_b vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.
 * MID GATES
 * NAND of the inverted phases, sized so each MID edge lines up with the mux output
 * edge that causes it. Two mirrored stacks give both inputs the same delay.
-XMpmid_i_0 ib_b lo0_b vdd vdd sg13_lv_pmos w=7.1u l=0.13u ng=1 ad=2.414p as=2.414p pd=14.88u ps=14.88u ; matches the mux falling edge
-XMpmid_i_180 ib_b lo180_b vdd vdd sg13_lv_pmos w=7.1u l=0.13u ng=1 ad=2.414p as=2.414p pd=14.88u ps=14.88u ; matches the mux falling edge
+XMpmid_i_0 ib_b lo0_b vdd vdd sg13_lv_pmos w=9.5u l=0.13u ng=1 ad=3.23p as=3.23p pd=19.68u ps=19.68u ; lo_ib falls with the lo_ip rise, not 14 to 19 ps after it
+XMpmid_i_180 ib_b lo180_b vdd vdd sg13_lv_pmos w=9.5u l=0.13u ng=1 ad=3.23p as=3.23p pd=19.68u ps=19.68u ; lo_ib falls with the lo_ip rise, not 14 to 19 ps after it
 XMnmid_i_0_top ib_b lo0_b ib_stack_0 vss sg13_lv_nmos w=2.85u l=0.13u ng=1 ad=0.969p as=0.969p pd=6.38u ps=6.38u ; matches the mux rising edge
 XMnmid_i_180_bottom ib_stack_0 lo180_b vss vss sg13_lv_nmos w=2.85u l=0.13u ng=1 ad=0.969p as=0.969p pd=6.38u ps=6.38u ; matches the mux rising edge
 XMnmid_i_180_top ib_b lo180_b ib_stack_180 vss sg13_lv_nmos w=2.85u l=0.13u ng=1 ad=0.969p as=0.969p pd=6.38u ps=6.38u ; matches the mux rising edge
 XMnmid_i_0_bottom ib_stack_180 lo0_b vss vss sg13_lv_nmos w=2.85u l=0.13u ng=1 ad=0.969p as=0.969p pd=6.38u ps=6.38u ; matches the mux rising edge
-XMpmid_q_90 qb_b lo90_b vdd vdd sg13_lv_pmos w=7.1u l=0.13u ng=1 ad=2.414p as=2.414p pd=14.88u ps=14.88u ; matches the mux falling edge
-XMpmid_q_270 qb_b lo270_b vdd vdd sg13_lv_pmos w=7.1u l=0.13u ng=1 ad=2.414p as=2.414p pd=14.88u ps=14.88u ; matches the mux falling edge
+XMpmid_q_90 qb_b lo90_b vdd vdd sg13_lv_pmos w=9.5u l=0.13u ng=1 ad=3.23p as=3.23p pd=19.68u ps=19.68u ; as the I pair
+XMpmid_q_270 qb_b lo270_b vdd vdd sg13_lv_pmos w=9.5u l=0.13u ng=1 ad=3.23p as=3.23p pd=19.68u ps=19.68u ; as the I pair
 XMnmid_q_90_top qb_b lo90_b qb_stack_90 vss sg13_lv_nmos w=2.85u l=0.13u ng=1 ad=0.969p as=0.969p pd=6.38u ps=6.38u ; matches the mux rising edge
 XMnmid_q_270_bottom qb_stack_90 lo270_b vss vss sg13_lv_nmos w=2.85u l=0.13u ng=1 ad=0.969p as=0.969p pd=6.38u ps=6.38u ; matches the mux rising edge
 XMnmid_q_270_top qb_b lo270_b qb_stack_270 vss sg13_lv_nmos w=2.85u l=0.13u ng=1 ad=0.969p as=0.969p pd=6.38u ps=6.38u ; matches the mux rising edge
@@ -114,24 +114,24 @@ XMnstrobe_qa strobe_q_b lo0 strobe_q_stack vss sg13_lv_nmos w=2.5u l=0.13u ng=1 
 XMnstrobe_qb strobe_q_stack load_reg vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; also opens the sign latch
 XMpstrobe_qa strobe_q_b lo0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; also opens the sign latch
 XMpstrobe_qb strobe_q_b load_reg vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; also opens the sign latch
-XMnstrobe_q_early strobe_q_early strobe_q_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; fan-out 3
-XMpstrobe_q_early strobe_q_early strobe_q_b vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u ; fan-out 3
-XMnstrobe_q_drive strobe_q_drive strobe_q_early vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; fan-out 3
-XMpstrobe_q_drive strobe_q_drive strobe_q_early vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; sized for a 250 ps strobe
-XMnstrobe_q strobe_q strobe_q_drive vss vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; drives 36 latch clocks
-XMpstrobe_q strobe_q strobe_q_drive vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u ; drives 36 latch clocks
+XMnstrobe_q_early strobe_q_early strobe_q_b vss vss sg13_lv_nmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u ; fan-out 3
+XMpstrobe_q_early strobe_q_early strobe_q_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; fan-out 3
+XMnstrobe_q_drive strobe_q_drive strobe_q_early vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; fan-out 3
+XMpstrobe_q_drive strobe_q_drive strobe_q_early vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u ; sized for a 250 ps strobe
+XMnstrobe_q strobe_q strobe_q_drive vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u ; drives 36 latch clocks, about 300 fF, to full swing inside ph0 at ss_cold
+XMpstrobe_q strobe_q strobe_q_drive vdd vdd sg13_lv_pmos w=42u l=0.13u ng=6 ad=7.98p as=10.08p pd=44.28u ps=58.88u ; drives 36 latch clocks, about 300 fF, to full swing inside ph0 at ss_cold
 XMnstrobe_q_clock strobe_q_clock strobe_q_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives the sign latch only
 XMpstrobe_q_clock strobe_q_clock strobe_q_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; drives the sign latch only
 XMnstrobe_ia strobe_i_b lo90 strobe_i_stack vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; also opens the sign latch
 XMnstrobe_ib strobe_i_stack load_reg vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; also opens the sign latch
 XMpstrobe_ia strobe_i_b lo90 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; also opens the sign latch
 XMpstrobe_ib strobe_i_b load_reg vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; also opens the sign latch
-XMnstrobe_i_early strobe_i_early strobe_i_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; fan-out 3
-XMpstrobe_i_early strobe_i_early strobe_i_b vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u ; fan-out 3
-XMnstrobe_i_drive strobe_i_drive strobe_i_early vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; fan-out 3
-XMpstrobe_i_drive strobe_i_drive strobe_i_early vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; sized for a 250 ps strobe
-XMnstrobe_i strobe_i strobe_i_drive vss vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; drives 36 latch clocks
-XMpstrobe_i strobe_i strobe_i_drive vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u ; drives 36 latch clocks
+XMnstrobe_i_early strobe_i_early strobe_i_b vss vss sg13_lv_nmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u ; fan-out 3
+XMpstrobe_i_early strobe_i_early strobe_i_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; fan-out 3
+XMnstrobe_i_drive strobe_i_drive strobe_i_early vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; fan-out 3
+XMpstrobe_i_drive strobe_i_drive strobe_i_early vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u ; sized for a 250 ps strobe
+XMnstrobe_i strobe_i strobe_i_drive vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u ; drives 36 latch clocks, about 300 fF, to full swing inside ph0 at ss_cold
+XMpstrobe_i strobe_i strobe_i_drive vdd vdd sg13_lv_pmos w=42u l=0.13u ng=6 ad=7.98p as=10.08p pd=44.28u ps=58.88u ; drives 36 latch clocks, about 300 fF, to full swing inside ph0 at ss_cold
 XMnstrobe_i_clock strobe_i_clock strobe_i_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives the sign latch only
 XMpstrobe_i_clock strobe_i_clock strobe_i_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; drives the sign latch only
 

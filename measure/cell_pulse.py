@@ -5,12 +5,14 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.waveform import MeasurementError, phasor, pulse_widths, read_wrdata, report, resample, window_start
+from measure.waveform import (MeasurementError, crossings, phasor, pulse_widths, read_wrdata, report, resample,
+                              window_start)
 
-NAMES = ["v(lo_ip)", "v(g_ip)", "v(g_mid)", "v(xarray.xcell0.drain)", "i(vprobe_p)", "i(vprobe_n)", "i(vprobe_ct)"]
+NAMES = ["v(lo_ip)", "v(g_ip)", "v(g_in)", "v(g_mid)", "v(xarray.xcell0.drain)", "i(vprobe_p)", "i(vprobe_n)", "i(vprobe_ct)"]
 PERIOD = 1e-9
 WINDOW_AFTER = 1.1e-9
 CYCLES = 2
+RELEASE = (-50e-12, 150e-12)  # around each fall of a phase gate, where MID takes the current back
 
 
 def figures(folder, vdd, vct):
@@ -33,15 +35,27 @@ def figures(folder, vdd, vct):
     widths = pulse_widths(time, plus, start, stop, unit / 2) + pulse_widths(time, minus, start, stop, unit / 2)
 
     # DRAIN
-    # The dip below the mean is the handover where neither switch conducts and the tail
-    # discharges its own drain.
-    _, drain = resample(time, run["v(xarray.xcell0.drain)"], start, PERIOD, CYCLES)
+    # The release dip is the fall of the drain below its mean just after a phase gate falls.
+    # It stays small while MID turns on before the phase switch turns off, and grows when MID
+    # is late and the tail discharges its own drain.
+    drain = run["v(xarray.xcell0.drain)"]
+    _, sampled_drain = resample(time, drain, start, PERIOD, CYCLES)
+    mean = float(np.mean(sampled_drain))
+    releases = []
+    for gate in ("v(g_ip)", "v(g_in)"):
+        falls = crossings(time, run[gate], vdd / 2, rising=False)
+        for fall in falls[(falls >= start) & (falls < stop)]:
+            near = (time >= fall + RELEASE[0]) & (time <= fall + RELEASE[1])
+            releases.append(mean - float(np.min(drain[near])))
+    if len(releases) < CYCLES:
+        raise MeasurementError(f"only {len(releases)} phase pulses of unit 0 end in the window")
     return {
         "unit_ua": unit * 1e6,
         "fund_ua": abs(phasor(time, plus - minus, start, PERIOD, CYCLES)) * 1e6,
         "width_ps": float(np.mean(widths)) * 1e12,
-        "drain_dip_mv": float(np.mean(drain) - np.min(drain)) * 1e3,
-        "drain_excursion_mv": float(np.max(drain) - np.min(drain)) * 1e3,
+        "release_dip_mv": max(releases) * 1e3,
+        "drain_dip_mv": (mean - float(np.min(sampled_drain))) * 1e3,
+        "drain_excursion_mv": float(np.max(sampled_drain) - np.min(sampled_drain)) * 1e3,
     }
 
 
