@@ -75,12 +75,12 @@ XMmid_n3 mid_b lo_qb pull_mid_q vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as
 XMmid_n4 pull_mid_q data_ib vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u  ; static, sets the g_mid rise with the line device
 XMpre_i pull_mid_i data_qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; holds the disabled pair at vdd
 XMpre_q pull_mid_q data_ib vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; holds the disabled pair at vdd
-XMmid_p1 mid_b lo_ib stack_mid_i vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u  ; line load near 5 fF, sets the trailing g_mid fall
+XMmid_p1 mid_b lo_ib stack_mid_i vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; line load near 5 fF, sets the trailing g_mid fall
 XMmid_p2 stack_mid_i data_ib vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; static, three times the line device, so the pair is nearly one device
-XMmid_p3 mid_b lo_qb stack_mid_q vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u  ; line load near 5 fF, sets the trailing g_mid fall
+XMmid_p3 mid_b lo_qb stack_mid_q vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; line load near 5 fF, sets the trailing g_mid fall
 XMmid_p4 stack_mid_q data_qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; static, three times the line device, so the pair is nearly one device
 XMdrive_midp g_mid mid_b vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=2 ad=0.836p as=1.496p pd=5.16u ps=10.16u  ; rise leads the phase fall by about 40 ps at tt
-XMdrive_midn g_mid mid_b vss vss sg13_lv_nmos w=2.2u l=0.13u ng=2 ad=0.418p as=0.748p pd=2.96u ps=5.76u  ; fall trails the phase rise by about 35 ps at tt, 55 ps at ss_cold
+XMdrive_midn g_mid mid_b vss vss sg13_lv_nmos w=2.2u l=0.13u ng=2 ad=0.418p as=0.748p pd=2.96u ps=5.76u  ; fall trails the phase rise by about 40 ps at tt, 60 ps at ss_cold
 
 * WIRE
 Cg_ip g_ip vss 8f  ; wire to the switch gate, about 45 um in the drawn array

@@ -37,24 +37,36 @@ serves as the input. It drives only its own resistor.
 Tail drain excursion at the handovers
 -------------------------------------
 
-The cell driver drives each 12 um switch gate with 40 to 45 ps edges. The tail drain follows the
-rising switch gate through its overlap capacitance, and the drain moves by 132 mV at tt against
-the 50 mV target of the plan (fullscale bench at tt, this revision). The first whole-circuit run
-also had a 217 ps drain-current pulse, which the stronger LO path and MID pull-down brought to
-254 ps at tt (228 ps at ss_cold). The full-scale fundamental meets its row at every corner, so
-the excursion is left open for the polishing step. The fix is either a smaller switch with less
-gate charge or faster final stages, and both cost power that the tt power row cannot take today.
+The cell driver drove each 12 um switch gate with 40 to 45 ps edges, and the tail drain of unit 0
+moved by 132 mV at tt against the 50 mV of the plan (fullscale, tt, 57e0d77). The drain rises while
+the phase gate and MID are both high, by about 0.3 of the switch overdrive, and falls when their
+crossing is low and neither switch carries the tail. The whole array does this at once, so the
+tail return rings after each handover. With the 6 um switches and the new cell driver it moves by
+123 mV at tt (fullscale, tt, ddb2056). A smaller switch has less overlap charge but more overdrive,
+so the rise when both are on is larger, and a later MID release, which would lower the dip, costs
+the code_step margin at ss_cold (about 25 ps left). The excursion stays above the plan's 50 mV and
+is printed by fullscale. No row depends on it.
 
 MID lags in one-bit cells at ss_cold
 ------------------------------------
 
-At ss_cold the code_step bench finds g_mid still above half swing 80 ps into the slot of a cell
-that has only one bit set, in 18 of 82 checked slots, and two phase pulses more than 20 ps off
-the median width. The first stage of the MID path is an OAI22 whose pull-up is two PMOS in
-series (1.6 um line device, 4 um data device), so mid_b rises about 90 ps later than the phase
-gates at ss_cold. Wider pull-up devices fix it but load lo_ib and lo_qb, which toggle at 2 GHz,
-and add about 0.3 mW that the tt power row (27.9 mW against 28 mW) cannot take. This is open
-and listed in signoff/pending.
+At ss_cold the code_step bench found g_mid still above half swing 80 ps after the centre of the
+slot of a cell that has only one bit set, in 18 of 82 checked slots, and two phase pulses more
+than 20 ps off the median width (code_step, ss_cold, 57e0d77). There were three causes, all fixed:
+
+* lo_ib and lo_qb fell 14 ps (tt) to 19 ps (ss_cold) after the phase line that they follow,
+  because the pull-up of lo_driver's MID NAND was weaker than the mux path. It is 9.5 um now, and
+  the lines fall within 3 ps of each other (lo_path block testbench).
+* In a Q-only cell the OAI22 pull-down connected mid_b to its shared stack node as mid_b rose, so
+  MID was released about 20 ps later than in an I-only cell at ss_cold. This also made the Q-only
+  fundamental lag, and it was most of the 3.85 degrees of quadrature skew at ss_cold. The pull-down
+  is now two separate pairs, and both kinds of cell release MID at the same time (skew -0.24
+  degrees at ss_cold, fullscale, 3d6d1b4... ).
+* The static PMOS of the series pull-up is 2.5 to 3 times the line device, so the pair acts as
+  nearly one device.
+
+The new cell driver releases MID 165 to 173 ps after its line falls at ss_cold in the whole core,
+against the 205 ps at which code_step samples the slot.
 
 LO driver power
 ---------------
@@ -62,8 +74,11 @@ LO driver power
 lo_driver took 9.6 mW at tt in its first block testbench against 2.5 mW in its budget. Six
 lines of 300 fF cost 3.5 mW alone, because lo_ib and lo_qb toggle twice in each LO cycle, and
 the last stage that gives 30 ps edges into them costs most of the rest. Its last stage was
-sized down for 270 fF lines, and the power row is met at tt at 27.9 mW (fullscale bench), with
-no margin left for the select logic's budgeted 1 mW.
+sized down for 270 fF lines, and the power row was met at tt at 27.9 mW (fullscale bench,
+57e0d77), with no margin left for the select logic's budgeted 1 mW. With 8 fF on every gate wire
+it would have been 28.7 mW. The smaller switches let the cell drivers' line inputs shrink to
+3.8 fF (phase) and 5 fF (MID), so the lines are 220 and 260 fF, and lo_driver's last buffer went
+to 0.7 of its size. lo_driver now takes 6.66 mW and the core 25.5 mW (doc/power.rst).
 
 LO lines died at ss_cold
 -----------------------
@@ -123,3 +138,36 @@ At ss_cold with a 3.6 GHz clock the 139 ps phases do not reach full swing throug
 (lo_tx0 peaks at 0.71 V), so the switches never turn on and the stretch row reads no
 fundamental (carrier_1g8 bench at ss_cold). This is a stretch row and gates nothing. It stays
 open.
+
+Strobes short of full swing at ss_cold
+--------------------------------------
+
+The first faster data latch had pass gates and a strobe inverter twice as wide, and the strobe
+lines grew to about 300 fF. At ss_cold strobe_q then peaked at 0.95 V, and cell 20 kept its Q bit
+when code B cleared it, in five slots (code_step, ss_cold, during this work). The last strobe
+stage in lo_driver is now 20/42 um with its two earlier stages scaled, and both strobes reach
+full swing (lo_path block testbench with 330 fF strobe lines).
+
+First slot after a load at ss_cold
+----------------------------------
+
+With MID released on time, code_step at ss_cold still found one bad slot and two short pulses,
+all in the first slot after a load that sets a cell's I bit (code_step, ss_cold, during this
+work). The latch wrote data_i first and data_ib one inverter later, 212 ps after strobe_i rose,
+while the ph180 slot starts about 208 ps after it. The MID pull-up needs data_ib. The latch now
+writes both rails at once from the bit pin and a local complement, so data_ib settles 93 ps after
+strobe_i. A newly set bit also left the inner node of the other MID pull-down pair discharged,
+and mid_b had to charge it in that slot, 15 ps later than in the next one. A 0.5 um PMOS now
+holds the node of the disabled pair at vdd. The first MID release after a load is 174 ps after
+its line at ss_cold and the next ones 170 ps (cell driver with the LO path, block run), and
+code_step finds no bad slot or pulse at tt, ss_cold and ff_hot (ddb2056).
+
+Binary cells short of their weights
+-----------------------------------
+
+The 4, 2 and 1 LSB cells are single fingers of 5, 2.5 and 1.25 um at the unit's 2.5 um length.
+Narrow-width effects make them 11%, 18% and 22% short at tt, so the binary cells give 29.95 LSB
+in place of 31 (operating point of dac_array with tail_bias, this revision). The old 4 um tail
+gave 30.4 LSB. The step from code 31 to 32 is therefore about 2 LSB. No row covers the binary
+weights, and the fix, wider narrow fingers, would break the exact fractions of a unit finger
+that LVS and the array layout use. It is left open.

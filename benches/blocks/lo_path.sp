@@ -32,15 +32,16 @@ Ctx180 tx180 0 300f
 Ctx270 tx270 0 300f
 
 * LINE LOADS
-* 36 cell-driver inputs and the wire along them
-Cip lo_ip 0 270f
-Cqp lo_qp 0 270f
-Cin lo_in 0 270f
-Cqn lo_qn 0 270f
-Cib lo_ib 0 270f
-Cqb lo_qb 0 270f
-Csi strobe_i 0 250f
-Csq strobe_q 0 250f
+* 36 cell-driver inputs and the wire along them: about 3.8 fF a cell on the phase lines, 5 fF on
+* the MID lines and 7 fF on the strobes, with 80 fF of wire.
+Cip lo_ip 0 220f
+Cqp lo_qp 0 220f
+Cin lo_in 0 220f
+Cqn lo_qn 0 220f
+Cib lo_ib 0 260f
+Cqb lo_qb 0 260f
+Csi strobe_i 0 330f
+Csq strobe_q 0 330f
 
 .options method=gear reltol=1e-4
 .meas tran ip_width trig v(lo_ip) val={vdd/2} rise=3 targ v(lo_ip) val={vdd/2} fall=3
