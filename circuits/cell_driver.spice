@@ -6,7 +6,7 @@
 * 90 ps after strobe_i rises, well before the ph180 slot.
 XMbit_in bit_ib bit_i vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; drives the complement through its own pass gate
 XMbit_ip bit_ib bit_i vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; 2:1 for equal edges
-XMstrobe_in strobe_ib strobe_i vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  ; opens the PMOS pass gates 70 ps after the strobe at ss_cold
+XMstrobe_in strobe_ib strobe_i vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  ; fast enough that both rails settle inside the strobe at ss_cold
 XMstrobe_ip strobe_ib strobe_i vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u  ; 2:1 for equal edges
 XMpass_in data_i strobe_i bit_i vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; passes the low level
 XMpass_ip data_i strobe_ib bit_i vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; passes the high level
@@ -33,7 +33,7 @@ XMkeep_qp data_q data_qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0
 
 * PHASE PATHS
 * Each path is a NAND2 with the line next to the output, then an inverter skewed towards the rising edge.
-XMnand_ipn1 nand_ip lo_ip stack_ip vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u  ; line load near 3.5 fF
+XMnand_ipn1 nand_ip lo_ip stack_ip vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u  ; line load near 4 fF
 XMnand_ipn2 stack_ip data_i vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u  ; static, wide to speed up the stack
 XMnand_ipp1 nand_ip lo_ip vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; sets the falling gate delay
 XMnand_ipp2 nand_ip data_i vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; holds only an idle path high
@@ -76,9 +76,9 @@ XMmid_n4 pull_mid_q data_ib vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p a
 XMpre_i pull_mid_i data_qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; holds the disabled pair at vdd
 XMpre_q pull_mid_q data_ib vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; holds the disabled pair at vdd
 XMmid_p1 mid_b lo_ib stack_mid_i vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; line load near 5 fF, sets the trailing g_mid fall
-XMmid_p2 stack_mid_i data_ib vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; static, three times the line device, so the pair is nearly one device
+XMmid_p2 stack_mid_i data_ib vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; static, four times the line device, so the pair is nearly one device
 XMmid_p3 mid_b lo_qb stack_mid_q vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; line load near 5 fF, sets the trailing g_mid fall
-XMmid_p4 stack_mid_q data_qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; static, three times the line device, so the pair is nearly one device
+XMmid_p4 stack_mid_q data_qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; static, four times the line device, so the pair is nearly one device
 XMdrive_midp g_mid mid_b vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=2 ad=0.836p as=1.496p pd=5.16u ps=10.16u  ; rise leads the phase fall by about 40 ps at tt
 XMdrive_midn g_mid mid_b vss vss sg13_lv_nmos w=2.2u l=0.13u ng=2 ad=0.418p as=0.748p pd=2.96u ps=5.76u  ; fall trails the phase rise by about 40 ps at tt, 60 ps at ss_cold
 

@@ -60,13 +60,13 @@ than 20 ps off the median width (code_step, ss_cold, 57e0d77). There were three 
 * In a Q-only cell the OAI22 pull-down connected mid_b to its shared stack node as mid_b rose, so
   MID was released about 20 ps later than in an I-only cell at ss_cold. This also made the Q-only
   fundamental lag, and it was most of the 3.85 degrees of quadrature skew at ss_cold. The pull-down
-  is now two separate pairs, and both kinds of cell release MID at the same time (skew -0.24
-  degrees at ss_cold, fullscale, 3d6d1b4... ).
+  is now two separate pairs, and both kinds of cell release MID at the same time. The skew at
+  ss_cold is -0.13 degrees (fullscale, ss_cold, a303e7e).
 * The static PMOS of the series pull-up is 2.5 to 3 times the line device, so the pair acts as
   nearly one device.
 
-The new cell driver releases MID 165 to 173 ps after its line falls at ss_cold in the whole core,
-against the 205 ps at which code_step samples the slot.
+The new cell driver releases MID 175 to 184 ps after its line falls at ss_cold in the whole core,
+against the 205 ps at which code_step samples the slot (code_step, ss_cold, a303e7e).
 
 LO driver power
 ---------------
@@ -158,9 +158,8 @@ while the ph180 slot starts about 208 ps after it. The MID pull-up needs data_ib
 writes both rails at once from the bit pin and a local complement, so data_ib settles 93 ps after
 strobe_i. A newly set bit also left the inner node of the other MID pull-down pair discharged,
 and mid_b had to charge it in that slot, 15 ps later than in the next one. A 0.5 um PMOS now
-holds the node of the disabled pair at vdd. The first MID release after a load is 174 ps after
-its line at ss_cold and the next ones 170 ps (cell driver with the LO path, block run), and
-code_step finds no bad slot or pulse at tt, ss_cold and ff_hot (ddb2056).
+holds the node of the disabled pair at vdd. The first MID release after a load is now 184 ps
+after its line at ss_cold and the next ones 175 to 178 ps (code_step, ss_cold, a303e7e).
 
 Binary cells short of their weights
 -----------------------------------
