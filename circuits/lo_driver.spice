@@ -118,8 +118,8 @@ XMnstrobe_q_early strobe_q_early strobe_q_b vss vss sg13_lv_nmos w=2.2u l=0.13u 
 XMpstrobe_q_early strobe_q_early strobe_q_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; fan-out 3
 XMnstrobe_q_drive strobe_q_drive strobe_q_early vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; fan-out 3
 XMpstrobe_q_drive strobe_q_drive strobe_q_early vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u ; sized for a 250 ps strobe
-XMnstrobe_q strobe_q strobe_q_drive vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u ; drives 36 latch clocks, about 300 fF, to full swing inside ph0 at ss_cold
-XMpstrobe_q strobe_q strobe_q_drive vdd vdd sg13_lv_pmos w=42u l=0.13u ng=6 ad=7.98p as=10.08p pd=44.28u ps=58.88u ; drives 36 latch clocks, about 300 fF, to full swing inside ph0 at ss_cold
+XMnstrobe_q strobe_q strobe_q_drive vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u ; drives 36 latch clocks, about 300 fF, to full swing inside its window at ss_cold
+XMpstrobe_q strobe_q strobe_q_drive vdd vdd sg13_lv_pmos w=42u l=0.13u ng=6 ad=7.98p as=10.08p pd=44.28u ps=58.88u ; drives 36 latch clocks, about 300 fF, to full swing inside its window at ss_cold
 XMnstrobe_q_clock strobe_q_clock strobe_q_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives the sign latch only
 XMpstrobe_q_clock strobe_q_clock strobe_q_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; drives the sign latch only
 XMnstrobe_ia strobe_i_b lo90 strobe_i_stack vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; also opens the sign latch
@@ -130,8 +130,8 @@ XMnstrobe_i_early strobe_i_early strobe_i_b vss vss sg13_lv_nmos w=2.2u l=0.13u 
 XMpstrobe_i_early strobe_i_early strobe_i_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; fan-out 3
 XMnstrobe_i_drive strobe_i_drive strobe_i_early vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; fan-out 3
 XMpstrobe_i_drive strobe_i_drive strobe_i_early vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u ; sized for a 250 ps strobe
-XMnstrobe_i strobe_i strobe_i_drive vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u ; drives 36 latch clocks, about 300 fF, to full swing inside ph0 at ss_cold
-XMpstrobe_i strobe_i strobe_i_drive vdd vdd sg13_lv_pmos w=42u l=0.13u ng=6 ad=7.98p as=10.08p pd=44.28u ps=58.88u ; drives 36 latch clocks, about 300 fF, to full swing inside ph0 at ss_cold
+XMnstrobe_i strobe_i strobe_i_drive vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u ; drives 36 latch clocks, about 300 fF, to full swing inside its window at ss_cold
+XMpstrobe_i strobe_i strobe_i_drive vdd vdd sg13_lv_pmos w=42u l=0.13u ng=6 ad=7.98p as=10.08p pd=44.28u ps=58.88u ; drives 36 latch clocks, about 300 fF, to full swing inside its window at ss_cold
 XMnstrobe_i_clock strobe_i_clock strobe_i_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives the sign latch only
 XMpstrobe_i_clock strobe_i_clock strobe_i_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; drives the sign latch only
 
