@@ -38,14 +38,16 @@ Tail drain excursion at the handovers
 -------------------------------------
 
 The cell driver drove each 12 um switch gate with 40 to 45 ps edges, and the tail drain of unit 0
-moved by 132 mV at tt against the 50 mV of the plan (fullscale, tt, 57e0d77). The drain rises while
-the phase gate and MID are both high, by about 0.3 of the switch overdrive, and falls when their
-crossing is low and neither switch carries the tail. The whole array does this at once, so the
-tail return rings after each handover. With the 6 um switches and the new cell driver it moves by
-123 mV at tt (fullscale, tt, ddb2056). A smaller switch has less overlap charge but more overdrive,
-so the rise when both are on is larger, and a later MID release, which would lower the dip, costs
-the code_step margin at ss_cold (about 25 ps left). The excursion stays above the plan's 50 mV and
-is printed by fullscale. No row depends on it.
+moved by 132, 120 and 162 mV at tt, ss_cold and ff_hot against the 50 mV of the plan (fullscale,
+57e0d77). The drain rises while the phase gate and MID are both high, by about 0.3 of the switch
+overdrive, and falls when their crossing is low and neither switch carries the tail. The whole
+array does this at once, so the tail return rings after each handover. With the 6 um switches
+and the new cell driver it moves by 120, 157 and 128 mV (fullscale, a303e7e). A smaller switch
+has less overlap charge but more overdrive, so the rise while both are on is larger. At ss_cold
+MID turns on about 75 ps before the phase gate falls, and the drain rises by 110 mV there. A
+later MID release lowers the dip after each turn-on but costs code_step margin at ss_cold, where
+about 20 ps are left. The excursion stays above the plan's 50 mV and is printed by fullscale.
+No row depends on it.
 
 MID lags in one-bit cells at ss_cold
 ------------------------------------
