@@ -4,7 +4,7 @@ cell_pulse: one cell driver switching unit 0 of the array on lines from the benc
 .include circuits/dac_array.spice
 .include circuits/tail_bias.spice
 
-.param period=1n line_load=210f mid_line_load=250f
+.param period=1n line_load=235f mid_line_load=275f
 
 * SUPPLIES
 * The line drivers run from their own supply, so the cell driver's charge is its own.

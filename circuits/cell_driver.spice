@@ -83,11 +83,11 @@ XMdrive_midp g_mid mid_b vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=2 ad=0.836p as=1
 XMdrive_midn g_mid mid_b vss vss sg13_lv_nmos w=2.2u l=0.13u ng=2 ad=0.418p as=0.748p pd=2.96u ps=5.76u  ; fall trails the phase rise by about 40 ps at tt, 60 ps at ss_cold
 
 * WIRE
-Cg_ip g_ip vss 8f  ; wire to the switch gate, about 45 um in the drawn array
-Cg_qp g_qp vss 8f  ; wire to the switch gate, about 45 um in the drawn array
-Cg_in g_in vss 8f  ; wire to the switch gate, about 45 um in the drawn array
-Cg_qn g_qn vss 8f  ; wire to the switch gate, about 45 um in the drawn array
-Cg_mid g_mid vss 8f  ; wire to the switch gate, about 45 um in the drawn array
+Cg_ip g_ip vss 3f  ; about 20 um to the array edge; the wire inside the array is extracted
+Cg_qp g_qp vss 3f  ; about 20 um to the array edge; the wire inside the array is extracted
+Cg_in g_in vss 3f  ; about 20 um to the array edge; the wire inside the array is extracted
+Cg_qn g_qn vss 3f  ; about 20 um to the array edge; the wire inside the array is extracted
+Cg_mid g_mid vss 3f  ; about 20 um to the array edge; the wire inside the array is extracted
 Cdata_i data_i vss 1f  ; 5 um to both NAND gates
 Cdata_q data_q vss 1f  ; 5 um to both NAND gates
 .ends cell_driver

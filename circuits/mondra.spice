@@ -14,15 +14,16 @@ Xdriver lo_tx0 lo_tx90 lo_tx180 lo_tx270 sign_i sign_q load lo_ip lo_qp lo_in lo
 + strobe_i strobe_q vdd vss lo_driver
 
 * LINE WIRES
-* Each line runs past 36 cell drivers, about 540 um at 0.15 fF/um.
-Cwire_lo_ip lo_ip vss 80f
-Cwire_lo_qp lo_qp vss 80f
-Cwire_lo_in lo_in vss 80f
-Cwire_lo_qn lo_qn vss 80f
-Cwire_lo_ib lo_ib vss 80f
-Cwire_lo_qb lo_qb vss 80f
-Cwire_strobe_i strobe_i vss 80f
-Cwire_strobe_q strobe_q vss 80f
+* Each line runs along the 15 cell drivers above the drawn array and the 21 below it, 289 um
+* each, and round its end, about 700 um at 0.15 fF/um.
+Cwire_lo_ip lo_ip vss 105f
+Cwire_lo_qp lo_qp vss 105f
+Cwire_lo_in lo_in vss 105f
+Cwire_lo_qn lo_qn vss 105f
+Cwire_lo_ib lo_ib vss 105f
+Cwire_lo_qb lo_qb vss 105f
+Cwire_strobe_i strobe_i vss 105f
+Cwire_strobe_q strobe_q vss 105f
 
 * CELL DRIVERS
 * Cells 0 to 30 are the units in the order in which the code turns them on, 31 to 35 the binary cells.
