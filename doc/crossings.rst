@@ -1,0 +1,417 @@
+Crossed corners
+===============
+
+The locked corners move process, supply, temperature and passives together, and they hold the
+centre tap vct at vdd. The specification lets vdd and vct each lie anywhere from 1.08 to 1.32 V
+and the temperature anywhere from -40 to 125 C, so other combinations can occur in use. We ran
+every block testbench at eight such crossings and the whole core at the two split supplies. All
+runs are on the schematic of ba7a5c9. The branch head, 554f62a, adds only the crossing corners to
+tools/blockrun, and no circuit was changed for this note.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Passives
+     - vdd (V)
+     - vct (V)
+     - Temperature (C)
+   * - tt
+     - tt
+     - typ
+     - 1.20
+     - 1.20
+     - 27
+   * - ss_cold
+     - ss
+     - wcs
+     - 1.08
+     - 1.08
+     - -40
+   * - ff_hot
+     - ff
+     - bcs
+     - 1.32
+     - 1.32
+     - 125
+   * - ss_cold_high
+     - ss
+     - wcs
+     - 1.32
+     - 1.32
+     - -40
+   * - ss_hot
+     - ss
+     - wcs
+     - 1.08
+     - 1.08
+     - 125
+   * - ff_hot_low
+     - ff
+     - bcs
+     - 1.08
+     - 1.08
+     - 125
+   * - ff_cold_high
+     - ff
+     - bcs
+     - 1.32
+     - 1.32
+     - -40
+   * - ss_cold_bcs
+     - ss
+     - bcs
+     - 1.08
+     - 1.08
+     - -40
+   * - ff_hot_wcs
+     - ff
+     - wcs
+     - 1.32
+     - 1.32
+     - 125
+   * - tt_vdd_high
+     - tt
+     - typ
+     - 1.32
+     - 1.08
+     - 27
+   * - tt_vdd_low
+     - tt
+     - typ
+     - 1.08
+     - 1.32
+     - 27
+
+The first three rows are the locked corners, which we ran again as the reference.
+
+Block runs
+----------
+
+Each block testbench ran once at each corner as ``tools/blockrun BENCH CORNER``, one thread a
+run and at most three at a time. These were lo_divider, lo_driver, cell_driver and lo_path from
+benches/blocks, and the one-cell pulse bench benches/cell_pulse.sp, whose figures come from
+``python3 -m measure.cell_pulse`` on its run folder. None of these decks was edited.
+
+Two benches did not print what we needed, so we ran copies of them from build/crossings through
+the same tools/blockrun:
+
+* array_op is unit_match with its 31 operating points unchanged, followed by one more operating
+  point with unit 0 steered to outp. It prints the array current, the tail drain of unit 0
+  against the saturation voltage that the PSP model reports for that tail (vdss), the same for
+  its outp switch, and the unit's DC output resistance from a 50 mV step of vct. Without
+  mismatch every unit carries the same current, so mismatch was taken from signoff's unit_match
+  bench with 30 samples.
+* lo_path_probe is lo_path with the line measures taken after 2.4 ns, the strobe measures after
+  1.5 ns, and a run 0.4 ns longer. The measures of lo_path count edges from time zero, while its
+  sign latches start in whatever state the operating point gives and swap the I lines when the
+  first strobe loads sign_i = 0. The third rise of lo_ip therefore falls on a different pulse at
+  each corner.
+
+The copies are kept in the build folder only and are not part of the project.
+
+Every flag that the block testbenches check held at every corner: meas_ok, first_is_ph0,
+first_is_ph0_late and same_phases of lo_divider, and sign_swap_ok_i, sign_swap_ok_q, strobe_ok,
+load_setup_ok and load_hold_ok of lo_driver, and idle_ok of cell_driver. The one exception is
+iq_ok of cell_driver, which is 0 at all eleven corners (see below).
+
+.. list-table:: Key block figures
+   :header-rows: 1
+
+   * - Corner
+     - lo_divider phase width (ps)
+     - lo_driver swap width error (ps)
+     - lo_path line width (ps)
+     - lo_path strobe width (ps)
+     - cell_driver pulse width (ps)
+     - cell_pulse release dip (mV)
+     - Array current (mA)
+     - Tail drain above vdss (mV)
+     - Unit DC output resistance (kohm)
+   * - tt
+     - 249 to 251
+     - 0.47
+     - 254 to 256
+     - 256
+     - 235
+     - 25.8
+     - 7.95
+     - 209
+     - 465
+   * - ss_cold
+     - 247 to 252
+     - 2.98
+     - 248 to 254
+     - 227
+     - 227
+     - 24.5
+     - 7.95
+     - 74
+     - 395
+   * - ff_hot
+     - 248 to 249
+     - 0.26
+     - 241 to 243
+     - 245
+     - 235
+     - 24.9
+     - 8.05
+     - 324
+     - 506
+   * - ss_cold_high
+     - 251 to 253
+     - 0.50
+     - 257 to 259
+     - 261
+     - 234
+     - 26.4
+     - 8.03
+     - 296
+     - 549
+   * - ss_hot
+     - 247 to 252
+     - 2.27
+     - 234 to 241
+     - 203
+     - 229
+     - 8.2
+     - 8.02
+     - -15
+     - 162
+   * - ff_hot_low
+     - 246 to 248
+     - 0.35
+     - 237 to 239
+     - 237
+     - 233
+     - 18.5
+     - 7.92
+     - 103
+     - 360
+   * - ff_cold_high
+     - 248 to 249
+     - 0.32
+     - 247 to 249
+     - 249
+     - 237
+     - 26.1
+     - 8.21
+     - 391
+     - 509
+   * - ss_cold_bcs
+     - 247 to 252
+     - 2.98
+     - 248 to 254
+     - 227
+     - 227
+     - 24.5
+     - 7.95
+     - 74
+     - 393
+   * - ff_hot_wcs
+     - 248 to 249
+     - 0.26
+     - 241 to 243
+     - 245
+     - 235
+     - 24.9
+     - 8.05
+     - 324
+     - 507
+   * - tt_vdd_high
+     - 250 to 251
+     - 0.38
+     - 253 to 256
+     - 257
+     - 236
+     - 27.5
+     - 8.02
+     - 306
+     - 421
+   * - tt_vdd_low
+     - 248 to 250
+     - 2.37
+     - 251 to 255
+     - 249
+     - 234
+     - 23.5
+     - 7.92
+     - 108
+     - 459
+
+The columns come from these runs and figures:
+
+* lo_divider phase width is the range of width_ph0_ps to width_ph270_ps.
+* lo_driver swap width error is the largest of the four swap width errors, which sign_swap_ok
+  allows up to 3 ps.
+* lo_path line width is the range over lo_ip, lo_qp, lo_in and lo_qn at half swing, and the
+  strobe width is the narrower of strobe_i and strobe_q (lo_path_probe).
+* cell_driver pulse width is width_ip_ps, the outp drain-current pulse of the I-only period.
+* cell_pulse release dip is release_dip_mv, which its own row limits to 70 mV.
+* The last three columns are from array_op. The array current is the sum of the three output
+  probes with unit 0 at outp.
+
+The passive crossings (ss_cold_bcs and ff_hot_wcs) give the figures of ss_cold and ff_hot to
+within 0.5%. No block has a resistor or a capacitor in a signal path, and the only ones in the
+core (the tail bias filter) carry no DC current.
+
+Whole-core runs
+---------------
+
+The whole core ran on the schematic as ``signoff sim signoff/mondra.toml BENCH --corner tt
+--schematic -j 1 --at vdd=1.32 --at vct=1.08`` for tt_vdd_high, and with vdd=1.08 and vct=1.32
+for tt_vdd_low, with the output in build/sim. signoff accepts ``--at`` once for each name,
+writes both parameters into the deck, and names the run folder after them
+(tt_vct_1.08_vdd_1.32). fullscale ran with ``--samples 0``, so its figures are the nominal run
+alone. We also ran rout and fullscale at plain tt on the same circuit as the reference. Because
+the block runs pointed at ss_hot, we added code_step and rout at ss_cold and at ss_cold with
+``--at temp=125`` (which is ss_hot), and unit_match with 30 samples at tt, ss_cold and ss_hot.
+
+.. list-table:: Whole-core figures
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - tt
+     - tt_vdd_high
+     - tt_vdd_low
+     - ss_cold
+     - ss_hot
+   * - fullscale fund_i_ma (mA)
+     - at least 6.0
+     - 7.38
+     - 7.50
+     - 7.44
+     -
+     -
+   * - fullscale fund_q_ma (mA)
+     -
+     - 7.43
+     - 7.49
+     - 7.42
+     -
+     -
+   * - fullscale skew_deg (deg)
+     - within 5
+     - -0.22
+     - -0.17
+     - -0.16
+     -
+     -
+   * - fullscale pulse_width_ps (ps)
+     -
+     - 257
+     - 258
+     - 253
+     -
+     -
+   * - fullscale drain_excursion_mv (mV)
+     -
+     - 121
+     - 124
+     - 135
+     -
+     -
+   * - fullscale power_mw (mW)
+     - at most 28, at tt only
+     - 25.4
+     - 28.1
+     - 23.3
+     -
+     -
+   * - rout rout_ohm (ohm)
+     - at least 1000
+     - 9983
+     - 10765
+     -
+     - 9430
+     - 4412
+   * - rout cout_ff (fF)
+     - reported
+     - 152
+     - 172
+     -
+     - 151
+     - 155
+   * - code_step bad_slots
+     - 0
+     -
+     - 0
+     -
+     - 0
+     - 0
+   * - code_step odd_pulses
+     - 0
+     -
+     - 0
+     -
+     - 0
+     - 0
+   * - unit_match unit_sigma_pct, mean of 30 samples (%)
+     - at most 0.5
+     - 0.270
+     -
+     -
+     - 0.328
+     - 0.263
+
+code_step checked 42 slots at tt_vdd_high and 41 at ss_cold and ss_hot. The low centre tap of
+tt_vdd_high leaves the unit switches the least drain headroom of all corners, 265 mV above vdss
+(array_op), and rout still rises there, from 9983 to 10765 ohm.
+
+signoff reports the power row as missed at tt_vdd_high, because the run keeps the corner name
+tt. The row is set at 1.2 V, and power at 1.32 V is no violation of it.
+
+What failed or came close
+-------------------------
+
+* iq_ok of cell_driver is 0 at every corner, the locked ones included. The check wants 500 ps
+  pulses at outp and outn while I = Q, and the bench measures two pulses of 215 to 223 ps instead
+  (width_iq_n_ps). At each handover between two switches of the same output, the outp probe
+  current dips to 17% of the tail at tt and to 2% at ff_hot as g_qp rises, and overshoots to
+  345 uA as g_ip falls 45 ps later. The dip holds 6.1 fC at tt, and the net charge over the whole
+  handover is 0.03 fC, so the dip is gate charge at the pin and not lost tail current. The tail
+  drain moves by only 34 mV and iq_mid_frac stays at 0.2%. The cell runs I = Q as intended, and
+  the pin-current threshold of the check cannot pass as written. The check needs another measure,
+  such as the charge into outp over each 500 ps slot. It does not depend on the crossings.
+* The measures of lo_path fail at the locked corners too. ip_width gives no value at tt,
+  ss_cold_high and tt_vdd_low, in_width none at ss_cold_high and tt_vdd_low, qp_width is negative
+  at ten corners, and line_delay reads 2187 ps at tt. The cause is the start state of the sign
+  latches described above. lo_path_probe gives clean figures at all corners.
+* At ss_hot the unit tails leave saturation. The tail drain of unit 0 sits 15 mV below vdss
+  (array_op, ss_hot), against 74 mV above it at ss_cold. The tail drain is vdd less the switch
+  gate-source voltage, and both that voltage and the tail's vdss rise with temperature. From -40
+  to 125 C at ss the tail's vdss rises by 141 mV and the drain only by 53 mV. The replica in
+  tail_bias still holds the array at 8.02 mA, the unit mismatch is 0.263% (30 samples), and the
+  unit's DC output resistance falls from 395 kohm at ss_cold to 162 kohm. The whole-core rout
+  falls to 4412 ohm at ss_hot, against 9983 ohm at tt and 9430 ohm at ss_cold. That is less than
+  half of the locked worst case but still four times the 1000 ohm row. tt_vdd_low (108 mV) and
+  ff_hot_low (103 mV) are the next tightest, and both keep more than ss_cold.
+* The LO path is narrowest at ss_hot. The lines are 234 to 241 ps against at least 241 ps at the
+  locked corners, their edges are 60 ps (lo_driver testbench, ip_tr_ps), and strobe_q is 203 ps
+  and strobe_i 211 ps against 227 and 233 ps at ss_cold (lo_path_probe). strobe_q is 35 ps
+  narrower than the 238 ps of lo_tx0 at ss_hot and 16 ps narrower at ss_cold, so the strobe path
+  delays its rising edge more than its falling edge, and most at ss_hot. In the lo_driver
+  testbench, with 25 ps phase edges and 250 fF on the strobes, they are still 248 ps at ss_hot, so
+  the loss comes with the buffer's slower phase edges and the 330 fF strobe lines of lo_path. Both
+  strobes reach full swing, and code_step at ss_hot found no bad slot and no odd pulse, so no
+  check fails.
+* The swap width error of lo_driver is 2.98 ps at ss_cold, against the 3 ps that sign_swap_ok
+  allows. This is a locked corner. The crossings stay below it (2.37 ps at tt_vdd_low, 2.27 ps at
+  ss_hot).
+
+No crossing made a block stop working, and no whole-core row failed at the crossings that were
+run. The pending list still holds code_step_slots and code_step_pulses as open at ss_cold, while
+code_step at ss_cold gives 0 and 0 on this circuit.
+
+Not run
+-------
+
+The noise, cancel_tone and carrier_1g8 benches were not run at any crossing, and fullscale,
+rout and code_step ran only at the crossings named above. The split-supply crossings were run at
+tt only. No mismatch samples were run for the skew row at the crossings. There is no layout in
+this worktree, so every figure is from the schematic with junction areas and wire estimates.
