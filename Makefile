@@ -5,7 +5,7 @@ BENCHES := fullscale unit_match rout noise cancel_tone carrier_1g8
 BLOCKS := lo_divider lo_driver cell_driver lo_path
 
 .PHONY: test unit sign-off cancel stimulus blocks unit-match-cold skew-mismatch noise-guard plots timing \
-	layout tail-rtn-drop layout-plot $(BENCHES)
+	layout tail-rtn-drop layout-plot power $(BENCHES)
 
 # TESTS
 test: unit sign-off
@@ -62,6 +62,18 @@ stimulus:
 # Needs matplotlib, and a fullscale run at tt in build/.
 plots:
 	python3 tools/plot_fullscale.py build/signoff/mondra.sim.fullscale/spec/fullscale/tt doc/fullscale_tt.png
+
+# POWER BY BLOCK
+# The whole core at tt on the extracted array, with an ammeter in the supply of each block. The
+# metered core is made from circuits/mondra.spice, so the two never drift apart.
+power: layout
+	@mkdir -p build/power
+	signoff extract $(ARRAY_CONFIG) dac_array
+	cp build/extracted/dac_array.spice build/power/dac_array.spice
+	sed -f tools/meter_core.sed circuits/mondra.spice > build/power/mondra.spice
+	@test $$(grep -c 'vdd_[a-z]* vss' build/power/mondra.spice) -eq 40 || \
+		{ echo "tools/meter_core.sed no longer matches every block of circuits/mondra.spice" >&2; exit 1; }
+	tools/blockrun benches/blocks/power.sp tt
 
 # TIMING
 # One 6 ns transient of the whole core at tt, by hand, for the CPU budget.
