@@ -5,7 +5,7 @@ carrier_1g8: full-scale I-only at a 1.8 GHz carrier
 .include benches/core.inc
 
 * The fullscale timing scaled by 1/1.8. The secondary is retuned through fc.
-.param fc=1.8e9 cout_typ=240f r_load=50 r_step=0 t_step=1 tone_amp=0 tone_phase=0
+.param fc=1.8e9 r_load=50 r_step=0 t_step=1 tone_amp=0 tone_phase=0
 .param t_clock=0 t_stop=1 t_reset=0.167n t_load1=0.5n t_load2=20n
 .param code_i=1023 code_q=0 negative_i=0 negative_q=0
 

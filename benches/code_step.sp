@@ -7,7 +7,7 @@ code_step: words and both signs change while the LO runs
 * Code A (I +512, Q -1023) is loaded first. The pins move to code B (I -1023, Q +512) at
 * t_change, and the second load comes three LO cycles after the first. The run ends three
 * LO cycles after code B reaches the gates at ss_cold.
-.param fc=1e9 cout_typ=240f r_load=50 r_step=0 t_step=1 tone_amp=0 tone_phase=0
+.param fc=1e9 r_load=50 r_step=0 t_step=1 tone_amp=0 tone_phase=0
 .param t_clock=0 t_stop=1 t_reset=0.30n t_load1=0.9n t_load2=3.9n t_change=3.0n
 .param code_i=512 code_q=1023 negative_i=0 negative_q=1
 .param code_i2=1023 code_q2=512 negative_i2=1 negative_q2=0

@@ -16,7 +16,9 @@ Rreturn return_mid 0 1.26
 
 * SECONDARY
 * Two 5 nH halves in series aiding, k = 0.8, so 18 nH differential. Q of 15 at the carrier.
-* The tuning capacitor takes the core's typical differential output capacitance (cout_typ) into account.
+* The tuning capacitor takes the core's typical differential output capacitance into account: 286 fF
+* on the extracted array (rout bench at tt).
+.param cout_typ=286f
 Vprobe_p outp outp_fe 0
 Vprobe_n outn outn_fe 0
 Lsec_p outp_fe sec_p 5n

@@ -4,7 +4,7 @@ rout: full-scale I-only with the receiver load stepped from 50 to 100 ohm
 .include benches/stimulus.inc
 .include benches/core.inc
 
-.param fc=1e9 cout_typ=240f r_load=50 r_step=50 t_step=5.0n tone_amp=0 tone_phase=0
+.param fc=1e9 r_load=50 r_step=50 t_step=5.0n tone_amp=0 tone_phase=0
 .param t_clock=0 t_stop=1 t_reset=0.30n t_load1=0.9n t_load2=20n
 .param code_i=1023 code_q=0 negative_i=0 negative_q=0
 

@@ -22,7 +22,7 @@ BODY = """.include {root}/benches/frontend.inc
 .include {root}/benches/stimulus.inc
 .include {root}/benches/core.inc
 
-.param fc=1e9 cout_typ=240f r_load=50 r_step=0 t_step=1 tone_amp={amplitude} tone_phase={phase}
+.param fc=1e9 r_load=50 r_step=0 t_step=1 tone_amp={amplitude} tone_phase={phase}
 .param t_clock=0 t_stop=1 t_reset=0.30n t_load1=0.9n t_load2=20n
 .param code_i={code_i} code_q={code_q} negative_i={negative_i} negative_q={negative_q}
 
