@@ -4,7 +4,8 @@ Design review
 The plan was reviewed against the specification before any circuit was designed. Each
 finding below is a failing case that the reviewers could show, with the fix that went into
 the plan and the test or run that now covers it. A second review of the plan added the cases
-R2-1 to R2-4.
+R2-1 to R2-4. The review of the first landing added R3-1 to R3-7, and the review of the layout
+plan added DR-11 to DR-15.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +25,8 @@ R2-1 to R2-4.
        lines lo_ib and lo_qb that the LO driver makes at the same depth. The last stages are
        skewed so that the rising gate leads each handover.
      - The fullscale bench prints the tail-drain excursion and the drain-current width at every
-       corner. The planted fault that moves MID one gate deeper is not written yet (pending).
+       corner. The cell_pulse bench (one cell driver and one unit) holds the drain's dip at the
+       release to its row, and the planted fault mid_one_gate_deeper must fail that row.
    * - DR-2
      - A bench that probed the 50 ohm load read half of the 7.2 mA and sized the leakage tone
        from the wrong current.
@@ -112,3 +114,63 @@ R2-1 to R2-4.
      - fullscale.power_mw counts one load event in eight LO cycles. The routed select's power
        must be added when select is built.
      - The power row. The select part is pending with select.
+   * - DR-11
+     - With the phase wires beside g_mid, which switches against every phase edge, 3.5 fF of coupling moved a cell's fundamental by 6.4 degrees at ss_cold, so the drawn array would have put the skew near 9.6 degrees.
+     - Breaks quadrature skew
+     - g_mid runs on Metal4, 4 um from the nearest phase wire, with Metal5 opened above it. The phase wires run on Metal3 in the order ip, in, qn, qp, so each I wire and its Q twin have mirror-image neighbours.
+     - quadrature_skew on the extracted array at every corner. The gate_wires bench of the array configuration prints unit 0's coupling to g_mid (0.13 fF) as a stretch row.
+   * - DR-12
+     - Drawn gate wires of 7 to 9 fF at 0.21 mW per fF would have taken the 26.5 mW schematic to about 28 mW, and 29 mW with the logic.
+     - Breaks power
+     - The floorplan came first (doc/layout.rst). The cell drivers were sized against 8 fF a gate wire, and the 6 um switches and smaller drivers took the core to 25.4 mW at tt with the extracted array and 105 fF LO lines at the floorplan's length.
+     - The power row on the extracted array, and make power, which splits it by block (doc/power.rst).
+   * - DR-13
+     - A tail_rtn strap fed from one end gives 0.9 to 4.0 mV of drop, up to 0.9% of unit spread, and still passes DRC, LVS and the capacitance-only unit_mismatch row.
+     - Costs unit matching unseen
+     - tail_rtn is two stacked planes (Metal5 and TopMetal1) fed from a TopMetal2 pad at the centre. The layout script computes the worst drop between units from the drawn planes and the kit's sheet resistances.
+     - The project's row tail_rtn_drop (at most 0.1 mV, drawn 0.042 mV) and the planted fault tail_rtn_end_feed, which moves the feed to one end (0.136 mV) and must fail it.
+   * - DR-14
+     - The run list needed 236 to 300 CPU-minutes a CI run, 30 to 38 minutes on 8 cores before faults and extraction, and side-by-side calibration alone saves no CPU.
+     - CI time
+     - Gear at reltol 1e-3 where the figures stay within a tenth of each row's margin (not cancel_tone and rout, which keep 1e-4), cancel_tone's four calibrations side by side, and a shorter code_step run.
+     - The clean-clone CI time and the table of bench times in the README. doc/run_time.rst gives the figures before and after.
+   * - DR-15
+     - Series stacks for the 4, 2 and 1 LSB cells fail LVS against single devices, 0.8125 um is off the 5 nm grid, and a 4 by 8 grid has no centre.
+     - Breaks LVS and the common centroid
+     - The binary cells are single devices: two and one unit-tail fingers and single narrow fingers on the 5 nm grid, in one slot of an odd 3 by 11 grid with unit 0 at the centre and a dummy slot opposite.
+     - LVS of the drawn array in signoff/dac_array.toml.
+   * - R3-1
+     - code_step at ss_cold found 18 wrong slots and 2 odd pulses, because g_mid of a one-bit cell was released late (lo_ib lagging its line, a shared OAI22 pull-down stack, and a latch that wrote data_ib one stage late).
+     - Breaks code updates at the slow corner
+     - Stronger pull-ups in lo_driver's MID gates, two separate MID pull-down pairs with a small precharge device, a data latch that writes both rails at once, and stronger strobe drivers (doc/failures.rst).
+     - code_step_slots and code_step_pulses at every corner.
+   * - R3-2
+     - The core took 27.9 mW at tt against 28 mW, with the selection logic's 1 mW and the drawn gate wires still to come.
+     - Breaks power
+     - A shorter, wider unit tail with 80 mV less overdrive, 6 um switches in place of 12 um, smaller cell-driver last stages and a lighter LO last buffer. The unit match went from 0.17% to 0.27% and the noise to about 23 pA/rtHz.
+     - The power row on the extracted array, and make power (doc/power.rst).
+   * - R3-3
+     - The tail drain of unit 0 swung 132 mV at each handover, with 4 GHz ringing, against the plan's 50 mV.
+     - Costs fundamental, output depends on the code
+     - See doc/failures.rst for what was tried and what the drain swings now.
+     - fullscale prints drain_excursion_mv at every corner, and cell_pulse prints the dip at the release.
+   * - R3-4
+     - The quadrature skew at ss_cold was 3.85 of 5 degrees on the nominal schematic, and mismatch ran at tt only.
+     - Costs skew margin
+     - The Q-only cell released MID later than the I-only cell through the shared OAI22 stack, which was most of the skew. Separate MID pull-down pairs removed it.
+     - quadrature_skew and quadrature_skew_mismatch, and make skew-mismatch (six samples at ss_cold and ff_hot, results in the README).
+   * - R3-5
+     - A clean-clone CI run took 67 minutes, and the drawn array, the model, the flow and more faults are still to come.
+     - CI time
+     - As DR-14.
+     - The clean-clone CI time and the bench times in the README.
+   * - R3-6
+     - The calibrated nearest code alone gave 34.0, 30.9 and 38.8 dB, which the corrective step lifted to 53 to 62 dB.
+     - The model must carry the first-pass errors
+     - No change here. cancel_tone prints the first-pass figure beside the row's figure.
+     - cancel_tone's first_cancellation_db at every corner. The model is pending.
+   * - R3-7
+     - dac_array.spice and mondra.spice were written by a generator, so the array's sizes and their reasons lived in Python, and 0.8125 um was off the grid.
+     - Circuits not reviewable as SPICE
+     - Both netlists are hand-written sources with each size's reason beside its device. A generator remains for the bench stimulus only (tools/gen_stimulus.py), and CI checks that the committed stimulus matches it.
+     - The CI step that regenerates the stimulus and compares it.
