@@ -11,9 +11,11 @@ XMsmid ct g_mid drain vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.
 .ends dac_cell32
 
 * BINARY CELLS
-* Tails and switches are fractions of a unit's at the same lengths and current density, so the
-* tail drain sits at the unit's voltage. 16 and 8 LSB are two fingers and one finger of a unit
-* tail, and 4, 2 and 1 LSB are single narrow fingers on the 5 nm grid.
+* Tails keep the unit's length, so they track the units over corners. 16 and 8 LSB are two
+* fingers and one finger of a unit tail. 4, 2 and 1 LSB are single narrow fingers, widened on the
+* 5 nm grid until each gives its weight at tt, because the narrow-width effect leaves an exact
+* fraction of a unit finger 11 to 22% short. Their switches are widened to hold the tail drain at
+* the unit's voltage.
 .subckt dac_cell16 g_ip g_qp g_in g_qn g_mid vtail drain outp outn ct tail_rtn vss
 XMtail drain vtail tail_rtn vss sg13_lv_nmos w=20u l=2.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u  ; two unit fingers
 XMsip outp g_ip drain vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; 16/32 of a unit switch
@@ -33,25 +35,25 @@ XMsmid ct g_mid drain vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=
 .ends dac_cell8
 
 .subckt dac_cell4 g_ip g_qp g_in g_qn g_mid vtail drain outp outn ct tail_rtn vss
-XMtail drain vtail tail_rtn vss sg13_lv_nmos w=5u l=2.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; half finger
-XMsip outp g_ip drain vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; 4/32 of a unit switch
-XMsin outn g_in drain vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; 4/32 of a unit switch
-XMsqp outp g_qp drain vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; 4/32 of a unit switch
-XMsqn outn g_qn drain vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; 4/32 of a unit switch
-XMsmid ct g_mid drain vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; 4/32 of a unit switch
+XMtail drain vtail tail_rtn vss sg13_lv_nmos w=5.53u l=2.5u ng=1 ad=1.8802p as=1.8802p pd=11.74u ps=11.74u  ; narrow-width correction, 3.55 LSB at 5 um at tt
+XMsip outp g_ip drain vss sg13_lv_nmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u  ; 4/32 of a unit switch held the tail drain 29 mV below the unit's at tt
+XMsin outn g_in drain vss sg13_lv_nmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u  ; as ip
+XMsqp outp g_qp drain vss sg13_lv_nmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u  ; as ip
+XMsqn outn g_qn drain vss sg13_lv_nmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u  ; as ip
+XMsmid ct g_mid drain vss sg13_lv_nmos w=0.95u l=0.13u ng=1 ad=0.323p as=0.323p pd=2.58u ps=2.58u  ; as ip
 .ends dac_cell4
 
 .subckt dac_cell2 g_ip g_qp g_in g_qn g_mid vtail drain outp outn ct tail_rtn vss
-XMtail drain vtail tail_rtn vss sg13_lv_nmos w=2.5u l=2.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u  ; quarter finger
-XMsip outp g_ip drain vss sg13_lv_nmos w=0.375u l=0.13u ng=1 ad=0.1275p as=0.1275p pd=1.43u ps=1.43u  ; 2/32 of a unit switch
-XMsin outn g_in drain vss sg13_lv_nmos w=0.375u l=0.13u ng=1 ad=0.1275p as=0.1275p pd=1.43u ps=1.43u  ; 2/32 of a unit switch
-XMsqp outp g_qp drain vss sg13_lv_nmos w=0.375u l=0.13u ng=1 ad=0.1275p as=0.1275p pd=1.43u ps=1.43u  ; 2/32 of a unit switch
-XMsqn outn g_qn drain vss sg13_lv_nmos w=0.375u l=0.13u ng=1 ad=0.1275p as=0.1275p pd=1.43u ps=1.43u  ; 2/32 of a unit switch
-XMsmid ct g_mid drain vss sg13_lv_nmos w=0.375u l=0.13u ng=1 ad=0.1275p as=0.1275p pd=1.43u ps=1.43u  ; 2/32 of a unit switch
+XMtail drain vtail tail_rtn vss sg13_lv_nmos w=3.005u l=2.5u ng=1 ad=1.0217p as=1.0217p pd=6.69u ps=6.69u  ; narrow-width correction, 1.63 LSB at 2.5 um at tt
+XMsip outp g_ip drain vss sg13_lv_nmos w=0.52u l=0.13u ng=1 ad=0.1768p as=0.1768p pd=1.72u ps=1.72u  ; 2/32 of a unit switch held the tail drain 38 mV below the unit's at tt
+XMsin outn g_in drain vss sg13_lv_nmos w=0.52u l=0.13u ng=1 ad=0.1768p as=0.1768p pd=1.72u ps=1.72u  ; as ip
+XMsqp outp g_qp drain vss sg13_lv_nmos w=0.52u l=0.13u ng=1 ad=0.1768p as=0.1768p pd=1.72u ps=1.72u  ; as ip
+XMsqn outn g_qn drain vss sg13_lv_nmos w=0.52u l=0.13u ng=1 ad=0.1768p as=0.1768p pd=1.72u ps=1.72u  ; as ip
+XMsmid ct g_mid drain vss sg13_lv_nmos w=0.52u l=0.13u ng=1 ad=0.1768p as=0.1768p pd=1.72u ps=1.72u  ; as ip
 .ends dac_cell2
 
 .subckt dac_cell1 g_ip g_qp g_in g_qn g_mid vtail drain outp outn ct tail_rtn vss
-XMtail drain vtail tail_rtn vss sg13_lv_nmos w=1.25u l=2.5u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u  ; eighth finger
+XMtail drain vtail tail_rtn vss sg13_lv_nmos w=1.59u l=2.5u ng=1 ad=0.5406p as=0.5406p pd=3.86u ps=3.86u  ; narrow-width correction, 0.78 LSB at 1.25 um at tt
 XMsip outp g_ip drain vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u  ; 1/32 would be 0.19 um, where the narrow-width Vth rise takes the tail headroom
 XMsin outn g_in drain vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u  ; as ip
 XMsqp outp g_qp drain vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u  ; as ip

@@ -15,7 +15,12 @@ TAIL_FINGERS = 4
 SWITCH_W = 6.0
 SWITCH_L = 0.13
 SWITCH_FINGERS = 2
-NARROWEST_SWITCH = 0.25  # the 1 LSB switch, wider than 1/32 of a unit switch
+
+# NARROW BINARY CELLS
+# 4, 2 and 1 LSB are widened against the narrow-width effect, and their switches with them to keep
+# the unit's tail-drain voltage. The 1 LSB switch is already wider than 1/32 of a unit switch.
+NARROW_TAILS = {4: 5.53, 2: 3.005, 1: 1.59}
+NARROW_SWITCHES = {4: 0.95, 2: 0.52, 1: 0.25}
 
 # FLOORPLAN
 ROWS = 3
@@ -187,13 +192,14 @@ BINARY = (16, 8, 4, 2, 1)
 
 def binary_switch(weight):
     fingers = max(1, SWITCH_FINGERS * weight // 32)
-    return max(grid(SWITCH_W * weight / 32), NARROWEST_SWITCH), fingers
+    return NARROW_SWITCHES.get(weight, grid(SWITCH_W * weight / 32)), fingers
 
 
 switch_row = 2 * SWITCH_PITCH + 2 * MID_GAP + switch_width
 binary_row = sum(device_width(5 * binary_switch(weight)[0], SWITCH_L, 5 * binary_switch(weight)[1])
                  for weight in BINARY) + 4 * GROUP_GAP + 0.7
-binary_tails = 2 * device_width(TAIL_W / TAIL_FINGERS, TAIL_L, 1) + device_width(2 * TAIL_W / TAIL_FINGERS, TAIL_L, 2) + 0.6
+binary_tails = (device_width(2 * TAIL_W / TAIL_FINGERS, TAIL_L, 2) + device_width(TAIL_W / TAIL_FINGERS, TAIL_L, 1)
+                + device_width(NARROW_TAILS[4], TAIL_L, 1) + device_width(NARROW_TAILS[2], TAIL_L, 1) + 0.9)
 SLOT_WIDTH = math.ceil(2 * (max(switch_row + 2 * TRACK_OFFSET, binary_row, binary_tails) + 3.6)) / 2
 
 
@@ -305,9 +311,9 @@ def unit_cell(name, dummy=False):
 
 
 # BINARY SLOT
-# 16 and 8 LSB are two fingers and one finger of a unit tail; 4, 2 and 1 LSB are single narrow
-# fingers stacked in the fourth column, sharing its poly. Each cell's five switches share one
-# diffusion. Pairs that share a drain strip cannot take mirror-image tracks, and g_mid rises
+# 16 and 8 LSB are two fingers and one finger of a unit tail. The widened 4 LSB finger has the
+# third column to itself, and 2 and 1 LSB are stacked in the fourth, sharing its poly. Each
+# cell's five switches share one diffusion. Pairs that share a drain strip cannot take mirror-image tracks, and g_mid rises
 # on Metal4 beside them.
 def switch_group(cell, x, weight):
     """The five switches of one binary cell; returns the device and its gate contacts."""
@@ -346,20 +352,20 @@ def binary_cell():
     x = (SLOT_WIDTH - binary_tails) / 2
     t16 = Device(cell, 2 * tail_finger, TAIL_L, 2, x, TAIL_Y)
     t8 = Device(cell, tail_finger, TAIL_L, 1, t16.right + 0.3, TAIL_Y)
-    t4 = Device(cell, grid(tail_finger / 2), TAIL_L, 1, t8.right + 0.3, TAIL_Y)
-    t2 = Device(cell, grid(tail_finger / 4), TAIL_L, 1, t4.x, t4.top + 0.3)
-    t1 = Device(cell, grid(tail_finger / 8), TAIL_L, 1, t4.x, t2.top + 0.3)
-    assert t1.top <= tail_top + 1e-6
+    t4 = Device(cell, NARROW_TAILS[4], TAIL_L, 1, t8.right + 0.3, TAIL_Y)
+    t2 = Device(cell, NARROW_TAILS[2], TAIL_L, 1, t4.right + 0.3, TAIL_Y)
+    t1 = Device(cell, NARROW_TAILS[1], TAIL_L, 1, t2.x, t2.top + 0.3)
+    assert max(t4.top, t1.top) <= tail_top + 1e-6 and t2.right <= SLOT_WIDTH - STACK_X - 1.0
 
     # VTAIL
-    for device in (t16, t8, t4):
+    for device in (t16, t8, t4, t2):
         tail_gates(cell, device, device.x, device.right)
-    rect(cell, "Metal1", t16.x, VTAIL[0], t4.right, VTAIL[1])
+    rect(cell, "Metal1", t16.x, VTAIL[0], t2.right, VTAIL[1])
     via(cell, "Via1", t16.centre(1) - 0.1, VTAIL[0] + 0.08, t16.centre(1) + 0.1, VTAIL[1] - 0.08)
 
     # SOURCES
-    extend(cell, t4, 0, t4.y, t1.top)
-    for device, k in ((t16, 0), (t16, 2), (t8, 1), (t4, 0)):
+    extend(cell, t2, 0, t2.y, t1.top)
+    for device, k in ((t16, 0), (t16, 2), (t8, 1), (t4, 0), (t2, 0)):
         strip_via(cell, device, k, STRAP[0], STRAP[1])
 
     # SWITCH GROUPS
@@ -372,13 +378,19 @@ def binary_cell():
 
     # DRAINS
     # Each tail drain runs on Metal2 at its own height to below its group, then up to the
-    # group's bar. The runs climb from 16 to 1 LSB, so no rise crosses a later run.
-    runs = {16: (t16, 1, STRAP[1] + 0.5), 8: (t8, 0, STRAP[1] + 1.2), 4: (t4, 1, STRAP[1] + 1.9),
-            2: (t2, 1, (t2.y + t2.top) / 2), 1: (t1, 1, (t1.y + t1.top) / 2)}
-    heights = [y for _, _, y in runs.values()]
-    assert heights == sorted(heights) and runs[4][2] + 0.4 < t4.top
+    # group's bar. Runs that share a height lie apart, and no rise crosses a higher run.
+    runs = {16: (t16, 1, STRAP[1] + 0.5), 8: (t8, 0, STRAP[1] + 1.2), 4: (t4, 1, STRAP[1] + 0.5),
+            2: (t2, 1, STRAP[1] + 1.2), 1: (t1, 1, (t1.y + t1.top) / 2)}
+    targets = {weight: groups[weight][0].centre(2) for weight in BINARY}  # clear of the low gate pads at strips 1 and 3
+    spans = {weight: sorted((targets[weight], device.centre(strip))) for weight, (device, strip, _) in runs.items()}
     for weight, (device, strip, y) in runs.items():
-        target = groups[weight][0].centre(2)  # clear of the low gate pads at strips 1 and 3
+        assert device.y + 0.2 <= y - 0.2 and y + 0.2 <= device.top - 0.2
+        for other, (_, _, other_y) in runs.items():
+            low, high = spans[other]
+            crossed = other_y > y - 0.6 and low - 0.5 < targets[weight] < high + 0.5
+            assert other == weight or not crossed, (weight, other)
+    for weight, (device, strip, y) in runs.items():
+        target = targets[weight]
         strip_via(cell, device, strip, y - 0.2, y + 0.2)
         rect(cell, "Metal2", min(target, device.centre(strip)) - 0.15, y - 0.2,
              max(target, device.centre(strip)) + 0.15, y + 0.2)
