@@ -166,12 +166,89 @@ after its line at ss_cold and the next ones 175 to 178 ps (code_step, ss_cold, a
 Binary cells short of their weights
 -----------------------------------
 
-The 4, 2 and 1 LSB cells are single fingers of 5, 2.5 and 1.25 um at the unit's 2.5 um length.
-Narrow-width effects make them 11%, 18% and 22% short at tt, so the binary cells give 29.95 LSB
-in place of 31 (operating point of dac_array with tail_bias, this revision). The old 4 um tail
-gave 30.4 LSB. The step from code 31 to 32 is therefore about 2 LSB. No row covers the binary
-weights, and the fix, wider narrow fingers, would break the exact fractions of a unit finger
-that LVS and the array layout use. It is left open.
+The 4, 2 and 1 LSB cells were first exact fractions of a unit finger, single fingers of 5, 2.5
+and 1.25 um at the unit's 2.5 um length. The narrow-width effect made them 11%, 19% and 22% short
+at tt (3.55, 1.63 and 0.78 LSB), so the binary cells gave 29.94 LSB in place of 31 (operating
+point of the schematic at commit 5e90f10 with tail_bias, each cell steered to outp in turn).
+Every major carry, such as code 31 to 32, therefore stepped by about 2 LSB, a DNL of 1 LSB at
+each thermometer boundary. No row covered the binary weights.
+
+The three fingers are now widened at the same length until each gives its weight at tt, and the
+16 and 8 LSB cells stay exact unit fingers. Once the tails carried their full current, the 4 and
+2 LSB switches at 4/32 and 2/32 of a unit switch held the tail drain 29 and 38 mV below the
+unit's (schematic operating point at tt), so they were widened as well. The 1 LSB switch is already
+wider than its share and holds the unit's voltage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Tail, before (um)
+     - Tail, now (um)
+     - Switch, before (um)
+     - Switch, now (um)
+   * - 4 LSB
+     - 5
+     - 5.53
+     - 0.75
+     - 0.95
+   * - 2 LSB
+     - 2.5
+     - 3.005
+     - 0.375
+     - 0.52
+   * - 1 LSB
+     - 1.25
+     - 1.59
+     - 0.25
+     - 0.25
+
+The binary_weights bench steers every unit to outn and each binary cell in turn to outp, and
+takes one LSB as a 32nd of the units' mean current. Its row holds the larger of the error of the
+sum against 31 LSB and the error of each weight to 0.5 LSB at every corner, on the extracted
+array. The weights below are from ``signoff run signoff/dac_array.toml -j 2 --out
+build/sim/array`` at commit 587a66e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 16
+     - 8
+     - 4
+     - 2
+     - 1
+     - Sum
+     - binary_error_lsb
+   * - tt
+     - 16.00
+     - 7.98
+     - 4.00
+     - 2.00
+     - 1.00
+     - 30.98
+     - 0.022
+   * - ss_cold
+     - 16.00
+     - 7.96
+     - 3.88
+     - 1.88
+     - 0.90
+     - 30.63
+     - 0.373
+   * - ff_hot
+     - 16.00
+     - 7.99
+     - 4.12
+     - 2.13
+     - 1.10
+     - 31.33
+     - 0.333
+
+The correction holds at tt only. The narrow cells are 3 to 10% short at ss_cold and as much long
+at ff_hot, the 1 LSB cell most, so the step at a major carry is off by 0.37 LSB at ss_cold and
+0.33 LSB at ff_hot. Cells built from unit-width fingers in series (two, four and eight of them)
+would have no narrow finger at all, but the fourteen fingers do not fit the slot.
 
 Narrow fingers in the binary switches
 -------------------------------------

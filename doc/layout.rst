@@ -33,6 +33,23 @@ slots, with an 8 um band at each short end. It measures 289 x 99 um.
 - The three rows' lines, vtail and vss meet on Metal3 straps in both end bands, where their pins
   are.
 
+Binary slot
+-----------
+
+The binary slot has the units' width and heights, with four tail columns and a row of five switch
+groups, one for each cell.
+
+- The 16 and 8 LSB tails are two fingers and one finger of a unit tail, side by side.
+- The 4 LSB finger (5.53 um) has the third column to itself. The 2 and 1 LSB fingers (3.005 and
+  1.59 um) are stacked in the fourth column and share its poly. All three are wider than their
+  share of a unit finger against the narrow-width effect, and together they no longer fit in
+  one column of the unit's 10 um.
+- Every tail drain runs on Metal2 from its drain strip to below its switch group and then rises
+  straight to the group's bar. The runs lie at three heights, and no rise crosses a higher run,
+  which the script asserts.
+- The five switches of a cell share one diffusion, one finger each (3, 1.5, 0.95, 0.52 and
+  0.25 um wide from 16 to 1 LSB).
+
 Placement order
 ---------------
 
@@ -144,7 +161,8 @@ Checks
 
 ``signoff run signoff/dac_array.toml`` runs the kit's KLayout DRC deck (no density or antenna
 rules, since this is a block), LVS by Magic and netgen against ``circuits/dac_array.spice``, the
-capacitance extraction, the unit_mismatch row, the drop row and the planted fault.
+capacitance extraction, the unit_mismatch and binary_weights rows, the drop row and the planted
+fault.
 
 .. list-table::
    :header-rows: 1
@@ -154,11 +172,13 @@ capacitance extraction, the unit_mismatch row, the drop row and the planted faul
    * - DRC, KLayout deck
      - 0 errors
    * - LVS
-     - circuits match uniquely; the 33 dummy slots are dropped as shorted devices
+     - 216 devices and 186 ports match; the 33 dummy slots are dropped as shorted devices
    * - Wiring capacitance (Magic)
-     - 2,732 fF in all
+     - 2,735 fF in all
    * - unit_mismatch, 30 samples at tt
-     - mean sigma 0.274% (at most 0.5), 0.18 to 0.34% per sample, 249 uA a unit
+     - mean sigma 0.262% (at most 0.5), 0.18 to 0.33% per sample, 249 uA a unit
+   * - binary_weights, tt, ss_cold, ff_hot
+     - 0.022, 0.373 and 0.333 LSB (at most 0.5)
    * - tail_rtn_drop
      - 0.042 mV (at most 0.1)
    * - mid_coupling (stretch)
@@ -166,12 +186,10 @@ capacitance extraction, the unit_mismatch row, the drop row and the planted faul
    * - tail_rtn_end_feed fault
      - caught: 0.136 mV on the patched copy
 
-DRC, LVS and extraction are from ``signoff run signoff/dac_array.toml -j 3`` at commit e3a8254,
-and the three rows and the fault from ``signoff run signoff/dac_array.toml -j 3 --only faults``
-at commit ce245e6, which runs every row on the clean copy first. Both runs took tail_bias from
-helper/circuit (f977438), because this branch still has the bias of the old unit. On this
-branch's own bias the units carry 586 uA, and ``signoff run signoff/dac_array.toml -j 3`` at
-commit c8191d1 ends in SIGNOFF PASS with a mismatch of 0.283%.
+Every result in the table is from ``signoff run signoff/dac_array.toml -j 2 --out
+build/sim/array`` at commit 587a66e, which ended in SIGNOFF PASS. The weights of the five binary
+cells at each corner are listed in the design failures, under "Binary cells short of their
+weights".
 
 Whole core on the extracted array
 ---------------------------------
