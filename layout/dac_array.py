@@ -312,9 +312,9 @@ def unit_cell(name, dummy=False):
 
 # BINARY SLOT
 # 16 and 8 LSB are two fingers and one finger of a unit tail. The widened 4 LSB finger has the
-# third column to itself, and 2 and 1 LSB are stacked in the fourth, sharing its poly. Each
-# cell's five switches share one diffusion. Pairs that share a drain strip cannot take mirror-image tracks, and g_mid rises
-# on Metal4 beside them.
+# third column to itself, and 2 and 1 LSB are stacked in the fourth, sharing its poly. Each cell's
+# five switches share one diffusion. Pairs that share a drain strip cannot take mirror-image
+# tracks, and g_mid rises on Metal4 beside them.
 def switch_group(cell, x, weight):
     """The five switches of one binary cell; returns the device and its gate contacts."""
     width, fingers = binary_switch(weight)
@@ -377,11 +377,11 @@ def binary_cell():
         x = device.right + GROUP_GAP
 
     # DRAINS
-    # Each tail drain runs on Metal2 at its own height to below its group, then up to the
-    # group's bar. Runs that share a height lie apart, and no rise crosses a higher run.
+    # Each tail drain runs on Metal2 to below its group, then up to the group's bar. Runs that
+    # share a height lie apart, and no rise crosses a higher run.
     runs = {16: (t16, 1, STRAP[1] + 0.5), 8: (t8, 0, STRAP[1] + 1.2), 4: (t4, 1, STRAP[1] + 0.5),
             2: (t2, 1, STRAP[1] + 1.2), 1: (t1, 1, (t1.y + t1.top) / 2)}
-    targets = {weight: groups[weight][0].centre(2) for weight in BINARY}  # clear of the low gate pads at strips 1 and 3
+    targets = {weight: groups[weight][0].centre(2) for weight in BINARY}  # clear of the low gate pads
     spans = {weight: sorted((targets[weight], device.centre(strip))) for weight, (device, strip, _) in runs.items()}
     for weight, (device, strip, y) in runs.items():
         assert device.y + 0.2 <= y - 0.2 and y + 0.2 <= device.top - 0.2
