@@ -83,7 +83,7 @@ it would have been 28.7 mW. The smaller switches let the cell drivers' line inpu
 to 0.7 of its size. lo_driver now takes 6.66 mW and the core 25.5 mW (doc/power.rst).
 
 LO lines died at ss_cold
------------------------
+------------------------
 
 In the whole circuit at ss_cold, lo_ip and lo_in stopped after the first cycle, so no cell
 conducted and the rout bench read no port current. The block testbench of lo_driver had passed
