@@ -80,7 +80,7 @@ sized down for 270 fF lines, and the power row was met at tt at 27.9 mW (fullsca
 57e0d77), with no margin left for the select logic's budgeted 1 mW. With 8 fF on every gate wire
 it would have been 28.7 mW. The smaller switches let the cell drivers' line inputs shrink to
 3.8 fF (phase) and 5 fF (MID), so the lines are 220 and 260 fF, and lo_driver's last buffer went
-to 0.7 of its size. lo_driver now takes 6.66 mW and the core 25.5 mW (doc/power.rst).
+to 0.7 of its size. lo_driver now takes 6.61 mW and the core 25.4 mW (doc/power.rst).
 
 LO lines died at ss_cold
 -----------------------

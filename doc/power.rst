@@ -14,14 +14,14 @@ Breakdown
 
 All figures are at tt (1.2 V, 27 C), schematic with junction areas and wire estimates. The first
 column is the landed design (57e0d77) with 4 fF on each switch gate wire, the second this revision
-(ddb2056) with 8 fF.
+(a303e7e) with 8 fF.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - 57e0d77 (mW)
-     - ddb2056 (mW)
+     - a303e7e (mW)
    * - lo_divider
      - 0.87
      - 0.87
@@ -30,10 +30,10 @@ column is the landed design (57e0d77) with 4 fF on each switch gate wire, the se
      - 1.03
    * - lo_driver with its six lines and two strobe lines
      - 8.17
-     - 6.66
+     - 6.61
    * - 36 cell drivers with the switch gates and gate wires
      - 8.07
-     - 7.36
+     - 7.31
    * - tail_bias and the 100 uA reference
      - 0.12
      - 0.12
@@ -42,10 +42,10 @@ column is the landed design (57e0d77) with 4 fF on each switch gate wire, the se
      - 9.42
    * - Sum (power bench)
      - 27.87
-     - 25.46
+     - 25.37
    * - fullscale.power_mw (fullscale bench)
      - 27.92
-     - 25.48
+     - 25.39
 
 The power bench is ``tools/blockrun benches/blocks/power.sp tt`` on each commit's circuits. The
 two loads in eight cycles (strobes, sign and data latches) cost 0.21 mW before and 0.39 mW now,
@@ -66,7 +66,7 @@ What changed
 Budget
 ------
 
-The whole core takes 25.5 mW at tt with 8 fF on every gate wire. Each further fF of gate wire adds
+The whole core takes 25.4 mW at tt with 8 fF on every gate wire. Each further fF of gate wire adds
 about 0.21 mW over the 36 cells, so the drawn wires may reach 12 fF before the core alone passes
 26.5 mW. That leaves 1.5 mW of the 28 mW row for the selection logic, against its 1 mW budget.
 The selection logic is not built, and its routed power is not in these figures.
