@@ -67,6 +67,6 @@ Budget
 ------
 
 The whole core takes 25.4 mW at tt with 8 fF on every gate wire. Each further fF of gate wire adds
-about 0.21 mW over the 36 cells, so the drawn wires may reach 12 fF before the core alone passes
+about 0.21 mW over the 36 cells, so the drawn wires may reach about 13 fF before the core alone passes
 26.5 mW. That leaves 1.5 mW of the 28 mW row for the selection logic, against its 1 mW budget.
 The selection logic is not built, and its routed power is not in these figures.
