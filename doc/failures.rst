@@ -106,10 +106,10 @@ for a trailing fall, and at ss_cold it could not reach ground inside a 250 ps sl
 Measurement windows before the slow corner settled
 --------------------------------------------------
 
-The first rout run at ss_cold gave a negative port conductance. Its first window started at
-2.92 ns, while the new bits reached the switches only at about 2.75 ns and the output was
-still rising. Every window now starts at the first lo_tx0 edge after 3.2 ns (3.71 ns at tt, 3.92 ns at ss_cold), and the runs are
-1 ns longer.
+The first rout run at ss_cold gave a negative port conductance. Its first window started at 2.92
+ns, while the new bits reached the switches only at about 2.75 ns and the output was still rising.
+Every window now starts at the first lo_tx0 edge after 3.2 ns (3.71 ns at tt, 3.92 ns at ss_cold),
+and the runs are 1 ns longer.
 
 First-pass tone cancellation
 ----------------------------
@@ -146,29 +146,30 @@ Strobes short of full swing at ss_cold
 
 The first faster data latch had pass gates and a strobe inverter twice as wide, and the strobe
 lines grew to about 300 fF. At ss_cold strobe_q then peaked at 0.95 V, and cell 20 kept its Q bit
-when code B cleared it, in five slots (code_step, ss_cold, during this work). The last strobe
-stage in lo_driver is now 20/42 um with its two earlier stages scaled, and both strobes reach
-full swing (lo_path block testbench with 330 fF strobe lines).
+when code B cleared it, in five slots (code_step, ss_cold, an uncommitted revision between 6bfab24
+and ddb2056). The last strobe stage in lo_driver is now 20/42 um with its two earlier stages
+scaled, and both strobes reach full swing (lo_path block testbench with 330 fF strobe lines).
 
 First slot after a load at ss_cold
 ----------------------------------
 
-With MID released on time, code_step at ss_cold still found one bad slot and two short pulses,
-all in the first slot after a load that sets a cell's I bit (code_step, ss_cold, during this
-work). The latch wrote data_i first and data_ib one inverter later, 212 ps after strobe_i rose,
-while the ph180 slot starts about 208 ps after it. The MID pull-up needs data_ib. The latch now
-writes both rails at once from the bit pin and a local complement, so data_ib settles 93 ps after
-strobe_i. A newly set bit also left the inner node of the other MID pull-down pair discharged,
-and mid_b had to charge it in that slot, 15 ps later than in the next one. A 0.5 um PMOS now
-holds the node of the disabled pair at vdd. The first MID release after a load is now 184 ps
-after its line at ss_cold and the next ones 175 to 178 ps (code_step, ss_cold, a303e7e).
+With MID released on time, code_step at ss_cold still found one bad slot and two short pulses, all
+in the first slot after a load that sets a cell's I bit (code_step, ss_cold, an uncommitted
+revision between 6bfab24 and ddb2056). The latch wrote data_i first and data_ib one inverter
+later, 212 ps after strobe_i rose, while the ph180 slot starts about 208 ps after it. The MID
+pull-up needs data_ib. The latch now writes both rails at once from the bit pin and a local
+complement, so data_ib settles 93 ps after strobe_i. A newly set bit also left the inner node of
+the other MID pull-down pair discharged, and mid_b had to charge it in that slot, 15 ps later than
+in the next one. A 0.5 um PMOS now holds the node of the disabled pair at vdd. The first MID
+release after a load is now 184 ps after its line at ss_cold and the next ones 175 to 178 ps
+(code_step, ss_cold, a303e7e).
 
 Binary cells short of their weights
 -----------------------------------
 
 The 4, 2 and 1 LSB cells are single fingers of 5, 2.5 and 1.25 um at the unit's 2.5 um length.
 Narrow-width effects make them 11%, 18% and 22% short at tt, so the binary cells give 29.95 LSB
-in place of 31 (operating point of dac_array with tail_bias, this revision). The old 4 um tail
+in place of 31 (operating point of dac_array with tail_bias, f977438). The old 4 um tail
 gave 30.4 LSB. The step from code 31 to 32 is therefore about 2 LSB. No row covers the binary
 weights, and the fix, wider narrow fingers, would break the exact fractions of a unit finger
 that LVS and the array layout use. It is left open.
