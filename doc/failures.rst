@@ -58,7 +58,9 @@ than 20 ps off the median width (code_step, ss_cold, 57e0d77). There were three 
 
 * lo_ib and lo_qb fell 14 ps (tt) to 19 ps (ss_cold) after the phase line that they follow,
   because the pull-up of lo_driver's MID NAND was weaker than the mux path. It is 9.5 um now, and
-  the lines fall within 3 ps of each other (lo_path block testbench).
+  the MID lines fall 8 ps (tt) and 9 ps (ss_cold) after the phase line (lo_path block testbench,
+  a303e7e). What is left comes from the heavier MID lines (260 against 220 fF) on the same last
+  buffer, and the cell driver's MID timing is sized with it.
 * In a Q-only cell the OAI22 pull-down connected mid_b to its shared stack node as mid_b rose, so
   MID was released about 20 ps later than in an I-only cell at ss_cold. This also made the Q-only
   fundamental lag, and it was most of the 3.85 degrees of quadrature skew at ss_cold. The pull-down
