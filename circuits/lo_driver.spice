@@ -84,8 +84,8 @@ XMpqn1_pass qn_b sel_q_b lo90_b vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.
 * MID GATES
 * NAND of the inverted phases, sized so each MID edge lines up with the mux output
 * edge that causes it. Two mirrored stacks give both inputs the same delay.
-XMpmid_i_0 ib_b lo0_b vdd vdd sg13_lv_pmos w=9.5u l=0.13u ng=1 ad=3.23p as=3.23p pd=19.68u ps=19.68u ; lo_ib falls with the lo_ip rise, not 14 to 19 ps after it
-XMpmid_i_180 ib_b lo180_b vdd vdd sg13_lv_pmos w=9.5u l=0.13u ng=1 ad=3.23p as=3.23p pd=19.68u ps=19.68u ; lo_ib falls with the lo_ip rise, not 14 to 19 ps after it
+XMpmid_i_0 ib_b lo0_b vdd vdd sg13_lv_pmos w=9.5u l=0.13u ng=1 ad=3.23p as=3.23p pd=19.68u ps=19.68u ; lo_ib falls within 9 ps of the lo_ip rise, not 14 to 19 ps after it
+XMpmid_i_180 ib_b lo180_b vdd vdd sg13_lv_pmos w=9.5u l=0.13u ng=1 ad=3.23p as=3.23p pd=19.68u ps=19.68u ; lo_ib falls within 9 ps of the lo_ip rise, not 14 to 19 ps after it
 XMnmid_i_0_top ib_b lo0_b ib_stack_0 vss sg13_lv_nmos w=2.85u l=0.13u ng=1 ad=0.969p as=0.969p pd=6.38u ps=6.38u ; matches the mux rising edge
 XMnmid_i_180_bottom ib_stack_0 lo180_b vss vss sg13_lv_nmos w=2.85u l=0.13u ng=1 ad=0.969p as=0.969p pd=6.38u ps=6.38u ; matches the mux rising edge
 XMnmid_i_180_top ib_b lo180_b ib_stack_180 vss sg13_lv_nmos w=2.85u l=0.13u ng=1 ad=0.969p as=0.969p pd=6.38u ps=6.38u ; matches the mux rising edge

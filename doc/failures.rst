@@ -66,7 +66,7 @@ than 20 ps off the median width (code_step, ss_cold, 57e0d77). There were three 
   fundamental lag, and it was most of the 3.85 degrees of quadrature skew at ss_cold. The pull-down
   is now two separate pairs, and both kinds of cell release MID at the same time. The skew at
   ss_cold is -0.13 degrees (fullscale, ss_cold, a303e7e).
-* The static PMOS of the series pull-up is 2.5 to 3 times the line device, so the pair acts as
+* The static PMOS of the series pull-up is four times the line device, so the pair acts as
   nearly one device.
 
 The new cell driver releases MID 175 to 184 ps after its line falls at ss_cold in the whole core,
