@@ -58,13 +58,15 @@ than 20 ps off the median width (code_step, ss_cold, 57e0d77). There were three 
 
 * lo_ib and lo_qb fell 14 ps (tt) to 19 ps (ss_cold) after the phase line that they follow,
   because the pull-up of lo_driver's MID NAND was weaker than the mux path. It is 9.5 um now, and
-  the lines fall within 3 ps of each other (lo_path block testbench).
+  the MID lines fall 8 ps (tt) and 9 ps (ss_cold) after the phase line (lo_path block testbench,
+  a303e7e). What is left comes from the heavier MID lines (260 against 220 fF) on the same last
+  buffer, and the cell driver's MID timing is sized with it.
 * In a Q-only cell the OAI22 pull-down connected mid_b to its shared stack node as mid_b rose, so
   MID was released about 20 ps later than in an I-only cell at ss_cold. This also made the Q-only
   fundamental lag, and it was most of the 3.85 degrees of quadrature skew at ss_cold. The pull-down
   is now two separate pairs, and both kinds of cell release MID at the same time. The skew at
   ss_cold is -0.13 degrees (fullscale, ss_cold, a303e7e).
-* The static PMOS of the series pull-up is 2.5 to 3 times the line device, so the pair acts as
+* The static PMOS of the series pull-up is four times the line device, so the pair acts as
   nearly one device.
 
 The new cell driver releases MID 175 to 184 ps after its line falls at ss_cold in the whole core,
@@ -80,7 +82,7 @@ sized down for 270 fF lines, and the power row was met at tt at 27.9 mW (fullsca
 57e0d77), with no margin left for the select logic's budgeted 1 mW. With 8 fF on every gate wire
 it would have been 28.7 mW. The smaller switches let the cell drivers' line inputs shrink to
 3.8 fF (phase) and 5 fF (MID), so the lines are 220 and 260 fF, and lo_driver's last buffer went
-to 0.7 of its size. lo_driver now takes 6.66 mW and the core 25.5 mW (doc/power.rst).
+to 0.7 of its size. lo_driver now takes 6.61 mW and the core 25.4 mW (doc/power.rst).
 
 LO lines died at ss_cold
 ------------------------
@@ -106,10 +108,10 @@ for a trailing fall, and at ss_cold it could not reach ground inside a 250 ps sl
 Measurement windows before the slow corner settled
 --------------------------------------------------
 
-The first rout run at ss_cold gave a negative port conductance. Its first window started at
-2.92 ns, while the new bits reached the switches only at about 2.75 ns and the output was
-still rising. Every window now starts at the first lo_tx0 edge after 3.2 ns (3.71 ns at tt, 3.92 ns at ss_cold), and the runs are
-1 ns longer.
+The first rout run at ss_cold gave a negative port conductance. Its first window started at 2.92
+ns, while the new bits reached the switches only at about 2.75 ns and the output was still rising.
+Every window now starts at the first lo_tx0 edge after 3.2 ns (3.71 ns at tt, 3.92 ns at ss_cold),
+and the runs are 1 ns longer.
 
 First-pass tone cancellation
 ----------------------------
@@ -146,22 +148,23 @@ Strobes short of full swing at ss_cold
 
 The first faster data latch had pass gates and a strobe inverter twice as wide, and the strobe
 lines grew to about 300 fF. At ss_cold strobe_q then peaked at 0.95 V, and cell 20 kept its Q bit
-when code B cleared it, in five slots (code_step, ss_cold, during this work). The last strobe
-stage in lo_driver is now 20/42 um with its two earlier stages scaled, and both strobes reach
-full swing (lo_path block testbench with 330 fF strobe lines).
+when code B cleared it, in five slots (code_step, ss_cold, an uncommitted revision between 6bfab24
+and ddb2056). The last strobe stage in lo_driver is now 20/42 um with its two earlier stages
+scaled, and both strobes reach full swing (lo_path block testbench with 330 fF strobe lines).
 
 First slot after a load at ss_cold
 ----------------------------------
 
-With MID released on time, code_step at ss_cold still found one bad slot and two short pulses,
-all in the first slot after a load that sets a cell's I bit (code_step, ss_cold, during this
-work). The latch wrote data_i first and data_ib one inverter later, 212 ps after strobe_i rose,
-while the ph180 slot starts about 208 ps after it. The MID pull-up needs data_ib. The latch now
-writes both rails at once from the bit pin and a local complement, so data_ib settles 93 ps after
-strobe_i. A newly set bit also left the inner node of the other MID pull-down pair discharged,
-and mid_b had to charge it in that slot, 15 ps later than in the next one. A 0.5 um PMOS now
-holds the node of the disabled pair at vdd. The first MID release after a load is now 184 ps
-after its line at ss_cold and the next ones 175 to 178 ps (code_step, ss_cold, a303e7e).
+With MID released on time, code_step at ss_cold still found one bad slot and two short pulses, all
+in the first slot after a load that sets a cell's I bit (code_step, ss_cold, an uncommitted
+revision between 6bfab24 and ddb2056). The latch wrote data_i first and data_ib one inverter
+later, 212 ps after strobe_i rose, while the ph180 slot starts about 208 ps after it. The MID
+pull-up needs data_ib. The latch now writes both rails at once from the bit pin and a local
+complement, so data_ib settles 93 ps after strobe_i. A newly set bit also left the inner node of
+the other MID pull-down pair discharged, and mid_b had to charge it in that slot, 15 ps later than
+in the next one. A 0.5 um PMOS now holds the node of the disabled pair at vdd. The first MID
+release after a load is now 184 ps after its line at ss_cold and the next ones 175 to 178 ps
+(code_step, ss_cold, a303e7e).
 
 Binary cells short of their weights
 -----------------------------------
