@@ -9,8 +9,10 @@ MID lines
 The plan gives lo_driver four lines. A MID gate at the same logic depth as the phase gates
 needs the complement of the I and Q line pairs, so lo_driver also drives lo_ib
 (low while ph0 or ph180 is high) and lo_qb (low while ph90 or ph270 is high). The cell driver's
-MID path is an OAI22 of these lines and the latch complements, then an inverter. The phase paths
-are a NAND2 and an inverter, so all five gates are two stages from the lines.
+MID path is one complex gate of these lines and the latch complements, then an inverter. Its
+pull-up is two series pairs (lo_ib over data_ib, lo_qb over data_qb) and its pull-down two
+separate pairs, one for each line, so an I-only and a Q-only cell release MID at the same time.
+The phase paths are a NAND2 and an inverter, so all five gates are two stages from the lines.
 
 Order of the strobes
 --------------------

@@ -69,7 +69,7 @@ Vprobe_ct vct_pin ct 0
 * START
 * Without node sets, one operating point in thirty mismatch samples settled with 5 mA in a
 * single unit. The bias nodes start at the diode voltage instead.
-.nodeset v(vtail)=0.67 v(iref)=0.67
+.nodeset v(vtail)=0.5 v(iref)=0.5
 
 """
 
