@@ -46,6 +46,13 @@ Benches
   gave no figure. The stop stays at 3.6 ns and the hold at 4.6 ns. The planted fault's run
   (make noise-guard) is shorter through the solver alone.
 - The benches are listed in mondra.toml with the longest chain first.
+- unit_match and binary_weights step one DC source, Vselect, through the cells, and behavioural
+  sources turn its value into the gate voltages, in place of a fresh operating point after an
+  alterparam and reset for each cell. Each point starts from the last one's solution. On the
+  drawn and extracted array at tt, three fixed-seed samples took 81 s of wall time before and
+  10 s after, and gave the same figures to the last digit (unit_mismatch 0.222442%, signoff sim
+  signoff/dac_array.toml unit_match --samples 3, both decks). binary_weights gave 0.022, 0.373
+  and 0.333 LSB at tt, ss_cold and ff_hot either way.
 
 Figures before and after
 ------------------------
