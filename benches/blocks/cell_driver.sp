@@ -60,19 +60,19 @@ Rbit_q src_bq bit_q 1k
 * DEVICE UNDER TEST
 Xdriver bit_i bit_q strobe_i strobe_q lo_ip lo_qp lo_in lo_qn lo_ib lo_qb g_ip g_qp g_in g_qn g_mid
 + supply_driver 0 cell_driver
-Xcell g_ip g_qp g_in g_qn g_mid vtail outp outn ct 0 0 dac_cell32
+Xcell g_ip g_qp g_in g_qn g_mid vtail drain outp outn ct 0 0 dac_cell32
 
 .control
 set num_threads=1
-save v(supply) i(vsense_p) i(vsense_n) i(vsense_m) i(vdriver) i(vpin_ip) i(vpin_ib) v(xcell.drain)
+save v(supply) i(vsense_p) i(vsense_n) i(vsense_m) i(vdriver) i(vpin_ip) i(vpin_ib) v(drain)
 + g_ip g_in g_qp g_qn g_mid lo_ip lo_ib xdriver.nand_ip xdriver.mid_b xdriver.data_i xdriver.data_q
-tran 2p 5.9n 0 2p
+tran 2p 6.1n 0 2p
 
 let ip = i(vsense_p)
 let in = i(vsense_n)
 let im = i(vsense_m)
 let isum = ip + in + im
-let drain = v(xcell.drain)
+let drain = v(drain)
 let supply_v = vecmax(v(supply))
 
 * TAIL CURRENT
@@ -170,23 +170,39 @@ meas tran in_rise_new when in=$&half rise=1 from=3.7n
 meas tran in_fall_new when in=$&half fall=1 from=3.7n
 let width_in_new_ps = 1e12*(in_fall_new - in_rise_new)
 
-* I = Q from 4.5 ns, with 500 ps pulses and MID held off
-meas tran iq_p_rise when ip=$&half rise=1 from=4.2n
-meas tran iq_p_fall when ip=$&half fall=1 from=4.2n
-meas tran iq_n_rise when in=$&half rise=1 from=4.6n
-meas tran iq_n_fall when in=$&half fall=1 from=4.6n
-meas tran iq_p_rise2 when ip=$&half rise=1 from=5.1n
-meas tran iq_p_fall2 when ip=$&half fall=1 from=5.1n
+* I = Q from 4.5 ns, with 500 ps slots and MID held off
+* At each handover between two switches of one output the pin current dips by the gate charge of
+* the rising switch and gives it back as the other switch turns off, so the pulse width at half
+* current does not show the slot. Each output is checked by the charge of one whole pulse instead,
+* integrated from 100 ps before its first gate rises to 150 ps after the next output's gate rises
+* (past the overlap), against the tail current times the 500 ps slot.
+let gate_half = 0.5*supply_v
+meas tran iq_n_on when v(g_in)=$&gate_half rise=1 from=4.6n
+meas tran iq_p_on when v(g_ip)=$&gate_half rise=1 from=5.1n
+meas tran iq_n_on2 when v(g_in)=$&gate_half rise=1 from=5.6n
+let iq_n_from = iq_n_on - 100p
+let iq_n_to = iq_p_on + 150p
+let iq_p_from = iq_p_on - 100p
+let iq_p_to = iq_n_on2 + 150p
+meas tran iq_charge_n integ in from=$&iq_n_from to=$&iq_n_to
+meas tran iq_charge_p integ ip from=$&iq_p_from to=$&iq_p_to
+meas tran iq_charge_mid integ im from=$&iq_n_on to=$&iq_n_on2
+* The tail current of this window is its own: the drain sits lower here than with MID in the slots.
+meas tran iq_itail avg isum from=$&iq_n_on to=$&iq_n_on2
 meas tran iq_mid_max max im from=4.6n to=5.85n
 meas tran iq_drain_max max drain from=4.6n to=5.85n
 meas tran iq_drain_min min drain from=4.6n to=5.85n
-let width_iq_p_ps = 1e12*(iq_p_fall - iq_p_rise)
-let width_iq_n_ps = 1e12*(iq_n_fall - iq_n_rise)
-let width_iq_p2_ps = 1e12*(iq_p_fall2 - iq_p_rise2)
+let iq_slot_n_ps = 1e12*(iq_p_on - iq_n_on)
+let iq_slot_p_ps = 1e12*(iq_n_on2 - iq_p_on)
+let iq_share_n = iq_charge_n/(iq_itail*500p)
+let iq_share_p = iq_charge_p/(iq_itail*500p)
+let iq_share_mid = iq_charge_mid/(iq_itail*(iq_n_on2 - iq_n_on))
 let iq_drain_rise_mv = 1000*(iq_drain_max - drain_rest)
 let iq_drain_fall_mv = 1000*(drain_rest - iq_drain_min)
 let iq_mid_frac = iq_mid_max/itail
-let iq_ok = (iq_mid_max lt 0.05*itail) and (abs(width_iq_n_ps - 500) lt 10) and (abs(width_iq_p2_ps - 500) lt 10)
+let iq_slots_ok = (abs(iq_slot_n_ps - 500) lt 10) and (abs(iq_slot_p_ps - 500) lt 10)
+let iq_shares_ok = (abs(iq_share_n - 1) lt 0.03) and (abs(iq_share_p - 1) lt 0.03)
+let iq_ok = (iq_mid_frac lt 0.05) and iq_slots_ok and iq_shares_ok
 
 * RESULTS
 let itail_ua = 1e6*itail
@@ -195,7 +211,7 @@ print drain_rise_mv drain_fall_mv drain_excursion_mv width_ip_ps width_in_ps wid
 print overlap1_ps overlap2_ps overlap3_ps overlap4_ps
 print mid_cross_min sum_min power_mw cin_ip_ff cin_ib_ff
 print width_ip_last_ps idle_ok width_in_new_ps
-print width_iq_p_ps width_iq_n_ps width_iq_p2_ps iq_mid_frac iq_drain_rise_mv iq_drain_fall_mv iq_ok
+print iq_slot_n_ps iq_slot_p_ps iq_share_n iq_share_p iq_share_mid iq_mid_frac iq_drain_rise_mv iq_drain_fall_mv iq_ok
 echo "devices = 50"
 write cell_driver.raw ip in im drain g_ip g_in g_qp g_qn g_mid lo_ip lo_ib xdriver.nand_ip xdriver.mid_b
 + xdriver.data_i xdriver.data_q i(vdriver) i(vpin_ip) i(vpin_ib)

@@ -43,17 +43,56 @@ Cqb lo_qb 0 260f
 Csi strobe_i 0 330f
 Csq strobe_q 0 330f
 
+* INITIAL STATE
+* Both sign latches start low, as the first strobes will load them, so the lines carry their own
+* phases from the first cycle and no line is swapped before the first load.
+.ic v(xdriver.sel_i)=0 v(xdriver.sel_q)=0
+
 .options method=gear reltol=1e-4
-.meas tran ip_width trig v(lo_ip) val={vdd/2} rise=3 targ v(lo_ip) val={vdd/2} fall=3
-.meas tran in_width trig v(lo_in) val={vdd/2} rise=3 targ v(lo_in) val={vdd/2} fall=3
-.meas tran qp_width trig v(lo_qp) val={vdd/2} rise=3 targ v(lo_qp) val={vdd/2} fall=3
-.meas tran ib_low trig v(lo_ib) val={vdd/2} fall=5 targ v(lo_ib) val={vdd/2} rise=5
-.meas tran tx0_width trig v(lo_tx0) val={vdd/2} rise=3 targ v(lo_tx0) val={vdd/2} fall=3
-.meas tran line_delay trig v(lo_tx0) val={vdd/2} rise=3 targ v(lo_ip) val={vdd/2} rise=3
-.meas tran ip_max max v(lo_ip) from=2n to=4.2n
-.meas tran supply_current avg i(vsupply) from=2n to=4n
 .control
 set num_threads=1
-tran 2p 4.2n 0 5p
+save v(supply) v(lo_tx0) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(lo_ib) v(strobe_i) v(strobe_q) i(vsupply)
+tran 2p 4.6n 0 5p
+
+* WINDOWS
+* The line figures are taken from the first lo_tx0 pulse after 2.4 ns, after both strobes have
+* loaded the signs, and the strobe figures from the first strobes after 1.5 ns.
+meas tran supply_v find v(supply) at=1n
+let half = 0.5*supply_v
+meas tran tx0_rise when v(lo_tx0)=$&half rise=1 td=2.4n
+meas tran tx0_fall when v(lo_tx0)=$&half fall=1 td=$&tx0_rise
+meas tran ip_rise when v(lo_ip)=$&half rise=1 td=$&tx0_rise
+meas tran ip_fall when v(lo_ip)=$&half fall=1 td=$&ip_rise
+meas tran qp_rise when v(lo_qp)=$&half rise=1 td=$&ip_rise
+meas tran qp_fall when v(lo_qp)=$&half fall=1 td=$&qp_rise
+meas tran in_rise when v(lo_in)=$&half rise=1 td=$&qp_rise
+meas tran in_fall when v(lo_in)=$&half fall=1 td=$&in_rise
+meas tran qn_rise when v(lo_qn)=$&half rise=1 td=$&in_rise
+meas tran qn_fall when v(lo_qn)=$&half fall=1 td=$&qn_rise
+meas tran ib_fall when v(lo_ib)=$&half fall=1 td=$&tx0_rise
+meas tran ib_rise when v(lo_ib)=$&half rise=1 td=$&ib_fall
+meas tran si_rise when v(strobe_i)=$&half rise=1 td=1.5n
+meas tran si_fall when v(strobe_i)=$&half fall=1 td=$&si_rise
+meas tran sq_rise when v(strobe_q)=$&half rise=1 td=1.5n
+meas tran sq_fall when v(strobe_q)=$&half fall=1 td=$&sq_rise
+meas tran ip_max max v(lo_ip) from=2.4n to=4.6n
+meas tran supply_current avg i(vsupply) from=2.4n to=4.4n
+
+* RESULTS
+* Each line must follow its own phase, so lo_ip rises first and the others follow a quarter cycle
+* apart. A wrong order means a sign latch that was never loaded.
+let ps = 1e12
+let tx0_width = (tx0_fall - tx0_rise)*ps
+let ip_width = (ip_fall - ip_rise)*ps
+let qp_width = (qp_fall - qp_rise)*ps
+let in_width = (in_fall - in_rise)*ps
+let qn_width = (qn_fall - qn_rise)*ps
+let ib_low = (ib_rise - ib_fall)*ps
+let line_delay = (ip_rise - tx0_rise)*ps
+let strobe_i_width = (si_fall - si_rise)*ps
+let strobe_q_width = (sq_fall - sq_rise)*ps
+let order_ok = (qp_rise - ip_rise gt 200e-12) and (qp_rise - ip_rise lt 300e-12) and (in_rise - qp_rise gt 200e-12) and (in_rise - qp_rise lt 300e-12) and (qn_rise - in_rise gt 200e-12) and (qn_rise - in_rise lt 300e-12)
+print tx0_width ip_width qp_width in_width qn_width ib_low line_delay
+print strobe_i_width strobe_q_width ip_max supply_current order_ok
 .endc
 .end
