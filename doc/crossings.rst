@@ -376,12 +376,20 @@ What failed or came close
   345 uA as g_ip falls 45 ps later. The dip holds 6.1 fC at tt, and the net charge over the whole
   handover is 0.03 fC, so the dip is gate charge at the pin and not lost tail current. The tail
   drain moves by only 34 mV and iq_mid_frac stays at 0.2%. The cell runs I = Q as intended, and
-  the pin-current threshold of the check cannot pass as written. The check needs another measure,
-  such as the charge into outp over each 500 ps slot. It does not depend on the crossings.
+  the pin-current threshold of the check cannot pass as written. It does not depend on the
+  crossings. The bench now checks I = Q by the charge of each output's whole pulse against the
+  tail current times 500 ps. Run after the crossings at tt, ss_cold and ff_hot
+  (tools/blockrun benches/blocks/cell_driver.sp, commit 398b45e), it gives shares of 0.999, 0.999
+  and 0.998 of a slot at both outputs, and iq_ok is 1 at all three.
 * The measures of lo_path fail at the locked corners too. ip_width gives no value at tt,
   ss_cold_high and tt_vdd_low, in_width none at ss_cold_high and tt_vdd_low, qp_width is negative
   at ten corners, and line_delay reads 2187 ps at tt. The cause is the start state of the sign
-  latches described above. lo_path_probe gives clean figures at all corners.
+  latches described above. lo_path_probe gives clean figures at all corners. lo_path now starts
+  both sign latches low and takes each figure from the first pulse after 2.4 ns, when both
+  strobes have loaded. Run after the crossings at tt, ss_cold and ff_hot (tools/blockrun
+  benches/blocks/lo_path.sp, commit 398b45e), the four lines are 254 to 256, 248 to 254 and 241 to
+  243 ps wide, the line delay from lo_tx0 is 187, 291 and 140 ps, and the lines come in their
+  own order at all three (order_ok).
 * At ss_hot the unit tails leave saturation. The tail drain of unit 0 sits 15 mV below vdss
   (array_op, ss_hot), against 74 mV above it at ss_cold. The tail drain is vdd less the switch
   gate-source voltage, and both that voltage and the tail's vdss rise with temperature. From -40

@@ -152,7 +152,7 @@ plan added DR-11 to DR-15.
    * - R3-3
      - The tail drain of unit 0 swung 132 mV at each handover, with 4 GHz ringing, against the plan's 50 mV.
      - Costs fundamental, output depends on the code
-     - See doc/failures.rst for what was tried and what the drain swings now.
+     - Open. The new cell driver and 6 um switches moved it to 120, 157 and 128 mV on the schematic, and it is 136, 116 and 122 mV on the extracted array; doc/failures.rst (Tail drain excursion at the handovers) gives the causes traced and what was not done.
      - fullscale prints drain_excursion_mv at every corner, and cell_pulse prints the dip at the release.
    * - R3-4
      - The quadrature skew at ss_cold was 3.85 of 5 degrees on the nominal schematic, and mismatch ran at tt only.

@@ -46,8 +46,29 @@ and the new cell driver it moves by 120, 157 and 128 mV (fullscale, a303e7e). A 
 has less overlap charge but more overdrive, so the rise while both are on is larger. At ss_cold
 MID turns on about 75 ps before the phase gate falls, and the drain rises by 110 mV there. A
 later MID release lowers the dip after each turn-on but costs code_step margin at ss_cold, where
-about 20 ps are left. The excursion stays above the plan's 50 mV and is printed by fullscale.
-No row depends on it.
+about 20 ps are left. With the drawn and extracted array it moves by 136, 116 and 122 mV
+(fullscale at tt, ss_cold and ff_hot, extracted array).
+
+Three diagnostic runs on a copy of the fullscale deck at tt, with the extracted array, traced
+where the rest comes from; the copy is not kept:
+
+* The tail return is not the cause. tail_rtn itself moves by 23 mV, vtail follows it within
+  2.6 mV, and with 1 pH in place of the 500 pH return the drain still moves by 137.6 mV.
+* The ringing between handovers is the common mode of the secondary: its leakage inductance
+  (0.5 nH) against about 0.9 pF of output capacitance rings near 8 GHz, 200 mV on outp and outn,
+  and reaches the tail drains through the conducting switch. With outp and outn held to ct by
+  50 pF (a diagnosis only) the drain moves by 99 mV.
+* One cell alone (cell_pulse, extracted array, tt) moves by 105 mV. The outgoing gate overshoots
+  through its Miller capacitance (g_ip to 1.26 V as the NAND output rises slowly, g_mid to 1.24 V
+  as mid_b rises), and the drain follows it as a source follower. At the handover from MID to a
+  phase, MID is released before the phase gate is high (their crossing is near 0.95 V), which
+  gives a dip of about 50 mV.
+
+A size search of the cell driver against these two causes was started and not finished, so no
+change to the cell driver came of it. The excursion stays above the plan's 50 mV and is printed
+by fullscale at every corner; the release dip of one cell has its own row (cell_pulse, at most
+70 mV). No locked row depends on the excursion, but it costs fundamental and makes the output
+depend on the code, which the model will have to carry.
 
 MID lags in one-bit cells at ss_cold
 ------------------------------------
@@ -277,3 +298,11 @@ The end-feed slip inside the plan's drop limit
 The planted fault that feeds tail_rtn from one end gave 0.17 mV on the first planes, within the
 plan's 0.2 mV, so the row could not catch it. The planes stayed as drawn, and the project's own
 row was tightened to 0.1 mV (see the departures).
+
+Clock stop inside the I strobe
+------------------------------
+
+To shorten the noise bench, its clock stop was tried one LO cycle earlier (2.6 ns, held to
+3.1 ns). At ss_cold strobe_i is open from 2.52 to 2.75 ns, so the stop fell inside the I strobe.
+The held state carried no pin current there, and the bench gave no figure.
+The stop stays at 3.6 ns and the hold at 4.6 ns (doc/run_time.rst).
