@@ -12,9 +12,11 @@ be compared with fullscale.power_mw.
 Breakdown
 ---------
 
-All figures are at tt (1.2 V, 27 C), schematic with junction areas and wire estimates. The first
-column is the landed design (57e0d77) with 4 fF on each switch gate wire, the second this revision
-(a303e7e) with 8 fF.
+All figures are at tt (1.2 V, 27 C). The first column is the landed design (57e0d77) with 4 fF on
+each switch gate wire, the second the revision a303e7e with 8 fF, both on the schematic with
+junction areas and wire estimates. The third is the drawn and extracted array (commit 605e83a,
+make power): the array's gate wires come from the extraction, the cell drivers keep 3 fF for the
+wire outside the array, and the six LO lines carry 105 fF each for the floorplan's 700 um.
 
 .. list-table::
    :header-rows: 1
@@ -22,34 +24,45 @@ column is the landed design (57e0d77) with 4 fF on each switch gate wire, the se
    * - Block
      - 57e0d77 (mW)
      - a303e7e (mW)
+     - extracted, 605e83a (mW)
    * - lo_divider
+     - 0.87
      - 0.87
      - 0.87
    * - lo_buffer, shared
      - 1.07
      - 1.03
+     - 1.03
    * - lo_driver with its six lines and two strobe lines
      - 8.17
      - 6.61
+     - 6.93
    * - 36 cell drivers with the switch gates and gate wires
      - 8.07
      - 7.31
+     - 7.05
    * - tail_bias and the 100 uA reference
+     - 0.12
      - 0.12
      - 0.12
    * - Tails, from vct
      - 9.57
      - 9.42
+     - 9.43
    * - Sum (power bench)
      - 27.87
      - 25.37
+     - 25.43
    * - fullscale.power_mw (fullscale bench)
      - 27.92
      - 25.39
+     - see the README
 
-The power bench is ``tools/blockrun benches/blocks/power.sp tt`` on each commit's circuits. The
-two loads in eight cycles (strobes, sign and data latches) cost 0.21 mW before and 0.39 mW now,
-because the strobe drivers and the latch inputs are larger.
+The power bench is ``tools/blockrun benches/blocks/power.sp tt`` on each commit's circuits; for
+the third column make power builds a metered copy of circuits/mondra.spice around the extracted
+array. The two loads in eight cycles (strobes, sign and data latches) cost 0.21 mW in 57e0d77,
+0.39 mW in a303e7e and 0.40 mW extracted, because the strobe drivers and the latch inputs are
+larger.
 
 What changed
 ------------
@@ -66,7 +79,9 @@ What changed
 Budget
 ------
 
-The whole core takes 25.4 mW at tt with 8 fF on every gate wire. Each further fF of gate wire adds
-about 0.21 mW over the 36 cells, so the drawn wires may reach about 13 fF before the core alone passes
-26.5 mW. That leaves 1.5 mW of the 28 mW row for the selection logic, against its 1 mW budget.
-The selection logic is not built, and its routed power is not in these figures.
+The whole core takes 25.4 mW at tt on the extracted array, against the 26.5 mW that leaves room for
+the selection logic. The drawn gate wires inside the array (30 um on average, 44 um at most) took
+the place of the 8 fF estimate, and the cell drivers went from 8 fF to 3 fF of their own wire, so
+the cell drivers' share fell by 0.26 mW, while the longer LO lines of the floorplan added 0.32 mW
+to lo_driver. That leaves 2.6 mW of the 28 mW row for the selection logic, against its 1 mW
+budget. The selection logic is not built, and its routed power is not in these figures.
