@@ -46,9 +46,18 @@ unit-match-cold:
 	signoff sim $(CONFIG) unit_match --corner ss_cold --samples 30
 
 # SKEW OVER MISMATCH AT THE EXTREME CORNERS
-# The row is judged at tt; this records the six samples at ss_cold and ff_hot.
+# The row is judged at tt; this records the six samples at ss_cold and ff_hot. --corner puts every
+# row of the fullscale bench at both corners, the power row too, which the specification sets at
+# tt alone (31 mW at ff_hot), so the target judges the skew rows and not signoff's exit status.
 skew-mismatch:
-	signoff sim $(CONFIG) fullscale --corner ss_cold,ff_hot --samples 6
+	@mkdir -p build
+	signoff sim $(CONFIG) fullscale --corner ss_cold,ff_hot --samples 6 > build/skew_mismatch.log 2>&1 || true
+	@cat build/skew_mismatch.log
+	@grep -q "^fullscale ss_cold mismatch: .*skew_deg=" build/skew_mismatch.log && \
+	grep -q "^fullscale ff_hot mismatch: .*skew_deg=" build/skew_mismatch.log && \
+	grep -q "^row quadrature_skew, met" build/skew_mismatch.log && \
+	grep -q "^row quadrature_skew_mismatch, met" build/skew_mismatch.log || \
+	{ echo "skew over mismatch: a figure is missing or a skew row is missed" >&2; exit 1; }
 
 # BLOCK TESTBENCHES
 blocks:
