@@ -8,20 +8,32 @@ BLOCKS := lo_divider lo_driver cell_driver lo_path
 	layout tail-rtn-drop layout-plot power $(BENCHES)
 
 # TESTS
-test: unit sign-off
+# The measurement tests and the drawn array's own check are short, so they run beside the whole
+# core's check, whose longest chain leaves cores idle towards its end.
+test: layout
+	@mkdir -p build; status=0; \
+	python3 -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	$(SIGN_OFF) || status=$$?; \
+	wait $$unit || status=$$?; \
+	echo "== tests"; cat build/unit.log; exit $$status
 
 unit:
 	python3 -m pytest -q tests
 
-# The drawn array's own check is short, so it runs on two cores beside the whole core's, whose
-# longest chain leaves cores idle towards its end.
 sign-off: layout
-	@mkdir -p build; status=0; \
+	@mkdir -p build; $(SIGN_OFF)
+
+# signoff starts the benches in the order of the specification's rows, one job a core unless told
+# otherwise, so cancel_tone, the longest chain, would wait about six minutes for fullscale, rout,
+# noise and carrier_1g8 to free a core. -j 13 starts it in the first minute: 3 fullscale,
+# 3 rout, 3 noise, 1 carrier_1g8 and 3 cancel_tone jobs. The machine then runs more ngspice
+# processes than it has cores for the first third of the check; the total work is the same.
+SIGN_OFF = status=0; \
 	signoff run $(ARRAY_CONFIG) -j 2 > build/dac_array.signoff.log 2>&1 & array=$$!; \
-	signoff run $(CONFIG) || status=$$?; \
+	signoff run $(CONFIG) -j 13 || status=$$?; \
 	wait $$array || status=$$?; \
 	echo "== $(ARRAY_CONFIG)"; cat build/dac_array.signoff.log; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+	echo "== signoff/pending"; cat signoff/pending; test $$status -eq 0
 
 # MAIN JOB
 cancel:

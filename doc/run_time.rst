@@ -194,3 +194,33 @@ they save:
 - If signoff starts more than 8 jobs at once, `signoff run -j 8` may start cancel_tone's chain
   earlier. The model gains up to 6 minutes from it, but we have not seen how signoff orders its
   jobs.
+
+With the drawn array
+--------------------
+
+The first clean-clone .ci/run with the extracted array in every whole-core bench (commit 703f8b3,
+on this machine with nothing else running) passed in 41 min 43 s against the 40 minutes of the
+issue: 1 minute of set-up and measurement tests, 34 min 45 s for the spec check of
+signoff/mondra.toml, and 6 min 23 s for its two planted faults. It used 251 CPU-minutes. The
+start and end of each run, read from the file times of its folder, showed where the time went:
+
+- signoff starts the benches in the order of the specification's rows, eight jobs at once on
+  8 cores. fullscale, unit_match, rout, noise and carrier_1g8 come before cancel_tone, so
+  cancel_tone's three chains started 5.8 to 6.5 minutes into the check, and took 24 to 28
+  minutes under the load of the full run. For the last four minutes only they ran.
+- The noise fault's command runs the noise bench twice in turn, clean and planted, and each
+  took about 3 minutes, mostly in the transient that reaches the held state.
+
+Three changes followed, each tried on one bench before the second clean-clone run:
+
+- The noise bench's hold transient runs at reltol 1e-2. The held state only seeds the operating
+  point that .noise solves afresh, and the figures were the same to five digits (22.345, 21.216
+  and 23.183 pA/rtHz at tt, ss_cold and ff_hot, against 22.3453, 21.2162 and 23.1835 in the CI
+  run). At tt alone it took 83 s against 124 s, and the planted ph90 stop still gave no figure.
+- make test runs the measurement tests beside the sign-off, and signoff runs the whole core with
+  -j 13, so that cancel_tone's three chains start in the first minute (Makefile, sign-off).
+- rout at a looser reltol was tried and dropped. At 3e-4 and 1e-3 it read 8281 and 8303 ohm at tt,
+  9872 and 10106 at ss_cold and 6862 and 6850 at ff_hot, against 7581, 8866 and 6284 at 1e-4 in
+  the CI run, so it moved by more than a tenth of its margin (658, 787 and 528 ohm) at every
+  corner. The two looser runs agree with each other better than with 1e-4, and the figure is
+  the small difference between two port phasors, so rout keeps 1e-4.

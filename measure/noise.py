@@ -27,6 +27,11 @@ HOLD = """.include {root}/benches/frontend.inc
 .param t_clock=0 t_stop={stop} t_reset=0.30n t_load1=0.9n t_load2=20n
 .param code_i=1023 code_q=0 negative_i=0 negative_q=0
 
+* The held state only seeds the operating point that .noise solves afresh, so the transient
+* that reaches it may run loose. At reltol 1e-2 in place of 1e-3 it took a third less time and
+* gave the same figure to five digits at all three corners.
+.options reltol=1e-2
+
 .control
 set num_threads=1
 set filetype=ascii
