@@ -23,3 +23,11 @@ def write_wrdata(path, columns):
     rows = np.column_stack([columns[name] for name in names])
     lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def edited_case(case, tmp_path, change):
+    """A copy of the netlist CASE in tmp_path, its lines passed through CHANGE."""
+    lines = Path(case).read_text().splitlines()
+    path = tmp_path / Path(case).name
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path

@@ -1,6 +1,7 @@
 from pathlib import Path
 
 import pytest
+from conftest import edited_case
 
 from layout import gate_wires
 
@@ -25,10 +26,7 @@ def swapped(tmp_path):
 
 
 def edited(tmp_path, change):
-    lines = (CASES / "gate_wires.spice").read_text().splitlines()
-    path = tmp_path / "edited.spice"
-    path.write_text("\n".join(change(lines)) + "\n")
-    return path
+    return edited_case(CASES / "gate_wires.spice", tmp_path, change)
 
 
 # CAPACITORS

@@ -1,6 +1,7 @@
 from pathlib import Path
 
 import pytest
+from conftest import edited_case
 
 from layout import tail_return
 
@@ -115,10 +116,7 @@ def test_extracted_shares_keep_drawn_ratios():
 
 
 def edited(tmp_path, change):
-    lines = (CASES / "tails.spice").read_text().splitlines()
-    path = tmp_path / "tails.spice"
-    path.write_text("\n".join(change(lines)) + "\n")
-    return path
+    return edited_case(CASES / "tails.spice", tmp_path, change)
 
 
 def test_missing_cell_fails(tmp_path):
