@@ -8,8 +8,9 @@ tail current to outp, outn or the transformer center tap with four 25% LO phases
 serves I, Q or both. The two words are sign-magnitude codes over a square set of
 |I|, |Q| <= 1023 LSB.
 
-Every figure below is from the schematic with junction areas and estimated wire loads. No block
-is drawn yet, so there is no extracted figure.
+The unit array is drawn and extracted (capacitance only); the LO path, the cell drivers and the
+tail bias are schematics with junction areas and estimated wire loads. Every whole-core figure
+below is simulated with the extracted array inside those schematics.
 
 Pins
 ----
@@ -67,8 +68,9 @@ is low, and no pulse is cut (code_step bench).
 Results
 -------
 
-The figures come from a clean-clone CI run (signoff run) at tt (1.2 V, 27 C), ss_cold
-(1.08 V, -40 C) and ff_hot (1.32 V, 125 C). The unit mismatch comes from make unit_match at tt.
+The figures come from the clean-clone CI run (signoff run) at commit 7b8adc8, at tt (1.2 V, 27 C),
+ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C), with the extracted array. The skew over
+mismatch at ss_cold and ff_hot comes from make skew-mismatch on the same circuits (605e83a).
 
 .. list-table::
    :header-rows: 1
@@ -80,59 +82,72 @@ The figures come from a clean-clone CI run (signoff run) at tt (1.2 V, 27 C), ss
      - ff_hot
    * - Full-scale I-only fundamental of i(outp) - i(outn) (mA)
      - at least 6.0
-     - 7.39
-     - 6.80
-     - 7.08
+     - 7.57
+     - 7.30
+     - 7.41
    * - Quadrature skew (deg)
      - within 5
-     - 1.54
-     - 3.85
-     - 1.06
+     - -0.20
+     - -0.16
+     - -0.15
    * - Quadrature skew over 6 mismatch samples (deg)
      - within 5
-     - 0.93 to 2.73
-     -
-     -
+     - -0.69 to 0.73
+     - -1.64 to 1.19
+     - -0.64 to 0.53
    * - Unit current mismatch, mean sigma of 30 samples (%)
      - at most 0.5
-     - 0.17
+     - 0.262
      -
      -
+   * - Binary weight error (LSB)
+     - at most 0.5
+     - 0.022
+     - 0.373
+     - 0.333
    * - Parallel output resistance (ohm)
      - at least 1000
-     - 5652
-     - 6396
-     - 4345
+     - 7581
+     - 8866
+     - 6284
    * - Parallel output capacitance (fF)
      - reported
-     - 246
-     - 254
-     - 246
+     - 287
+     - 291
+     - 288
    * - Output noise at 1.04 GHz, estimate from .noise (pA/rtHz)
      - at most 30
-     - 19.6
-     - 19.2
-     - 20.1
+     - 22.3
+     - 21.2
+     - 23.2
    * - Power, one load in eight LO cycles (mW)
      - at most 28 at tt
-     - 27.9
-     - 22.8
-     - 34.0
+     - 25.45
+     - 21.13
+     - 31.07
    * - Single-tone cancellation of a 3.0 mA tone (dB)
      - 45 at tt, 40 at each corner
-     - 53.4
-     - 52.7
-     - 61.7
+     - 62.8
+     - 61.0
+     - 62.0
+   * - Single-tone cancellation, calibrated nearest code alone (dB)
+     - none
+     - 43.5
+     - 34.5
+     - 36.7
    * - Drain-current width of unit 0 (ps)
      - 250 planned
-     - 254
-     - 228
+     - 260
      - 247
+     - 252
    * - Tail-drain excursion of unit 0 (mV)
      - 50 planned
-     - 132
-     - 120
-     - 162
+     - 136
+     - 116
+     - 122
+
+The power at ss_cold and ff_hot is from make skew-mismatch's nominal runs; the row is judged at
+tt alone. The selection logic is not built, and its power is not counted yet.
 
 ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise in the
 held I+ state. The wideband cancellation and the model agreement need the model, which is not
@@ -150,7 +165,8 @@ and III.B. We changed the following:
   because 130 nm gate edges of 30 to 45 ps take too large a share of a 25% pulse at higher
   carriers. The 1.8 GHz stretch row shows the limit.
 - The supply is 1.2 V on sg13_lv devices, with 1.08 V at the slow corner. The unit tails are
-  26 by 4 um for matching at the cold overdrive, and the switches stay at minimum length.
+  40 by 2.5 um, enough area for 0.26% matching with 80 mV less overdrive than a 4 um tail, which
+  the 6 um switches take as headroom; the switches stay at minimum length.
 - MID is driven at the same logic depth as the phase switches from complement lines made in
   lo_driver, where the reference's NAND-based MID was one gate deeper.
 - The tail bias has a replica switch in its diode branch, which holds the tail current within

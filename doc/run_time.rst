@@ -224,3 +224,21 @@ Three changes followed, each tried on one bench before the second clean-clone ru
   the CI run, so it moved by more than a tenth of its margin (658, 787 and 528 ohm) at every
   corner. The two looser runs agree with each other better than with 1e-4, and the figure is
   the small difference between two port phasors, so rout keeps 1e-4.
+
+The second clean-clone run (commit 7b8adc8, nothing else running) passed in 38 min 55 s with
+245 CPU-minutes, and every figure of both configurations was the same as in the first run. The
+spec check took 2077 s against 2073 s, and the faults 240 s against 383 s. So the gain came from
+the noise bench and from the tests beside the sign-off, and -j 13 gained nothing: cancel_tone's
+chains started 1.1 minutes into the check instead of 6, but with about thirteen simulations on
+the eight cores their calibration runs took 15 to 19 minutes instead of 9 to 14, and they again
+ended last (31.0 to 34.9 minutes). The Makefile keeps -j 13 because that is the setting measured.
+
+The spec check is now close to its CPU bound: 245 CPU-minutes over 8 cores is 31 minutes, and
+cancel_tone's chain of three transients at reltol 1e-4 takes about 14 minutes even alone. What is
+left to cut, untried:
+
+- Give cancel_tone's chain the cores first and the other benches what is left. signoff has no
+  priority setting, and an unprivileged process cannot raise its own priority.
+- Measure I-only and Q-only in one transient of fullscale, with a load between them, in place of
+  two 6 ns transients. That would save about a quarter of fullscale's CPU time, 10 to 15
+  CPU-minutes, but it changes the bench and all its figures have to be compared again.
