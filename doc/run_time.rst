@@ -230,11 +230,12 @@ The second clean-clone run (commit 7b8adc8, nothing else running) passed in 38 m
 spec check took 2077 s against 2073 s, and the faults 240 s against 383 s. So the gain came from
 the noise bench and from the tests beside the sign-off, and -j 13 gained nothing: cancel_tone's
 chains started 1.1 minutes into the check instead of 6, but with about thirteen simulations on
-the eight cores their calibration runs took 15 to 19 minutes instead of 9 to 14, and they again
+the eight cores their calibration runs took 13 to 19 minutes instead of 10 to 15, and they again
 ended last (31.0 to 34.9 minutes). The Makefile keeps -j 13 because that is the setting measured.
 
 The spec check is now close to its CPU bound: 245 CPU-minutes over 8 cores is 31 minutes, and
-cancel_tone's chain of three transients at reltol 1e-4 takes about 14 minutes even alone. What is
+cancel_tone's chain of three transients at reltol 1e-4 took 15 minutes at light load even
+before the array was drawn (the table above). What is
 left to cut, untried:
 
 - Give cancel_tone's chain the cores first and the other benches what is left. signoff has no
