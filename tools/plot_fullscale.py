@@ -33,7 +33,7 @@ def main(folder, output, vdd=1.2):
     axes[2].set_xlabel("time from lo_tx0 rising (ns)")
     for axis in axes:
         axis.grid(True, alpha=0.3)
-    figure.suptitle("Full-scale I-only, fullscale bench at tt (schematic)", fontsize=9)
+    figure.suptitle("Full-scale I-only, fullscale bench at tt (extracted array)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 

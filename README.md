@@ -94,6 +94,10 @@ ff_hot its six samples keep more than 3.3 degrees of the 5 degrees.
 
 ![Full-scale I-only run at tt](doc/fullscale_tt.png)
 
+The full-scale I-only run at tt from the clean-clone run at 7b8adc8, drawn by
+`tools/plot_fullscale.py` (`make plots` after `make fullscale`): pin current, the gates of unit 0
+and its tail drain, whose ringing is the excursion above.
+
 ![The unit array](doc/dac_array_layout.png)
 
 Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints: the model,
