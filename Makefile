@@ -23,14 +23,12 @@ unit:
 sign-off: layout
 	@mkdir -p build; $(SIGN_OFF)
 
-# signoff starts the benches in the order of the specification's rows, one job a core unless told
-# otherwise, so cancel_tone, the longest chain, would wait about six minutes for fullscale, rout,
-# noise and carrier_1g8 to free a core. -j 13 starts it in the first minute: 3 fullscale,
-# 3 rout, 3 noise, 1 carrier_1g8 and 3 cancel_tone jobs. The machine then runs more ngspice
-# processes than it has cores for the first third of the check; the total work is the same.
+# signoff starts the benches in the order of the specification's rows, one job a core.
+# cancel_tone's chain ends last either way: -j 13, which started it in the first minute, gave the
+# same length of check (doc/run_time.rst).
 SIGN_OFF = status=0; \
 	signoff run $(ARRAY_CONFIG) -j 2 > build/dac_array.signoff.log 2>&1 & array=$$!; \
-	signoff run $(CONFIG) -j 13 || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	wait $$array || status=$$?; \
 	echo "== $(ARRAY_CONFIG)"; cat build/dac_array.signoff.log; \
 	echo "== signoff/pending"; cat signoff/pending; test $$status -eq 0

@@ -56,7 +56,7 @@ wire outside the array, and the six LO lines carry 105 fF each for the floorplan
    * - fullscale.power_mw (fullscale bench)
      - 27.92
      - 25.39
-     - see the README
+     - 25.45 (clean-clone CI run at 7b8adc8)
 
 The power bench is ``tools/blockrun benches/blocks/power.sp tt`` on each commit's circuits; for
 the third column make power builds a metered copy of circuits/mondra.spice around the extracted

@@ -217,8 +217,8 @@ Three changes followed, each tried on one bench before the second clean-clone ru
   point that .noise solves afresh, and the figures were the same to five digits (22.345, 21.216
   and 23.183 pA/rtHz at tt, ss_cold and ff_hot, against 22.3453, 21.2162 and 23.1835 in the CI
   run). At tt alone it took 83 s against 124 s, and the planted ph90 stop still gave no figure.
-- make test runs the measurement tests beside the sign-off, and signoff runs the whole core with
-  -j 13, so that cancel_tone's three chains start in the first minute (Makefile, sign-off).
+- make test runs the measurement tests beside the sign-off, and signoff ran the whole core with
+  -j 13, so that cancel_tone's three chains started in the first minute (Makefile, sign-off).
 - rout at a looser reltol was tried and dropped. At 3e-4 and 1e-3 it read 8281 and 8303 ohm at tt,
   9872 and 10106 at ss_cold and 6862 and 6850 at ff_hot, against 7581, 8866 and 6284 at 1e-4 in
   the CI run, so it moved by more than a tenth of its margin (658, 787 and 528 ohm) at every
@@ -231,7 +231,8 @@ spec check took 2077 s against 2073 s, and the faults 240 s against 383 s. So th
 the noise bench and from the tests beside the sign-off, and -j 13 gained nothing: cancel_tone's
 chains started 1.1 minutes into the check instead of 6, but with about thirteen simulations on
 the eight cores their calibration runs took 13 to 19 minutes instead of 10 to 15, and they again
-ended last (31.0 to 34.9 minutes). The Makefile keeps -j 13 because that is the setting measured.
+ended last (31.0 to 34.9 minutes). The Makefile went back to signoff's own job count, and the
+third clean-clone run (README) measures that.
 
 The spec check is now close to its CPU bound: 245 CPU-minutes over 8 cores is 31 minutes, and
 cancel_tone's chain of three transients at reltol 1e-4 took 15 minutes at light load even
