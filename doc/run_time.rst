@@ -231,10 +231,13 @@ spec check took 2077 s against 2073 s, and the faults 240 s against 383 s. So th
 the noise bench and from the tests beside the sign-off, and -j 13 gained nothing: cancel_tone's
 chains started 1.1 minutes into the check instead of 6, but with about thirteen simulations on
 the eight cores their calibration runs took 13 to 19 minutes instead of 10 to 15, and they again
-ended last (31.0 to 34.9 minutes). The Makefile went back to signoff's own job count, and the
-third clean-clone run (README) measures that.
+ended last (31.0 to 34.9 minutes). The Makefile went back to signoff's own job count. The third
+clean-clone run (commit ccf2e77) then passed in 35 min 55 s with 231 CPU-minutes and the same
+figures: 1935 s for the spec check and 204 s for the faults. cancel_tone's chains started 5.1 to
+9.0 minutes in and took 21 to 25 minutes, so with fewer simulations at once each ran faster, and
+the CPU time fell by 14 minutes.
 
-The spec check is now close to its CPU bound: 245 CPU-minutes over 8 cores is 31 minutes, and
+The spec check is now close to its CPU bound: about 230 CPU-minutes over 8 cores is 29 minutes, and
 cancel_tone's chain of three transients at reltol 1e-4 took 15 minutes at light load even
 before the array was drawn (the table above). What is
 left to cut, untried:

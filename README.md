@@ -128,30 +128,31 @@ rewrites the selection-pin stimulus and the unit_match and binary_weights decks 
 
 ## Run time
 
-The clean-clone `.ci/run` at commit 7b8adc8 took 38 min 55 s on this 8-core machine with nothing
+The clean-clone `.ci/run` at commit ccf2e77 took 35 min 55 s on this 8-core machine with nothing
 else running, against the 40 minutes of the issue and the 30 minutes that the specification aims
-at. It used 245 CPU-minutes: under half a minute of set-up, 34 min 37 s for the spec check of
-signoff/mondra.toml with the measurement tests and signoff/dac_array.toml beside it, and 4 min
-for its two planted faults, which run after it. The run before it, on the same circuit without
-the changes to the noise bench and the Makefile in doc/run_time.rst, took 41 min 43 s.
+at, and passed with the same figures as the run at 7b8adc8 that the tables above come from. It
+used 231 CPU-minutes: under half a minute of set-up, 32 min 15 s for the spec check of
+signoff/mondra.toml with the measurement tests and signoff/dac_array.toml beside it, and 3 min 24 s
+for its two planted faults, which run after it. The two runs before it took 41 min 43 s (703f8b3)
+and 38 min 55 s (7b8adc8); doc/run_time.rst says what changed between them.
 
-Wall time of each bench at each corner in that run, from the file times of its folder. About
-thirteen simulations shared the eight cores for most of the run, so a bench alone is two to three
-times faster (doc/run_time.rst has single-bench times).
+Wall time of each bench at each corner in the run at ccf2e77, from the file times of its folder.
+Eight jobs shared the eight cores, and cancel_tone runs four simulations at once in its first
+step, so a bench alone is faster (doc/run_time.rst has single-bench times).
 
 | Bench | Netlist | tt (min) | ss_cold (min) | ff_hot (min) | Started at (min) |
 |---|---|---|---|---|---|
-| cancel_tone, 6 transients, longest chain | extracted array | 33.7 | 29.8 | 33.8 | 1.1 |
-| fullscale, nominal | extracted array | 20.0 | 18.3 | 19.8 | 0.4 |
-| fullscale, 6 mismatch samples at tt | extracted array | 10.9 to 18.8 | | | 6.7 to 18.7 |
-| rout | extracted array | 19.4 | 15.9 | 19.4 | 1.1 |
-| code_step | extracted array | 7.9 | 7.0 | 7.7 | 20.2 |
-| carrier_1g8 | extracted array | | 7.2 | | 1.1 |
-| noise | extracted array | 5.8 | 5.7 | 5.6 | 1.1 |
-| cell_pulse | extracted array | 1.8 | 1.8 | 1.6 | 20.5 |
-| unit_match, 30 samples | extracted array | 0.3 in all | | | 0.4 |
-| Fault noise_stop_ph90, clean and planted | extracted array | 4.0 with the other fault | | | 34.6 |
-| signoff/dac_array.toml, DRC, LVS, extraction, rows and fault | drawn array | 10.3 in all | | | 0 |
+| cancel_tone, 6 transients, longest chain | extracted array | 24.8 | 21.1 | 23.5 | 5.1 to 9.0 |
+| fullscale, nominal | extracted array | 11.2 | 10.0 | 10.8 | 0.4 |
+| fullscale, 6 mismatch samples at tt | extracted array | 6.7 to 11.8 | | | 10.3 to 22.1 |
+| rout | extracted array | 10.9 | 7.8 | 11.5 | 1.2 |
+| code_step | extracted array | 4.8 | 4.1 | 4.6 | 22.8 to 23.9 |
+| carrier_1g8 | extracted array | | 2.6 | | 3.3 |
+| noise | extracted array | 2.0 | 2.1 | 1.9 | 1.2 to 3.2 |
+| cell_pulse | extracted array | 1.0 | 0.8 | 0.7 | 24.4 to 26.2 |
+| unit_match, 30 samples | extracted array | 0.8 in all | | | 0.4 |
+| Faults noise_stop_ph90 and mid_one_gate_deeper | extracted array | 3.4 in all | | | 32.6 |
+| signoff/dac_array.toml, DRC, LVS, extraction, rows and fault | drawn array | 4.4 in all | | | 0 |
 
 cancel_tone's chain of three transients at reltol 1e-4 sets the length of the spec check: it
 ends last at every setting tried. What else could be cut, and what it would cost, is in
