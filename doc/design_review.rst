@@ -4,8 +4,9 @@ Design review
 The plan was reviewed against the specification before any circuit was designed. Each
 finding below is a failing case that the reviewers could show, with the fix that went into
 the plan and the test or run that now covers it. A second review of the plan added the cases
-R2-1 to R2-4. The review of the first landing added R3-1 to R3-7, and the review of the layout
-plan added DR-11 to DR-15.
+R2-1 to R2-4. The review of the first landing added R3-1 to R3-7, the review of the layout
+plan added DR-11 to DR-15, and the review of the model and the selection logic added DR-16 to
+DR-20.
 
 .. list-table::
    :header-rows: 1
@@ -89,9 +90,11 @@ plan added DR-11 to DR-15.
        for a whole sample and applies new Q bits from ph90 and new I bits from ph180 of the
        update cycle. A search that ignores the hold and the I-to-Q delay leaves about 37 dB.
      - Costs the cancellation row
-     - The model must compute the residual from the held output with I and Q changing at their
-       own strobe times, and the search must target that waveform.
-     - Not built yet. The rule is written into the model's row in signoff/pending.
+     - The model holds each rail's code for a whole sample on an 8 ps grid and applies Q and I
+       at their own update times, measured after the load toggle in a transistor run at the
+       corner. The pre-filter advances each rail to the centre of its own hold.
+     - The model bench's cancellation row at every corner, and the tests
+       test_rails_update_at_their_own_times and test_late_i_rail_needs_its_own_advance.
    * - R2-2
      - load had no phase against the LO, so a strobe could be cut short or open while a line
        was high.
@@ -100,7 +103,8 @@ plan added DR-11 to DR-15.
        the next ph0 and one full strobe_i in the next ph90. load needs 150 ps of setup and
        0 ps of hold against that edge at the pin.
      - The lo_driver block testbench (strobe and setup checks) and the code_step bench. The
-       matching constraint on select is pending with select.
+       flow's SDC times load against lo_tx270 at the core pin (logic_setup_slack and
+       logic_hold_slack).
    * - R2-3
      - No transistor bench changed a code or a sign while the LO ran, so a late bit or a sign
        multiplexer that never swaps passed every row.
@@ -111,9 +115,9 @@ plan added DR-11 to DR-15.
    * - R2-4
      - The power row left out the selection logic and the strobe power.
      - Breaks power
-     - fullscale.power_mw counts one load event in eight LO cycles. The routed select's power
-       must be added when select is built.
-     - The power row. The select part is pending with select.
+     - fullscale.power_mw counts one load toggle in eight LO cycles and the sample clock. The
+       routed select's power at 125 MS/s is added to it.
+     - The power row, the project's row select_power and the goal power_with_select on their sum.
    * - DR-11
      - With the phase wires beside g_mid, which switches against every phase edge, 3.5 fF of coupling moved a cell's fundamental by 6.4 degrees at ss_cold, so the drawn array would have put the skew near 9.6 degrees.
      - Breaks quadrature skew
@@ -168,9 +172,51 @@ plan added DR-11 to DR-15.
      - The calibrated nearest code alone gave 34.0, 30.9 and 38.8 dB, which the corrective step lifted to 53 to 62 dB.
      - The model must carry the first-pass errors
      - No change here. cancel_tone prints the first-pass figure beside the row's figure.
-     - cancel_tone's first_cancellation_db at every corner. The model is pending.
+     - cancel_tone's first_cancellation_db at every corner. The model carries the measured weights,
+       the line gains against loaded cells and both summation terms (DR-17, DR-18).
    * - R3-7
      - dac_array.spice and mondra.spice were written by a generator, so the array's sizes and their reasons lived in Python, and 0.8125 um was off the grid.
      - Circuits not reviewable as SPICE
      - Both netlists are hand-written sources with each size's reason beside its device. A generator remains for the bench stimulus only (tools/gen_stimulus.py), and CI checks that the committed stimulus matches it.
      - The CI step that regenerates the stimulus and compares it.
+   * - DR-16
+     - The port division was applied to the replica alone, so the search drove the divided
+       replica to minus the leakage and a 1.1 degree port change cost 30 dB in the circuit.
+     - Breaks the cancellation row
+     - The replica is a Norton current. The port admittance scales leakage and replica alike,
+       and the search targets minus the leakage current.
+     - test_port_admittance_leaves_the_null_in_place (a 2% port admittance still returns
+       exactly minus the leakage).
+   * - DR-17
+     - A constant phasor per rail left out the line loading against code, which caps the
+       circuit near 48 dB, and the model_agreement row only sees the full-scale magnitude.
+     - Costs the cancellation row unseen
+     - Each rail's gain is a function of the number of cells with that bit set, from line runs
+       with real cell-driver inputs at the corner. The project's row model_complex_error holds
+       the complex error at full scale and at one partial code with opposite signs to 0.3% of
+       full scale.
+     - model_complex_error and model_agreement at every corner.
+   * - DR-18
+     - One summation term served all four sign quadrants, while a both-bit cell's pulses leave
+       a gap for equal signs and an overlap for opposite signs.
+     - Costs the cancellation row at ss_cold
+     - The model, its parameter runs and the search carry one summation term for equal and one
+       for opposite signs.
+     - test_one_summation_term_misses_opposite_signs, and the partial code with opposite signs
+       in model_complex_error.
+   * - DR-19
+     - A 1 GS/s envelope could not carry the 250 ps between the Q and I updates.
+     - Costs the cancellation row
+     - Each rail is held on an 8 ps grid with its update time from a transistor run at the
+       corner, and the pre-filter advances each rail by its own delay.
+     - test_late_i_rail_needs_its_own_advance (about 46 dB with a common advance, about 66 dB
+       with each rail's own).
+   * - DR-20
+     - Standard cells at the LO rate would break the power row and need more high clock at the
+       slow corner than a lo_tx270 pulse gives.
+     - Breaks power and the load timing
+     - The core divides lo_tx270 by eight in custom logic (sample_clock) and gives select a 50%
+       clock, clk_fs. select toggles load once a sample, and lo_driver detects the toggle with
+       a second register. select's routed power comes from the flow.
+     - The sample_clock and lo_driver block testbenches, code_step at every corner, the flow's
+       slack rows, and the goal power_with_select.
