@@ -38,6 +38,7 @@ module mondra_model (
   logic        strobe_i = 1'b0, strobe_q = 1'b0;
   logic        load_seen = 1'bx;
   bit          ready = 1'b0;
+  real         impedance_re, impedance_im;   // Z_port(n), kohm
 
   // PARAMETER FILE
   string tokens [0:7];
@@ -186,7 +187,7 @@ module mondra_model (
     real only_i, only_q, shared, connected;
     real loaded_i, loaded_q;
     real a_re, a_im, b_re, b_im, s_re, s_im, g_re, g_im;
-    real sum_re, sum_im, y_re, y_im, total_re, total_im, magnitude;
+    real sum_re, sum_im, y_re, y_im, magnitude;
 
     // cell sums in LSB
     only_i = 0.0;
@@ -237,17 +238,23 @@ module mondra_model (
     // Each set bit connects its k to the output lines for half of the cycle.
     connected = 0.0;
     for (int k = 0; k < CELLS; k++)
-      connected += 0.5 * weight[k] * (bits_i[k] + bits_q[k]);
+      connected += 0.5 * weight[k] * ((bits_i[k] ? 1.0 : 0.0) + (bits_q[k] ? 1.0 : 0.0));
     y_re = admittance_re + connected * admittance_lsb_re;
     y_im = admittance_im + connected * admittance_lsb_im;
     magnitude = y_re * y_re + y_im * y_im;
     if (magnitude == 0.0) $fatal(1, "mondra_model: the port admittance is zero");
+    impedance_re = y_re / magnitude;
+    impedance_im = -y_im / magnitude;
+    port();
+  endtask
 
-    // v_port = Z_port(n) (i_leak + i_dac)
+  // v_port = Z_port(n) (i_leak + i_dac)
+  task automatic port;
+    real total_re, total_im;
     total_re = i_leak_re + i_dac_re;
     total_im = i_leak_im + i_dac_im;
-    v_port_re = (total_re * y_re + total_im * y_im) / magnitude;
-    v_port_im = (total_im * y_re - total_re * y_im) / magnitude;
+    v_port_re = impedance_re * total_re - impedance_im * total_im;
+    v_port_im = impedance_re * total_im + impedance_im * total_re;
   endtask
 
   // UPDATES
@@ -283,6 +290,6 @@ module mondra_model (
     if (ready) evaluate();
   end
 
-  always @(i_leak_re or i_leak_im) if (ready) evaluate();
+  always @(i_leak_re or i_leak_im) if (ready) port();
 
 endmodule
