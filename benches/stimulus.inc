@@ -9,9 +9,10 @@ Rck_p ck_p_src ck_p 50
 Rck_n ck_n_src ck_n 50
 
 * RESET AND LOAD
+* load is low through reset and changes level at t_load1 and again at t_load2. Each change loads
+* the pins once.
 Vreset reset_src 0 pwl(0 0 {t_reset} 0 {t_reset + 50p} {vdd})
 Rreset reset_src reset_n 1k
-Vload load_src 0 pwl(0 0 {t_load1} 0 {t_load1 + 50p} {vdd} {t_load1 + 1/fc} {vdd} {t_load1 + 1/fc + 50p} 0
-+ {t_load2} 0 {t_load2 + 50p} {vdd} {t_load2 + 1/fc} {vdd} {t_load2 + 1/fc + 50p} 0)
+Vload load_src 0 pwl(0 0 {t_load1} 0 {t_load1 + 50p} {vdd} {t_load2} {vdd} {t_load2 + 50p} 0)
 Rload_pin load_src load 1k
 

@@ -5,13 +5,16 @@
 + sel_q0 sel_q1 sel_q2 sel_q3 sel_q4 sel_q5 sel_q6 sel_q7 sel_q8 sel_q9 sel_q10 sel_q11
 + sel_q12 sel_q13 sel_q14 sel_q15 sel_q16 sel_q17 sel_q18 sel_q19 sel_q20 sel_q21 sel_q22 sel_q23
 + sel_q24 sel_q25 sel_q26 sel_q27 sel_q28 sel_q29 sel_q30 sel_q31 sel_q32 sel_q33 sel_q34 sel_q35
-+ sign_i sign_q load outp outn ct tail_rtn lo_tx0 lo_tx90 lo_tx180 lo_tx270 vdd vss
++ sign_i sign_q load outp outn ct tail_rtn lo_tx0 lo_tx90 lo_tx180 lo_tx270 clk_fs vdd vss
 
 * LO PATH
 Xdivider ck_p ck_n reset_n ph0 ph90 ph180 ph270 vdd vss lo_divider
 Xbuffer ph0 ph90 ph180 ph270 lo_tx0 lo_tx90 lo_tx180 lo_tx270 vdd vss lo_buffer
-Xdriver lo_tx0 lo_tx90 lo_tx180 lo_tx270 sign_i sign_q load lo_ip lo_qp lo_in lo_qn lo_ib lo_qb
-+ strobe_i strobe_q vdd vss lo_driver
+Xdriver lo_tx0 lo_tx90 lo_tx180 lo_tx270 reset_n sign_i sign_q load lo_ip lo_qp lo_in lo_qn lo_ib
++ lo_qb strobe_i strobe_q vdd vss lo_driver
+
+* SAMPLE CLOCK
+Xsample_clock lo_tx0 lo_tx90 lo_tx180 lo_tx270 reset_n clk_fs vdd vss sample_clock
 
 * LINE WIRES
 * Each line runs along the 15 cell drivers above the drawn array and the 21 below it, 289 um

@@ -55,11 +55,11 @@ def check(run, vdd):
     edges = crossings(time, run["v(lo_tx0)"], vdd / 2, rising=True)
     strobe_i = crossings(time, run["v(xdut.strobe_i)"], vdd / 2, rising=False)
     strobe_q = crossings(time, run["v(xdut.strobe_q)"], vdd / 2, rising=False)
-    # The load register starts from the operating point, so one pair of strobes may come
-    # before the first load. The last two strobes of each kind load codes A and B.
-    if len(strobe_i) < 2 or len(strobe_q) < 2 or len(edges) < 4:
+    # The load registers start from reset, so each of the two changes of load gives exactly one
+    # strobe of each kind, the first for code A and the second for code B, and no cycle without
+    # a change gives any.
+    if len(strobe_i) != 2 or len(strobe_q) != 2 or len(edges) < 4:
         raise MeasurementError(f"expected two strobes of each kind, found {len(strobe_i)} and {len(strobe_q)}")
-    strobe_i, strobe_q = strobe_i[-2:], strobe_q[-2:]
 
     slots = []
     for line in ("v(xdut.lo_ib)", "v(xdut.lo_qb)"):

@@ -48,14 +48,15 @@ NOISE = """.include {root}/benches/frontend.inc
 .param code_i=1023 code_q=0 negative_i=0 negative_q=0
 
 * STATIC PINS
-* The clock is held where the transient stopped it, reset is released and load is low.
+* The clock is held where the transient stopped it and reset is released. load stays at the level
+* of its one change in the transient, so the two load registers agree and no strobe is open.
 Vck_p ck_p_src 0 {clock_p}
 Vck_n ck_n_src 0 {clock_n}
 Rck_p ck_p_src ck_p 50
 Rck_n ck_n_src ck_n 50
 Vreset reset_src 0 {{vdd}}
 Rreset reset_src reset_n 1k
-Vload load_src 0 0
+Vload load_src 0 {{vdd}}
 Rload_pin load_src load 1k
 
 * NOISE INPUT

@@ -80,3 +80,11 @@ def test_missing_strobe_fails(tmp_path):
     run["v(xdut.strobe_i)"] = np.zeros_like(run["time"])
     with pytest.raises(MeasurementError):
         code_step.check(run, VDD)
+
+
+def test_strobe_without_a_load_fails(tmp_path):
+    run = run_file(tmp_path / "code_step.txt")
+    time = run["time"]
+    run["v(xdut.strobe_q)"] = run["v(xdut.strobe_q)"] + square(time, [(5.55e-9, 5.8e-9)])
+    with pytest.raises(MeasurementError):
+        code_step.check(run, VDD)

@@ -49,7 +49,11 @@ def pins(step=False):
     sel_i = " ".join(f"sel_i{i}" for i in range(CELLS))
     sel_q = " ".join(f"sel_q{i}" for i in range(CELLS))
     out.append(f"Xdut ck_p ck_n reset_n iref {sel_i} {sel_q} sign_i sign_q load")
-    out.append("+ outp outn ct tail_rtn lo_tx0 lo_tx90 lo_tx180 lo_tx270 vdd_pin 0 mondra")
+    out.append("+ outp outn ct tail_rtn lo_tx0 lo_tx90 lo_tx180 lo_tx270 clk_fs vdd_pin 0 mondra")
+    out.append("")
+    out.append("* SAMPLE CLOCK LOAD")
+    out.append("* The clock input of the selection logic, about 4 fF, and 6 fF of wire to it.")
+    out.append("Cclk_fs clk_fs 0 10f")
     return "\n".join(out) + "\n"
 
 

@@ -27,10 +27,12 @@ ctx90 tx90 0 300f
 ctx180 tx180 0 300f
 ctx270 tx270 0 300f
 
-* LOAD AND SIGNS
-* Both load pulses are one LO cycle wide and rise 0.33 ns and 0.53 ns ahead of a lo270 rising edge.
-vload load_src 0 pwl(0 0 1.605n 0 1.655n {vdd} 2.605n {vdd} 2.655n 0
-+ 5.405n 0 5.455n {vdd} 6.405n {vdd} 6.455n 0)
+* RESET, LOAD AND SIGNS
+* load is a level that rises 0.33 ns ahead of a lo270 rising edge and falls 0.53 ns ahead of
+* another, four cycles later. Each change must give one strobe pair, and the cycles between none.
+vreset reset_src 0 pwl(0 0 0.5n 0 0.55n {vdd})
+rreset reset_src reset_n 1k
+vload load_src 0 pwl(0 0 1.605n 0 1.655n {vdd} 5.405n {vdd} 5.455n 0)
 rload load_src load 1k
 vsign_i sign_i_src 0 pwl(0 0 5.275n 0 5.325n {vdd})
 vsign_q sign_q_src 0 pwl(0 0 5.275n 0 5.325n {vdd})
@@ -45,15 +47,15 @@ vcheck_clock check_clock_src 0 pulse(0 {vdd} 0.95n 25p 25p 225p 1n)
 rcheck_clock check_clock_src check_clock 50
 vsetup setup_src 0 pwl(0 0 1.7795n 0 1.8295n {vdd} 2.7795n {vdd} 2.8295n 0)
 rsetup setup_src setup_d 1k
-Xsetup check_clock setup_d setup_q vdd_tx 0 lo_load_reg
+Xsetup check_clock setup_d reset_n setup_q setup_slave vdd_tx 0 lo_load_reg
 vhold hold_src 0 pwl(0 0 1.9315n 0 1.9815n {vdd} 2.9315n {vdd} 2.9815n 0)
 rhold hold_src hold_d 1k
-Xhold check_clock hold_d hold_q vdd_tx 0 lo_load_reg
+Xhold check_clock hold_d reset_n hold_q hold_slave vdd_tx 0 lo_load_reg
 csetup_q setup_q 0 8f
 chold_q hold_q 0 8f
 
 * DEVICE UNDER TEST
-Xdut lo0 lo90 lo180 lo270 sign_i sign_q load lo_ip lo_qp lo_in lo_qn lo_ib lo_qb strobe_i strobe_q vdd 0 lo_driver
+Xdut lo0 lo90 lo180 lo270 reset_n sign_i sign_q load lo_ip lo_qp lo_in lo_qn lo_ib lo_qb strobe_i strobe_q vdd 0 lo_driver
 cip lo_ip 0 300f
 cin lo_in 0 300f
 cqp lo_qp 0 300f
@@ -64,15 +66,14 @@ cstrobe_i strobe_i 0 250f
 cstrobe_q strobe_q 0 250f
 
 * INITIAL STATE
-* Start with the load register clear and both sign latches low, so no strobe
-* fires before the first load pulse.
-.ic v(xdut.xload_reg.slave)={vdd} v(xdut.sel_i)=0 v(xdut.sel_q)=0
-.ic v(xsetup.slave)={vdd} v(xhold.slave)={vdd}
+* Both sign latches start low, as the first strobes will load them. The load registers start
+* from reset.
+.ic v(xdut.sel_i)=0 v(xdut.sel_q)=0
 
 .control
 set num_threads=1
 save v(lo0) v(lo90) v(lo180) v(lo270) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(lo_ib) v(lo_qb)
-+ v(strobe_i) v(strobe_q) v(load) v(vdd) i(vdut)
++ v(strobe_i) v(strobe_q) v(load) v(vdd) i(vdut) v(xdut.load_reg) v(xdut.load_reg_b) v(xdut.load_prev)
 + v(check_clock) v(setup_d) v(setup_q) v(hold_d) v(hold_q)
 tran 2p 9n 0 5p
 
@@ -155,6 +156,28 @@ meas tran sq2_lo0 when v(lo0)=$&vh rise=1 td=6.1n
 meas tran si2_lo90 when v(lo90)=$&vh rise=1 td=6.1n
 meas tran sq_area integ v(strobe_q) from=0.5n to=9n
 meas tran si_area integ v(strobe_i) from=0.5n to=9n
+
+* QUIET CYCLES
+* Before the first change of load and between the two, no strobe may open.
+meas tran sq_quiet_1 integ v(strobe_q) from=0.5n to=2.3n
+meas tran sq_quiet_2 integ v(strobe_q) from=3.2n to=6.3n
+meas tran sq_quiet_3 integ v(strobe_q) from=7.2n to=9n
+meas tran si_quiet_1 integ v(strobe_i) from=0.5n to=2.3n
+meas tran si_quiet_2 integ v(strobe_i) from=3.2n to=6.3n
+meas tran si_quiet_3 integ v(strobe_i) from=7.2n to=9n
+
+* LOAD CHANGE
+* The register that takes the change must settle inside the lo270 pulse, before lo0 opens
+* strobe_q: its output when load rises, its slave when load falls. The second register ends the
+* change one cycle later, before the next lo0.
+meas tran event_lo270 when v(lo270)=$&vh rise=1 td=1.9n
+meas tran event_rise when v(xdut.load_reg)=$&vh rise=1 td=1.9n
+meas tran event_lo0_open when v(lo0)=$&vh rise=1 td=2.1n
+meas tran event_fall when v(xdut.load_prev)=$&vh rise=1 td=2.9n
+meas tran event_lo0_next when v(lo0)=$&vh rise=1 td=3.1n
+meas tran event_lo270_2 when v(lo270)=$&vh rise=1 td=5.9n
+meas tran event_rise_2 when v(xdut.load_reg_b)=$&vh rise=1 td=5.9n
+meas tran event_lo0_open_2 when v(lo0)=$&vh rise=1 td=6.1n
 
 * PULSE COUNTS AROUND THE SWAP
 * Windows and samples follow the measured line delay. The count windows open and
@@ -345,8 +368,14 @@ let widths_i = ip_swap_width_error lt width_tol and in_swap_width_error lt width
 let widths_q = qp_swap_width_error lt width_tol and qn_swap_width_error lt width_tol
 let sign_swap_ok_i = slots_i and counts_i and widths_i
 let sign_swap_ok_q = slots_q and counts_q and widths_q
-let strobe_ok = abs(strobe_q_count - 2) lt tol and abs(strobe_i_count - 2) lt tol
-print sign_swap_ok_i sign_swap_ok_q strobe_ok
+let strobe_quiet = (sq_quiet_1 + sq_quiet_2 + sq_quiet_3 + si_quiet_1 + si_quiet_2 + si_quiet_3) / (vsup * (sq1f - sq1r))
+let strobe_ok = abs(strobe_q_count - 2) lt tol and abs(strobe_i_count - 2) lt tol and strobe_quiet lt tol
+print strobe_quiet sign_swap_ok_i sign_swap_ok_q strobe_ok
+
+let event_delay = max(event_rise - event_lo270, event_rise_2 - event_lo270_2) * ps
+let event_margin = min(event_lo0_open - event_rise, event_lo0_open_2 - event_rise_2) * ps
+let event_fall_margin = (event_lo0_next - event_fall) * ps
+print event_delay event_margin event_fall_margin
 
 let load_setup_rise = (clock_1 - setup_rise) * ps
 let load_setup_fall = (clock_2 - setup_fall) * ps

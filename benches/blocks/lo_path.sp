@@ -12,14 +12,14 @@ Rck_p ck_p_src ck_p 50
 Rck_n ck_n_src ck_n 50
 Vreset reset_src 0 pwl(0 0 0.3n 0 0.35n {vdd})
 Rreset reset_src reset_n 1k
-Vload load_src 0 pwl(0 0 0.9n 0 0.95n {vdd} 1.9n {vdd} 1.95n 0)
+Vload load_src 0 pwl(0 0 0.9n 0 0.95n {vdd})
 Rload load_src load 1k
 Vsign_i sign_i 0 0
 Vsign_q sign_q 0 0
 
 Xdivider ck_p ck_n reset_n ph0 ph90 ph180 ph270 supply 0 lo_divider
 Xbuffer ph0 ph90 ph180 ph270 lo_tx0 lo_tx90 lo_tx180 lo_tx270 supply 0 lo_buffer
-Xdriver lo_tx0 lo_tx90 lo_tx180 lo_tx270 sign_i sign_q load lo_ip lo_qp lo_in lo_qn lo_ib lo_qb strobe_i strobe_q supply 0 lo_driver
+Xdriver lo_tx0 lo_tx90 lo_tx180 lo_tx270 reset_n sign_i sign_q load lo_ip lo_qp lo_in lo_qn lo_ib lo_qb strobe_i strobe_q supply 0 lo_driver
 
 * TRANSMIT BRANCH
 Xtx0 lo_tx0 tx0 tx_supply 0 lo_last

@@ -2,6 +2,7 @@ timing: one 6 ns full-scale transient of the whole core
 .include circuits/lo_divider.spice
 .include circuits/lo_buffer.spice
 .include circuits/lo_driver.spice
+.include circuits/sample_clock.spice
 .include circuits/cell_driver.spice
 .include circuits/dac_array.spice
 .include circuits/tail_bias.spice
