@@ -181,8 +181,8 @@ Vtransmit vtx_pin 0 {{vdd}}
 * LO PATH
 Xdivider ck_p ck_n reset_n ph0 ph90 ph180 ph270 vdd_pin 0 lo_divider
 Xbuffer ph0 ph90 ph180 ph270 lo_tx0 lo_tx90 lo_tx180 lo_tx270 vdd_pin 0 lo_buffer
-Xdriver lo_tx0 lo_tx90 lo_tx180 lo_tx270 sign_i sign_q load lo_ip lo_qp lo_in lo_qn lo_ib lo_qb
-+ strobe_i strobe_q vdd_pin 0 lo_driver
+Xdriver lo_tx0 lo_tx90 lo_tx180 lo_tx270 reset_n sign_i sign_q load lo_ip lo_qp lo_in lo_qn lo_ib
++ lo_qb strobe_i strobe_q vdd_pin 0 lo_driver
 
 * TRANSMIT BRANCH
 {transmit}
