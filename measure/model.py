@@ -24,8 +24,7 @@ GRID_PS = 8.0
 FIRST_LOAD_PS = 1000.0     # the testbench's first load toggle
 LEAKAGE_PEAK = 0.9         # of the reachable amplitude
 BAND_HZ = 10e6
-SETTLE = 1.5e-9            # after a strobe_i, before a whole-core window
-LOADED = [0, 18, 36]
+SETTLE = 0.6e-9            # after a strobe_i, before a whole-core window
 COMPARED = [(FULL_SCALE, 0), (600, -400)]
 MODEL_FILES = [ngspice.ROOT / "model" / "mondra_model.sv", ngspice.ROOT / "model" / "model_testbench.sv"]
 
@@ -142,47 +141,71 @@ echo "port_alone = $&alone_re $&alone_im"
 
 
 LINE_NODES = ["lo_ip", "lo_in", "lo_qp", "lo_qn"]
-LINES_SAVED = (["v(lo_tx0)"] + [f"v({node})" for node in LINE_NODES]
-               + ["v(strobe_i)", "v(strobe_q)", "v(load)", "v(g_ip0)", "v(g_in0)", "v(g_qp0)", "v(g_qn0)"])
-LINES_STOP = "4.3n"
-LINES_LOADS = (0.9e-9, 2.0e-9)
-LINES_CHANGE = "2.6n"
+MID_NODES = ["lo_ib", "lo_qb"]
+LINES_SAVED = (["v(lo_tx0)"] + [f"v({node})" for node in LINE_NODES + MID_NODES]
+               + ["v(strobe_i)", "v(strobe_q)", "v(load_lines)", "v(g_ip0)", "v(g_in0)", "v(g_qp0)", "v(g_qn0)"])
+
+# (loaded cells, negative) after each load toggle. The sign flip comes second, so cell 0 keeps
+# both bits across it and its gate pulses give the update times.
+LINE_STATES = [(36, 0), (36, 1), (18, 0), (0, 0)]
+LINES_FIRST_LOAD = 0.9e-9
+LINES_SPACING = 1e-9       # whole LO periods, so every load meets lo_tx270 at the same phase
+LINES_CHANGE = 0.85e-9     # after each later load, between the last strobe_i and the next strobe_q
+LINES_STOP = "6.8n"
+REPLAYED = [(36, 0), (36, 1)]
+UPDATE_LOAD = 1
 
 
-def lines_deck(name, first, second):
-    """The LO path with 36 real cell drivers on its lines, in two states (loaded cells, negative)
-    that the two loads take in turn."""
-    (loaded_first, negative_first), (loaded_second, negative_second) = first, second
+def lines_loads():
+    return [LINES_FIRST_LOAD + index * LINES_SPACING for index in range(len(LINE_STATES))]
+
+
+def state_pwl(values):
+    """PWL points of a level that takes values[k] from LINES_CHANGE after load k (the first from t = 0)."""
+    points = [f"0 {{vdd*{values[0]}}}"]
+    for load, previous, value in zip(lines_loads()[1:], values, values[1:]):
+        change = load + LINES_CHANGE
+        points.append(f"{change:.4e} {{vdd*{previous}}} {change + 50e-12:.4e} {{vdd*{value}}}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def lines_deck():
+    """The LO path with 36 real cell drivers on its lines, taking the line states one by one."""
     drivers = []
     for k in range(CELLS):
-        bit_first, bit_second = int(k < loaded_first), int(k < loaded_second)
-        drivers.append(f"Vbit{k} bit{k}_src 0 pwl(0 {{vdd*{bit_first}}} {LINES_CHANGE} {{vdd*{bit_first}}} "
-                       f"{{{LINES_CHANGE} + 50p}} {{vdd*{bit_second}}})")
+        drivers.append(f"Vbit{k} bit{k}_src 0 {state_pwl([int(k < loaded) for loaded, _ in LINE_STATES])}")
         drivers.append(f"Rbit{k} bit{k}_src bit{k} 1k")
         drivers.append(f"Xcd{k} bit{k} bit{k} strobe_i strobe_q lo_ip lo_qp lo_in lo_qn lo_ib lo_qb "
                        f"g_ip{k} g_qp{k} g_in{k} g_qn{k} g_mid{k} vdd_pin 0 cell_driver")
         drivers += [f"Cgate_{gate}{k} g_{gate}{k} 0 14f" for gate in ("ip", "qp", "in", "qn", "mid")]
-    signs = "\n".join(
-        f"Vsign_{word} sign_{word}_src 0 pwl(0 {{vdd*{negative_first}}} {LINES_CHANGE} {{vdd*{negative_first}}} "
-        f"{{{LINES_CHANGE} + 50p}} {{vdd*{negative_second}}})\nRsign_{word} sign_{word}_src sign_{word} 1k"
-        for word in ("i", "q"))
-    wires = "\n".join(f"Cwire_{node} {node} 0 105f"
-                      for node in LINE_NODES + ["lo_ib", "lo_qb", "strobe_i", "strobe_q"])
+    negative = state_pwl([negative for _, negative in LINE_STATES])
+    signs = "\n".join(f"Vsign_{word} sign_{word}_src 0 {negative}\nRsign_{word} sign_{word}_src sign_{word} 1k"
+                      for word in ("i", "q"))
+    load = " ".join(f"{edge:.4e} {{vdd*{index % 2}}} {edge + 50e-12:.4e} {{vdd*{(index + 1) % 2}}}"
+                    for index, edge in enumerate(lines_loads()))
+    wires = "\n".join(f"Cwire_{node} {node} 0 105f" for node in LINE_NODES + MID_NODES + ["strobe_i", "strobe_q"])
     transmit = "\n".join(f"Xtx{phase} lo_tx{phase} tx{phase} vtx_pin 0 lo_last\nCtx{phase} tx{phase} 0 300f"
                          for phase in (0, 90, 180, 270))
     saved = " ".join(LINES_SAVED)
     return f""".include {ngspice.ROOT}/benches/stimulus.inc
-.param fc=1e9 t_clock=0 t_stop=1 t_reset=0.30n t_load1={LINES_LOADS[0]} t_load2={LINES_LOADS[1]}
+.param fc=1e9 t_clock=0 t_stop=1 t_reset=0.30n t_load1=20n t_load2=30n
 
 * SUPPLIES
 Vsupply vdd_pin 0 {{vdd}}
 Vtransmit vtx_pin 0 {{vdd}}
 
+* LOAD
+* One toggle for each line state; the stimulus's own load pin is left idle.
+Vload_lines load_lines_src 0 pwl(0 0 {load})
+Rload_lines load_lines_src load_lines 1k
+
 * LO PATH
 Xdivider ck_p ck_n reset_n ph0 ph90 ph180 ph270 vdd_pin 0 lo_divider
 Xbuffer ph0 ph90 ph180 ph270 lo_tx0 lo_tx90 lo_tx180 lo_tx270 vdd_pin 0 lo_buffer
-Xdriver lo_tx0 lo_tx90 lo_tx180 lo_tx270 reset_n sign_i sign_q load lo_ip lo_qp lo_in lo_qn lo_ib
+Xdriver lo_tx0 lo_tx90 lo_tx180 lo_tx270 reset_n sign_i sign_q load_lines lo_ip lo_qp lo_in lo_qn lo_ib
 + lo_qb strobe_i strobe_q vdd_pin 0 lo_driver
+Xsample_clock lo_tx0 lo_tx90 lo_tx180 lo_tx270 reset_n clk_fs vdd_pin 0 sample_clock
+Cclk_fs clk_fs 0 10f
 
 * TRANSMIT BRANCH
 {transmit}
@@ -206,7 +229,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2p {LINES_STOP} 0 5p
-wrdata {name}.txt {saved}
+wrdata lines.txt {saved}
 .endc
 .end
 """
@@ -214,24 +237,48 @@ wrdata {name}.txt {saved}
 
 PULSE_SAVED = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)", "i(vprobe_p)", "i(vprobe_n)"]
 PULSE_WINDOW = 1.2e-9
+REPLAY_CENTRE = 0.375e-9   # where the bench puts the centre of the ph0 line's pulse
+REPLAY_STEP = 1e-12
+REPLAY_TOLERANCE = 5e-3    # V, about 0.2 ps of edge
 
 
-def pulse_deck(name, bit_i, bit_q, starts):
-    """One cell driver switching unit 0 on bench lines, each line's pulse starting at starts[node] (s)."""
-    sources = []
-    for node in LINE_NODES:
-        line = node[3:]
-        sources.append(f"Vsource_{line} source_{line} 0 pulse({{vdd}} 0 {starts[node] - 15e-12:.6e} 30p 30p "
-                       f"{{0.25*period - 30p}} {{period}})")
+def thinned(times, values, tolerance=REPLAY_TOLERANCE):
+    """Indices of the points that keep values within tolerance of straight lines between them."""
+    kept = [0]
+    anchor = 0
+    for index in range(2, len(times)):
+        span = slice(anchor + 1, index)
+        chord = values[anchor] + (values[index] - values[anchor]) * (times[span] - times[anchor]) / (
+            times[index] - times[anchor])
+        if np.any(np.abs(values[span] - chord) > tolerance):
+            anchor = index - 1
+            kept.append(anchor)
+    kept.append(len(times) - 1)
+    return kept
+
+
+def replay_source(node, line):
+    """A source that repeats one recorded period of a line, in bench time, through about the on
+    resistance of the last stage.
+
+    A PWL source puts a breakpoint at every point, and its runs took three times as long, so a
+    behavioural source reads the table at the time within the period.
+    """
+    times, values = line
+    points = ", ".join(f"{times[index]:.6e}, {values[index]:.5f}" for index in thinned(times, values))
+    return (f"Brecorded_{node} recorded_{node} 0 V = pwl(time - {PERIOD:g}*floor(time/{PERIOD:g}), {points})\n"
+            f"Rline_{node} recorded_{node} {node} 40")
+
+
+def pulse_deck(name, bit_i, bit_q, lines):
+    """One cell driver switching unit 0, its six lines replayed from the LO path."""
     other = ("gate_low",) * 4 + ("gate_high",)
     array = array_pins(lambda k: ("g_ip", "g_qp", "g_in", "g_qn", "g_mid") if k == 0 else other)
+    sources = "\n".join(replay_source(node, lines[node]) for node in LINE_NODES + MID_NODES)
     saved = " ".join(PULSE_SAVED)
-    return f""".param period=1n line_load=235f mid_line_load=275f
-
+    return f"""
 * SUPPLIES
-* The line drivers run from their own supply.
 Vsupply vdd_pin 0 {{vdd}}
-Vline vdd_line 0 {{vdd}}
 Vcentre vct_pin 0 {{vct}}
 
 * REFERENCE AND TAIL RETURN
@@ -247,29 +294,10 @@ Vprobe_n vct_pin outn 0
 Vprobe_ct vct_pin ct 0
 
 * LINES
-* Copies of lo_driver's last stage into the load of the other cell drivers and the wire, each
-* fed from a pulse that is low for 250 ps at half swing and placed as the LO path places it.
-{chr(10).join(sources)}
-Vsource_ib source_ib 0 pulse(0 {{vdd}} {{0.25*period - 15p}} 30p 30p {{0.25*period - 30p}} {{0.5*period}})
-Vsource_qb source_qb 0 pulse(0 {{vdd}} {{0.50*period - 15p}} 30p 30p {{0.25*period - 30p}} {{0.5*period}})
-Rsource_ip source_ip drive_ip 50
-Rsource_qp source_qp drive_qp 50
-Rsource_in source_in drive_in 50
-Rsource_qn source_qn drive_qn 50
-Rsource_ib source_ib drive_ib 50
-Rsource_qb source_qb drive_qb 50
-Xline_ip drive_ip lo_ip vdd_line 0 lo_last
-Xline_qp drive_qp lo_qp vdd_line 0 lo_last
-Xline_in drive_in lo_in vdd_line 0 lo_last
-Xline_qn drive_qn lo_qn vdd_line 0 lo_last
-Xline_ib drive_ib lo_ib vdd_line 0 lo_last
-Xline_qb drive_qb lo_qb vdd_line 0 lo_last
-Cline_ip lo_ip 0 {{line_load}}
-Cline_qp lo_qp 0 {{line_load}}
-Cline_in lo_in 0 {{line_load}}
-Cline_qn lo_qn 0 {{line_load}}
-Cline_ib lo_ib 0 {{mid_line_load}}
-Cline_qb lo_qb 0 {{mid_line_load}}
+* One period of each line as the LO path drove it, repeated. The handovers of a cell with both
+* bits follow the edges of two lines, so the bench takes the recorded edges and not a copy of
+* the last stage.
+{sources}
 
 * BITS AND STROBES
 * The latches take the bits while the strobes are high and hold them from 0.3 ns.
@@ -289,6 +317,7 @@ Vgate_low gate_low 0 0
 Vgate_high gate_high 0 {{vdd}}
 {array}
 Xbias iref vtail tail_rtn vdd_pin 0 tail_bias
+.nodeset v(vtail)=0.5 v(iref)=0.5
 
 .save {saved}
 
@@ -296,15 +325,16 @@ Xbias iref vtail tail_rtn vdd_pin 0 tail_bias
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 2.5n 0 5p
+tran 2p 2.25n 0 5p
 wrdata {name}.txt {saved}
 .endc
 .end
 """
 
 
-CORE_SAVED = ["i(vprobe_p)", "i(vprobe_n)", "v(lo_tx0)", "v(xdut.strobe_i)"]
-CORE_STOP = "8.0n"
+CORE_SAVED = ["i(vprobe_p)", "i(vprobe_n)", "v(lo_tx0)", "v(xdut.strobe_i)", "v(xdut.strobe_q)"]
+CORE_LOADS = (0.9e-9, 2.9e-9)
+CORE_STOP = "6.5n"
 
 
 def core_deck():
@@ -316,10 +346,10 @@ def core_deck():
 .include {ngspice.ROOT}/benches/core_step.inc
 
 .param fc=1e9 r_load=50 r_step=0 t_step=1 tone_amp=0 tone_phase=0
-.param t_clock=0 t_stop=1 t_reset=0.30n t_load1=0.9n t_load2=4.0n
+.param t_clock=0 t_stop=1 t_reset=0.30n t_load1={CORE_LOADS[0]:.4g} t_load2={CORE_LOADS[1]:.4g}
 .param code_i={abs(code_i)} code_q={abs(code_q)} negative_i={int(code_i < 0)} negative_q={int(code_q < 0)}
 .param code_i2={abs(code_i2)} code_q2={abs(code_q2)} negative_i2={int(code_i2 < 0)} negative_q2={int(code_q2 < 0)}
-.param t_change=3.9n
+.param t_change={CORE_LOADS[1] - 0.1e-9:.4g}
 
 .save {saved}
 
@@ -395,43 +425,64 @@ def pair_phasor(shapes, plus, minus):
     return (pulse_phasor(*shapes[plus]) - pulse_phasor(*shapes[minus])) / 2
 
 
-def line_states(folder, name, vdd):
-    """For each of the run's two states: the line shapes after its strobes, and lo_tx0's centre."""
-    run = read_wrdata(Path(folder) / f"{name}.txt", LINES_SAVED)
+def strobes_after(run, rail, vdd, first_load=LINES_FIRST_LOAD, count=len(LINE_STATES), name=None):
+    """Rising and falling edges of the rail's strobe pulses that follow the first load, one for each load."""
+    values = run[name or f"v(strobe_{rail})"]
+    rises = crossings(run["time"], values, vdd / 2, rising=True)
+    rises = rises[rises > first_load]
+    falls = crossings(run["time"], values, vdd / 2, rising=False)
+    if len(rises) < count:
+        raise MeasurementError(f"{len(rises)} {rail.upper()} strobes follow the loads, not {count}")
+    if len(rises) > count:
+        raise MeasurementError(f"{len(rises)} {rail.upper()} strobes follow {count} loads")
+    ends = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if not len(later):
+            raise MeasurementError(f"the {rail.upper()} strobe at {rise * 1e9:.3f} ns does not close")
+        ends.append(later[0])
+    return rises, np.array(ends)
+
+
+def rail_of(node):
+    return "q" if "q" in node else "i"
+
+
+def line_states(folder, vdd):
+    """For each line state: the line shapes after its strobes and lo_tx0's centre, and the run."""
+    run = read_wrdata(Path(folder) / "lines.txt", LINES_SAVED)
     time = run["time"]
     level = vdd / 2
-    strobes_q, strobes_i = strobes_after(run, "q", vdd), strobes_after(run, "i", vdd)
+    strobes = {rail: strobes_after(run, rail, vdd) for rail in "iq"}
+
+    # The bits and signs must change while both strobes are shut.
+    for index, load in enumerate(lines_loads()[1:], start=1):
+        change = load + LINES_CHANGE
+        if not strobes["i"][1][index - 1] < change - 20e-12 or not strobes["q"][0][index] > change + 100e-12:
+            raise MeasurementError(f"the bits of line state {index} change while a strobe is open")
+
     states = []
-    for strobe_q, strobe_i in zip(strobes_q, strobes_i):
-        shapes = {node: pulse_shape(time, run[f"v({node})"], level, strobe_q if "q" in node else strobe_i)
-                  for node in LINE_NODES}
-        centre, _ = pulse_shape(time, run["v(lo_tx0)"], level, strobe_q)
+    for index in range(len(LINE_STATES)):
+        shapes = {node: pulse_shape(time, run[f"v({node})"], level, strobes[rail_of(node)][0][index])
+                  for node in LINE_NODES + MID_NODES}
+        centre, _ = pulse_shape(time, run["v(lo_tx0)"], level, strobes["q"][0][index])
         states.append((shapes, centre))
-    return states, run
+    return states, run, strobes
 
 
-def strobes_after(run, rail, vdd, first_load=LINES_LOADS[0], count=2, name=None):
-    """Rising edges of the rail's strobe that follow the loads, one for each load."""
-    strobes = crossings(run["time"], run[name or f"v(strobe_{rail})"], vdd / 2, rising=True)
-    strobes = strobes[strobes > first_load]
-    if len(strobes) < count:
-        raise MeasurementError(f"{len(strobes)} {rail.upper()} strobes follow the loads, not {count}")
-    return strobes[:count]
-
-
-def update_times(run, vdd):
-    """Time from the second load edge to each rail's step, in ps: the midpoint between the last old
-    and the first new gate pulse of cell 0, the first new one being the first after the strobe."""
+def update_times(run, vdd, strobes):
+    """Time from the sign-flip load edge to each rail's step, in ps: the midpoint between the last
+    old and the first new gate pulse of cell 0, the first new one being the first after the strobe."""
     time = run["time"]
     level = vdd / 2
-    edges = np.sort(np.concatenate([crossings(time, run["v(load)"], level, rising=True),
-                                    crossings(time, run["v(load)"], level, rising=False)]))
-    edges = edges[edges > LINES_LOADS[1] - 20e-12]
+    edges = np.sort(np.concatenate([crossings(time, run["v(load_lines)"], level, rising=True),
+                                    crossings(time, run["v(load_lines)"], level, rising=False)]))
+    edges = edges[edges > lines_loads()[UPDATE_LOAD] - 20e-12]
     if not len(edges):
-        raise MeasurementError("the second load never reaches the core")
+        raise MeasurementError("the sign-flip load never reaches the core")
     result = {}
     for rail, gates in (("i", ("v(g_ip0)", "v(g_in0)")), ("q", ("v(g_qp0)", "v(g_qn0)"))):
-        strobe = strobes_after(run, rail, vdd)[1]
+        strobe = strobes[rail][0][UPDATE_LOAD]
         centres = []
         for gate in gates:
             rises = crossings(time, run[gate], level, rising=True)
@@ -442,7 +493,7 @@ def update_times(run, vdd):
                     centres.append((rise + later[0]) / 2)
         centres = np.sort(centres)
         if not np.any(centres > strobe) or not np.any(centres < strobe):
-            raise MeasurementError(f"cell 0 has no {rail.upper()} pulses on both sides of the second strobe")
+            raise MeasurementError(f"cell 0 has no {rail.upper()} pulses on both sides of the sign-flip strobe")
         new = centres[centres > strobe][0]
         old = centres[centres < strobe][-1]
         result[rail] = ((old + new) / 2 - edges[0]) * 1e12
@@ -461,42 +512,52 @@ def pulse_current(folder, name):
     return current, shapes
 
 
-def bench_starts(shapes, nodes, reference):
-    """Starts of the bench lines' pulses that keep the LO path's spacing from the reference line,
-    which is placed a quarter period in."""
-    return {node: PERIOD / 4 + (shapes[node][0] - shapes[reference][0]) % PERIOD for node in nodes}
+def recorded_period(run, node, start, reference):
+    """One period of a line in bench time from start, the line carrying ph0 centred at REPLAY_CENTRE.
+
+    start is the opening of the line's strobe for the state. A line changes its phase, and its
+    load changes, only while it rests, so the period from one strobe to the next holds one state
+    and joins end to start.
+    """
+    time = run["time"]
+    bench = np.arange(int(round(PERIOD / REPLAY_STEP)) + 1) * REPLAY_STEP
+    recorded = start + (bench + reference - REPLAY_CENTRE - start) % PERIOD
+    if start < time[0] or start + PERIOD > time[-1]:
+        raise MeasurementError(f"the line run does not hold a whole period of {node}")
+    values = np.interp(recorded, time, run[f"v({node})"])
+    values[-1] = values[0]
+    return bench, values
 
 
-STATES = {"lines_low": [(0, 0), (18, 0)], "lines_full": [(36, 0), (36, 1)]}
+LOADED = [0, 18, 36]
 
 
 def line_results(folder, vdd):
-    """Line phasors against lo_tx0 for each (loaded cells, negative) state, the shapes at full
-    scale for the pulse benches, and the update times."""
-    phasors, shapes = {}, {}
-    for name, pairs in STATES.items():
-        found, run = line_states(folder, name, vdd)
-        for pair, (state_shapes, tx0) in zip(pairs, found):
-            reference = np.exp(-1j * OMEGA * tx0)
-            phasors[pair] = (pair_phasor(state_shapes, "lo_ip", "lo_in") / reference,
-                             pair_phasor(state_shapes, "lo_qp", "lo_qn") / reference)
-            shapes[pair] = state_shapes
-        if name == "lines_full":
-            updates = update_times(run, vdd)
-    return phasors, shapes, updates
+    """Line phasors against lo_tx0 for each (loaded cells, negative) state, the recorded lines for
+    the pulse benches, and the update times."""
+    found, run, strobes = line_states(folder, vdd)
+    phasors, replays = {}, {}
+    for index, (state, (shapes, tx0)) in enumerate(zip(LINE_STATES, found)):
+        reference = np.exp(-1j * OMEGA * tx0)
+        phasors[state] = (pair_phasor(shapes, "lo_ip", "lo_in") / reference,
+                          pair_phasor(shapes, "lo_qp", "lo_qn") / reference)
+        if state in REPLAYED:
+            ph0 = shapes["lo_in" if state[1] else "lo_ip"][0]
+            replays[state] = {node: recorded_period(run, node, strobes[rail_of(node)][0][index], ph0)
+                              for node in LINE_NODES + MID_NODES}
+    return phasors, replays, update_times(run, vdd, strobes)
 
 
-def pulse_starts(shapes):
-    """Bench line placement for each pulse case, from the LO path at full scale.
+def pulse_cases(replays):
+    """Bits and replayed lines of each pulse case, from the LO path at full scale.
 
-    The summation terms follow the gap or overlap of a shared cell's I and Q pulses, so the bench
-    lines keep the LO path's spacing. With both signs negative lo_in carries ph0, and the negative
-    Q lines keep their spacing from it.
+    With I positive and Q negative the I lines come from the positive state and the Q lines from
+    the negative one, each placed against its own ph0 line.
     """
-    positive = bench_starts(shapes[(36, 0)], LINE_NODES, "lo_ip")
-    swapped = dict(positive, **bench_starts(shapes[(36, 1)], ["lo_qp", "lo_qn"], "lo_in"))
+    positive, negative = replays[(36, 0)], replays[(36, 1)]
+    opposite = dict(positive, **{node: negative[node] for node in ("lo_qp", "lo_qn", "lo_qb")})
     return {"i_only": (1, 0, positive), "q_only": (0, 1, positive), "both_equal": (1, 1, positive),
-            "both_opposite": (1, 1, swapped)}
+            "both_opposite": (1, 1, opposite)}
 
 
 def parameters_from(folder, vdd):
@@ -514,31 +575,39 @@ def parameters_from(folder, vdd):
     transfer_i = pulses["i_only"][0] / pair_phasor(pulses["i_only"][1], "lo_ip", "lo_in")
     transfer_q = pulses["q_only"][0] / pair_phasor(pulses["q_only"][1], "lo_qp", "lo_qn")
     i_only, q_only = pulses["i_only"][0], pulses["q_only"][0]
+    negative_i = -line[(36, 1)][0] / line[(36, 0)][0]
+    negative_q = -line[(36, 1)][1] / line[(36, 0)][1]
     parameters = ModelParameters(
         weights=[float(weight) for weight in cell_weights], gain_cells=LOADED,
         gain_i=[scale * transfer_i * line[(loaded, 0)][0] for loaded in LOADED],
         gain_q=[scale * transfer_q * line[(loaded, 0)][1] for loaded in LOADED],
-        negative_i=-line[(36, 1)][0] / line[(36, 0)][0], negative_q=-line[(36, 1)][1] / line[(36, 0)][1],
+        negative_i=negative_i, negative_q=negative_q,
         summation_equal=pulses["both_equal"][0] / (i_only + q_only) - 1,
-        summation_opposite=pulses["both_opposite"][0] / (i_only - q_only) - 1,
+        summation_opposite=pulses["both_opposite"][0] / (i_only - negative_q * q_only) - 1,
         admittance=idle, admittance_lsb=(on - idle) / float(np.sum(cell_weights)),
         update_q=updates["q"], update_i=updates["i"])
     return parameters, front_end
 
 
 def core_phasors(folder, vdd):
-    """Pin current phasors (mA, against lo_tx0) of the two codes of the whole-core run."""
+    """Pin current phasors (mA, against lo_tx0) of the two codes of the whole-core run.
+
+    Each window is one period from SETTLE after the code's strobe_i, and the first must end
+    before the second code's strobe_q.
+    """
     run = read_wrdata(Path(folder) / "core.txt", CORE_SAVED)
     time = run["time"]
-    level = vdd / 2
-    tx0 = crossings(time, run["v(lo_tx0)"], level, rising=True)
+    strobes_i, _ = strobes_after(run, "i", vdd, first_load=CORE_LOADS[0], count=2, name="v(xdut.strobe_i)")
+    strobes_q, _ = strobes_after(run, "q", vdd, first_load=CORE_LOADS[0], count=2, name="v(xdut.strobe_q)")
+    starts = strobes_i + SETTLE
+    if starts[0] + PERIOD > strobes_q[1]:
+        raise MeasurementError("the second code's strobe_q falls inside the first window")
+    if starts[1] + PERIOD > time[-1]:
+        raise MeasurementError(f"the run ends before the window after the strobe at {strobes_i[1] * 1e9:.2f} ns")
     result = []
-    for strobe in strobes_after(run, "i", vdd, first_load=0.9e-9, name="v(xdut.strobe_i)"):
-        starts = tx0[tx0 >= strobe + SETTLE]
-        if not len(starts) or starts[0] + PERIOD > time[-1]:
-            raise MeasurementError(f"the run ends before the window after the strobe at {strobe * 1e9:.2f} ns")
-        current = phasor(time, run["i(vprobe_p)"] - run["i(vprobe_n)"], starts[0], PERIOD, 1)
-        reference = phasor(time, run["v(lo_tx0)"], starts[0], PERIOD, 1)
+    for start in starts:
+        current = phasor(time, run["i(vprobe_p)"] - run["i(vprobe_n)"], start, PERIOD, 1)
+        reference = phasor(time, run["v(lo_tx0)"], start, PERIOD, 1)
         if abs(reference) < 0.1 * vdd:
             raise MeasurementError("lo_tx0 has no fundamental in the window")
         result.append(current / (reference / abs(reference)) * 1e3)
@@ -591,7 +660,7 @@ def cancellation_db(port, leak, grid_ps=GRID_PS):
     return 10 * math.log10(leakage / residual)
 
 
-def wideband_cancellation(folder, parameters_file, parameters, assumed_updates=None):
+def wideband_cancellation(folder, parameters_file, parameters, assumed_updates=None, spectrum_file=None):
     """Cancellation (dB) of the ten-tone leakage by the predistorted codes, from the SV model.
 
     assumed_updates (I, Q in ps) replaces the update times that the pre-filter takes from the
@@ -613,7 +682,41 @@ def wideband_cancellation(folder, parameters_file, parameters, assumed_updates=N
     points = int(round(PERIOD_SAMPLES * SAMPLE_PS / GRID_PS))
     if len(time) < points or abs(time[0] - start) > 1e-3 or np.any(np.abs(np.diff(time[:points]) - GRID_PS) > 1e-3):
         raise MeasurementError("the model's waveform does not cover one period on the grid")
+    if spectrum_file:
+        write_spectrum(spectrum_file, port[:points], leak[:points])
     return cancellation_db(port[:points], leak[:points]), code_i, code_q
+
+
+SPECTRUM_SPAN_HZ = 100e6
+
+
+def write_spectrum(path, port, leak, grid_ps=GRID_PS):
+    """Port voltage spectra (dBV a bin) of the leakage alone and of the residual, within the span."""
+    frequency = np.fft.fftfreq(len(port), grid_ps * 1e-12)
+    shown = np.argsort(frequency)
+    shown = shown[np.abs(frequency[shown]) <= SPECTRUM_SPAN_HZ * (1 + 1e-9)]
+    rows = ["frequency_mhz,leakage_dbv,residual_dbv"]
+    leakage = np.abs(np.fft.fft(leak)) / len(leak)
+    residual = np.abs(np.fft.fft(port)) / len(port)
+    floor = 1e-15
+    for index in shown:
+        rows.append(f"{frequency[index] / 1e6:.3f},{20 * math.log10(max(leakage[index], floor)):.3f},"
+                    f"{20 * math.log10(max(residual[index], floor)):.3f}")
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+CONSTELLATION_STEP = 62
+
+
+def write_constellation(path, parameters):
+    """The model's Norton current (mA) on a grid of the square set, ends included."""
+    codes = np.unique(np.concatenate([np.arange(-FULL_SCALE, FULL_SCALE + 1, CONSTELLATION_STEP), [FULL_SCALE]]))
+    grid_i, grid_q = np.meshgrid(codes, codes, indexing="ij")
+    current = ModelConstellation(parameters).output(grid_i, grid_q)
+    rows = ["code_i,code_q,current_re_ma,current_im_ma"]
+    rows += [f"{i},{q},{value.real:.6f},{value.imag:.6f}"
+             for i, q, value in zip(grid_i.ravel(), grid_q.ravel(), current.ravel())]
+    Path(path).write_text("\n".join(rows) + "\n")
 
 
 def model_pin_currents(folder, parameters_file, front_end):
@@ -649,16 +752,14 @@ def main():
 
         with ThreadPoolExecutor(max_workers=jobs()) as pool:
             core = pool.submit(run, "core", "whole core, full-scale I-only then (600, -400)", core_deck())
-            lines = [pool.submit(run, name, f"LO path and 36 cell drivers, {pairs[0][0]} then {pairs[1][0]} loaded",
-                                 lines_deck(name, *pairs)) for name, pairs in STATES.items()]
+            lines = pool.submit(run, "lines", "LO path and 36 cell drivers, four line states", lines_deck())
             small = [pool.submit(run, "weights", "cell weights at the operating point", weights_deck()),
                      pool.submit(run, "admittance", "port admittance, array held", admittance_deck()),
                      pool.submit(run, "front_end", "port admittance of the front end alone", front_end_deck())]
-            for future in lines:
-                future.result()
-            _, shapes, _ = line_results(folder, vdd)
+            lines.result()
+            _, replays, _ = line_results(folder, vdd)
             pulses = [pool.submit(run, name, f"one cell driver and unit 0, {name.replace('_', ' ')}",
-                                  pulse_deck(name, *case)) for name, case in pulse_starts(shapes).items()]
+                                  pulse_deck(name, *case)) for name, case in pulse_cases(replays).items()]
             for future in small + pulses:
                 future.result()
 
@@ -667,7 +768,9 @@ def main():
             parameters.comments = [f"Block runs of the model bench at corner {environment.corner or 'unnamed'}."]
             parameters_file = folder / "model.params"
             model_params.write(parameters_file, parameters)
-            cancellation, code_i, code_q = wideband_cancellation(folder, parameters_file, parameters)
+            write_constellation(folder / "constellation.csv", parameters)
+            cancellation, code_i, code_q = wideband_cancellation(folder, parameters_file, parameters,
+                                                                 spectrum_file=folder / "residual_spectrum.csv")
             modelled = model_pin_currents(folder, parameters_file, front_end)
             core.result()
         measured = core_phasors(folder, vdd)

@@ -220,22 +220,57 @@ def test_pulse_shape_and_phasor():
 def test_update_times_from_gate_pulses():
     from conftest import pulse
     time = np.linspace(0, 4.3e-9, 43001)
-    step = model.LINES_LOADS[1]
+    step = model.lines_loads()[model.UPDATE_LOAD]
     load = 1.2 * ((time > step) & (time < step + 1e-9))
-    # one strobe pair for each load
-    strobe_q = 1.2 * (pulse(time, 2.0e-9, 0.25e-9, period=10e-9) + pulse(time, 3.0e-9, 0.25e-9, period=10e-9))
-    strobe_i = 1.2 * (pulse(time, 2.25e-9, 0.25e-9, period=10e-9) + pulse(time, 3.25e-9, 0.25e-9, period=10e-9))
+    # the strobes of the sign-flip load open at 3.0 ns (Q) and 3.25 ns (I)
+    strobes = {"q": (np.array([0.5e-9, 3.0e-9]), np.array([0.75e-9, 3.25e-9])),
+               "i": (np.array([0.75e-9, 3.25e-9]), np.array([1.0e-9, 3.5e-9]))}
     before, after = time < 3.1e-9, time >= 3.1e-9
     # Q pulses in ph90 and ph270, swapped by a sign change at the strobe
     qp = 1.2 * (before * pulse(time, 0.25e-9, 0.25e-9) + after * pulse(time, 0.75e-9, 0.25e-9))
     qn = 1.2 * (before * pulse(time, 0.75e-9, 0.25e-9) + after * pulse(time, 0.25e-9, 0.25e-9))
-    run = {"time": time, "v(load)": load, "v(strobe_q)": strobe_q, "v(strobe_i)": strobe_i, "v(g_qp0)": qp,
-           "v(g_qn0)": qn, "v(g_ip0)": 1.2 * pulse(time, 0.0, 0.25e-9), "v(g_in0)": 1.2 * pulse(time, 0.5e-9, 0.25e-9)}
-    times = model.update_times(run, 1.2)
+    run = {"time": time, "v(load_lines)": load, "v(g_qp0)": qp, "v(g_qn0)": qn,
+           "v(g_ip0)": 1.2 * pulse(time, 0.0, 0.25e-9), "v(g_in0)": 1.2 * pulse(time, 0.5e-9, 0.25e-9)}
+    times = model.update_times(run, 1.2, strobes)
     # last old Q pulse centred at 2.875 ns, first new at 3.375 ns
     assert times["q"] == pytest.approx((3.125e-9 - step) * 1e12, abs=2)
     # last old I pulse centred at 3.125 ns, first new at 3.625 ns
     assert times["i"] == pytest.approx((3.375e-9 - step) * 1e12, abs=2)
+
+
+def test_recorded_period_keeps_the_spacing_of_the_lines():
+    from conftest import pulse
+    time = np.linspace(0, 6e-9, 60001)
+    run = {"time": time, "v(lo_ip)": 1.2 * pulse(time, 2.1e-9, 0.254e-9),
+           "v(lo_qp)": 1.2 * pulse(time, 2.353e-9, 0.25e-9), "v(lo_ib)": 1.2 * pulse(time, 2.35e-9, 0.25e-9, 0.5e-9)}
+    shapes = {node: model.pulse_shape(time, run[f"v({node})"], 0.6, 2.0e-9) for node in ("lo_ip", "lo_qp", "lo_ib")}
+    reference = shapes["lo_ip"][0]
+    for node, offset, width in (("lo_ip", 0.0, 0.254e-9), ("lo_qp", 0.251e-9, 0.25e-9)):
+        bench, values = model.recorded_period(run, node, shapes, reference)
+        assert values[0] == values[-1]
+        # three periods of the repeated line, read after the first
+        repeated = np.concatenate([values[:-1]] * 3)
+        times = np.arange(len(repeated)) * model.REPLAY_STEP
+        centre, found = model.pulse_shape(times, repeated, 0.6, model.PERIOD)
+        assert found == pytest.approx(width, abs=2e-12)
+        assert (centre - model.PERIOD) % model.PERIOD == pytest.approx(model.REPLAY_CENTRE + offset, abs=2e-12)
+    # a MID line pulses twice in each period
+    _, values = model.recorded_period(run, "lo_ib", shapes, reference)
+    assert len(crossings_of(values)) == 2
+
+
+def crossings_of(values):
+    from measure.waveform import crossings
+    return crossings(np.arange(len(values)) * model.REPLAY_STEP, values, 0.6, rising=True)
+
+
+def test_thinned_line_stays_within_tolerance():
+    from conftest import pulse
+    times = np.arange(1001) * 1e-12
+    values = 1.2 * pulse(times, 0.3e-9, 0.25e-9, edge=30e-12)
+    kept = model.thinned(times, values)
+    assert len(kept) < 100
+    assert np.max(np.abs(np.interp(times, times[kept], values[kept]) - values)) <= model.REPLAY_TOLERANCE
 
 
 def test_weights_need_every_cell(tmp_path):

@@ -1,0 +1,195 @@
+Real-number model
+=================
+
+The model (model/mondra_model.sv, module mondra_model) gives the carrier phasor of the core's
+output as a Norton current into the port. It takes the core's selection pins, signs and load,
+latches them at the moments at which the core's data latches do, and holds each code for a
+whole sample. The model bench (``signoff sim signoff/mondra.toml model``) builds its parameters
+from short block runs at the corner, runs the model in Icarus for the wideband cancellation,
+and compares it with a whole-core transient at the same corner.
+
+Equations
+---------
+
+With the latched cell bits c_k^I and c_k^Q, the measured weights w_k in LSB and the counts
+n_I and n_Q of cells with each bit set, the model computes:
+
+.. code-block:: text
+
+   a = G_I(n_I)               for a positive I word,  -N_I * G_I(n_I) for a negative one
+   b = G_Q(n_Q)               for a positive Q word,  -N_Q * G_Q(n_Q) for a negative one
+   S = S_equal                when the signs are equal, S_opposite when they differ
+
+   i_dac  = [ a * sum w_k c_k^I (1 - c_k^Q)
+            + b * sum w_k c_k^Q (1 - c_k^I)
+            + (1 + S) * (a + b) * sum w_k c_k^I c_k^Q ] / 1023
+
+   Y_port = Y_0 + Y_lsb * sum w_k (c_k^I + c_k^Q) / 2
+   v_port = (i_leak + i_dac) / Y_port
+
+G_I and G_Q are the full-scale I-only and Q-only phasors in mA against lo_tx0, given at 0, 18 and
+36 loaded cells and taken through the quadratic that passes the three points. A set bit connects
+its cell to the output lines for half of the LO period, hence the factor 1/2 in Y_port. The port
+admittance divides the leakage and the replica alike, so at a null the replica is exactly minus
+the leakage whatever Y_port is. A zero word counts as positive.
+
+A load toggle sends one strobe down each rail: the Q bits and sign_q are taken update_q after
+the toggle and the I bits and sign_i update_i after it. The model stops with $fatal on an
+unknown bit or sign at its update.
+
+Parameters
+----------
+
+Every parameter comes from a block run of the model bench at the same corner, never from the
+whole-core run that the model is compared with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Parameter
+     - Source
+   * - w_k (weight)
+     - DC sweep of the array with its bias, each cell in turn on outp and the rest in MID; 32 times
+       the cell's current over the mean unit current.
+   * - G_I(n), G_Q(n)
+     - The LO path (divider, shared buffers, lo_driver and the transmit branch) with 36 real cell
+       drivers on its lines, 36, 18 and 0 of them with both bits set. Each line pair's phasor
+       against lo_tx0 comes from the centres and widths of its pulses. It is scaled to full scale
+       by the Norton current of unit 0 in the pulse bench (below) over the line-pair phasor of
+       that bench.
+   * - N_I, N_Q (negative)
+     - The same LO path run with both signs negative, as the ratio of the line-pair phasors.
+   * - S_equal, S_opposite
+     - The pulse bench: one cell driver switching unit 0 of the array with its bias, the outputs
+       held at vct, the six lines replayed from one recorded period of the LO path at full
+       scale. S is the both-bit current over the sum of the I-only and the signed Q-only
+       currents, less one. For opposite signs the Q lines come from the negative run.
+   * - Y_0, Y_lsb (port_admittance)
+     - AC run of the front end and the array at 1 GHz, every cell held in MID and every cell held
+       on outp; Y_lsb is the difference over the 1023 LSB. The front end alone is run too, to
+       turn the model's port voltage into a pin current for the comparison.
+   * - update_q, update_i
+     - The LO path run, at the toggle that flips both signs: the midpoint between the last old
+       and the first new gate pulse of cell 0 on each rail, after the toggle.
+
+The pulse bench replays the recorded lines because the summation terms follow the handovers
+between two lines of one cell, which moved by several picoseconds when the bench drove its lines
+from copies of the last stage (doc/failures.rst).
+
+Parameter file
+--------------
+
+The model reads the file named by ``+model_params=FILE``. Each line holds a key and its values,
+and ``#`` starts a comment. The keys come in this order and each exactly once; anything else, a
+missing line or a value that is not a finite number stops the model with $fatal, and the Python
+reader (measure/model_params.py) raises in the same cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Line
+     - Count
+     - Values
+   * - ``format mondra_model 1``
+     - 1
+     - file format and version
+   * - ``weight K W``
+     - 36
+     - cell K from 0 to 35 in order, W in LSB, within (0, 64]
+   * - ``gain_i N RE IM``
+     - 3
+     - loaded cells N, rising, and G_I in mA
+   * - ``gain_q N RE IM``
+     - 3
+     - as gain_i, for G_Q
+   * - ``negative_i RE IM``, ``negative_q RE IM``
+     - 1 each
+     - N_I and N_Q
+   * - ``summation_equal RE IM``, ``summation_opposite RE IM``
+     - 1 each
+     - S_equal and S_opposite
+   * - ``port_admittance RE IM``, ``port_admittance_lsb RE IM``
+     - 1 each
+     - Y_0 and Y_lsb in mS, as i(outp) - i(outn) over v(outp) - v(outn)
+   * - ``update_q T``, ``update_i T``
+     - 1 each
+     - ps after the load toggle, within one 8 ns sample
+   * - ``end``
+     - 1
+     -
+
+tests/cases/model_ideal.params is an ideal DAC in this format, and each bench run leaves its own
+file as model.params in its run folder.
+
+Predistortion and residual
+--------------------------
+
+The leakage is ten tones at 1, 3, 5, 7 and 9 MHz on both sides of the carrier, their phases
+drawn from a fixed seed (2017) for the draw nearest 6 dB of PAPR, with a peak of 90% of the
+largest amplitude that the model's full-scale square reaches at every phase. It repeats every
+1 us, which is 125 samples at 125 MS/s.
+
+The target (minus the leakage at each load toggle) is split into I and Q rails along the
+half-scale phasors. Each rail is read later by its own advance, (update + 4 ns) / 8 ns samples,
+through a six-tap Lagrange interpolator, so it stands for the centre of its own hold, and then
+passes a three-tap inverse-sinc filter (-1/24, 1 + 1/12, -1/24) against the hold's droop. The
+nearest code in the square set is then found with the model's own constellation: a few Newton
+steps on the linear inverse, then an exhaustive search, signs included, of 25 by 25 codes around
+that point.
+
+The codes go through the SystemVerilog model (model/model_testbench.sv), one load toggle every
+8 ns, with the leakage applied as a Norton current on a grid of 8 ps. The testbench also runs an
+idle copy of the model for the leakage alone. Cancellation is the ratio of the in-band powers
+(within 10 MHz of the carrier) of the leakage alone and of the residual, over one whole period.
+
+Comparison with the transistors
+-------------------------------
+
+The bench runs the whole core (mondra with the front end) from reset, with full-scale I-only
+loaded at 0.9 ns and (600, -400) at 2.9 ns, and takes the pin current's fundamental over one LO
+period from 0.6 ns after each code's strobe_i, against lo_tx0 of the same window. The model's pin
+current is its port voltage times the admittance of the front end alone. model_agreement is the
+full-scale magnitude ratio in dB, and model_complex_error the worse of the two complex
+differences in % of the full-scale magnitude. (600, -400) shares 400 LSB between the words with
+opposite signs, so it exercises S_opposite, N_Q and the line loading at 20 and 13 cells.
+
+Each run writes constellation.csv (the model's Norton current every 62 LSB of the square set)
+and residual_spectrum.csv (leakage and residual in dBV a 1 MHz bin within 100 MHz) into its
+folder. tools/plot_model.py makes doc/model_constellation.png and doc/residual_spectrum.png
+from them.
+
+Results
+-------
+
+RESULTS
+
+Tests
+-----
+
+tests/test_model.py runs on synthetic input (pytest, about a minute with Icarus):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Test
+     - Checks
+   * - test_port_admittance_leaves_the_null_in_place
+     - With 2% more port admittance at full scale, the code whose replica is minus the leakage
+       still gives exactly minus the leakage and a zero residual in the SV model (DR-16).
+   * - test_one_summation_term_misses_opposite_signs
+     - With S_equal and S_opposite apart, a search that knows only S_equal misses the
+       (600, -400) point by more than 2 LSB (DR-18).
+   * - test_late_i_rail_needs_its_own_advance
+     - An I rail 250 ps after the Q rail gives about 66 dB with its own advance, about 46 dB with
+       one advance for both rails, and about 41 dB with the I rail placed 250 ps early (DR-19).
+   * - test_known_tone_gives_its_cancellation, test_model_path_reads_a_known_tone
+     - A tone of known phase and amplitude gives its cancellation within 0.1 dB, on arrays and
+       through the SV model.
+   * - test_garbled_file_*, test_missing_file_*
+     - A garbled, short or missing parameter file fails in Python and stops the model.
+   * - test_rails_update_at_their_own_times, test_model_follows_its_equations
+     - The model holds each code for a whole sample, and moves Q and I at their own update times
+       after the toggle (the sample hold and the I-to-Q delay); its outputs follow the equations.
