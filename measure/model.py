@@ -449,7 +449,7 @@ def rail_of(node):
 
 
 def line_states(folder, vdd):
-    """For each line state: the line shapes after its strobes and lo_tx0's centre, and the run."""
+    """For each line state: the line shapes after its strobes and lo_tx0's phase, and the run."""
     run = read_wrdata(Path(folder) / "lines.txt", LINES_SAVED)
     time = run["time"]
     level = vdd / 2
@@ -465,8 +465,11 @@ def line_states(folder, vdd):
     for index in range(len(LINE_STATES)):
         shapes = {node: pulse_shape(time, run[f"v({node})"], level, strobes[rail_of(node)][0][index])
                   for node in LINE_NODES + MID_NODES}
-        centre, _ = pulse_shape(time, run["v(lo_tx0)"], level, strobes["q"][0][index])
-        states.append((shapes, centre))
+        # lo_tx0's fundamental, as the whole-core comparison takes it
+        reference = phasor(time, run["v(lo_tx0)"], strobes["q"][0][index], PERIOD, 1)
+        if abs(reference) < 0.1 * vdd:
+            raise MeasurementError("lo_tx0 has no fundamental in the line run")
+        states.append((shapes, reference / abs(reference)))
     return states, run, strobes
 
 
@@ -537,8 +540,7 @@ def line_results(folder, vdd):
     the pulse benches, and the update times."""
     found, run, strobes = line_states(folder, vdd)
     phasors, replays = {}, {}
-    for index, (state, (shapes, tx0)) in enumerate(zip(LINE_STATES, found)):
-        reference = np.exp(-1j * OMEGA * tx0)
+    for index, (state, (shapes, reference)) in enumerate(zip(LINE_STATES, found)):
         phasors[state] = (pair_phasor(shapes, "lo_ip", "lo_in") / reference,
                           pair_phasor(shapes, "lo_qp", "lo_qn") / reference)
         if state in REPLAYED:

@@ -243,10 +243,9 @@ def test_recorded_period_keeps_the_spacing_of_the_lines():
     time = np.linspace(0, 6e-9, 60001)
     run = {"time": time, "v(lo_ip)": 1.2 * pulse(time, 2.1e-9, 0.254e-9),
            "v(lo_qp)": 1.2 * pulse(time, 2.353e-9, 0.25e-9), "v(lo_ib)": 1.2 * pulse(time, 2.35e-9, 0.25e-9, 0.5e-9)}
-    shapes = {node: model.pulse_shape(time, run[f"v({node})"], 0.6, 2.0e-9) for node in ("lo_ip", "lo_qp", "lo_ib")}
-    reference = shapes["lo_ip"][0]
-    for node, offset, width in (("lo_ip", 0.0, 0.254e-9), ("lo_qp", 0.251e-9, 0.25e-9)):
-        bench, values = model.recorded_period(run, node, shapes, reference)
+    reference = 2.1e-9 + 0.127e-9
+    for node, strobe, offset, width in (("lo_ip", 2.3e-9, 0.0, 0.254e-9), ("lo_qp", 2.05e-9, 0.251e-9, 0.25e-9)):
+        bench, values = model.recorded_period(run, node, strobe, reference)
         assert values[0] == values[-1]
         # three periods of the repeated line, read after the first
         repeated = np.concatenate([values[:-1]] * 3)
@@ -255,8 +254,10 @@ def test_recorded_period_keeps_the_spacing_of_the_lines():
         assert found == pytest.approx(width, abs=2e-12)
         assert (centre - model.PERIOD) % model.PERIOD == pytest.approx(model.REPLAY_CENTRE + offset, abs=2e-12)
     # a MID line pulses twice in each period
-    _, values = model.recorded_period(run, "lo_ib", shapes, reference)
+    _, values = model.recorded_period(run, "lo_ib", 2.3e-9, reference)
     assert len(crossings_of(values)) == 2
+    with pytest.raises(MeasurementError):
+        model.recorded_period(run, "lo_ip", 5.5e-9, reference)
 
 
 def crossings_of(values):
