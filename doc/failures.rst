@@ -306,3 +306,32 @@ To shorten the noise bench, its clock stop was tried one LO cycle earlier (2.6 n
 3.1 ns). At ss_cold strobe_i is open from 2.52 to 2.75 ns, so the stop fell inside the I strobe.
 The held state carried no pin current there, and the bench gave no figure.
 The stop stays at 3.6 ns and the hold at 4.6 ns (doc/run_time.rst).
+
+Summation terms from bench lines that were too narrow
+-----------------------------------------------------
+
+The first pulse bench of the model drove its lines through copies of the last LO stage from
+ideal pulses 250 ps wide. Its lines came out 246 ps wide at half swing, against 253 to 254 ps on
+the LO path with 36 cell drivers, so the handovers of a cell with both bits overlapped less than
+in the core. The summation term for opposite signs read +0.9 - 1.7j % where the whole core needed
+about -3.1 - 1.7j %, and the model missed the (600, -400) code by 2.2% of full scale at tt
+(signoff sim signoff/mondra.toml model --corner tt, commit 46bcbba). The pulse bench now replays
+one recorded period of each of the six lines, which brought that code to 0.37%.
+
+Line states changed inside a strobe
+-----------------------------------
+
+The first line run with four states spaced its load toggles 1.5 ns apart. lo_driver registers
+load on lo_tx270, so the latency from the toggle to strobe_q alternated between 1.13 and 0.62 ns,
+and the bits of the second state changed while its strobe_q was open. The bench's own check
+stopped the run. The toggles are now whole LO periods apart, so every state meets the same
+latency, and the bits change 0.85 ns after a toggle, between the last strobe_i and the next
+strobe_q.
+
+LO path without the sample clock
+--------------------------------
+
+The model's line run was written before the sample clock joined the core, and its LO path had no
+load for clk_fs on lo_tx. With sample_clock in place the line pulses at full scale were 2 ps
+narrower and 1.3 degrees later against lo_tx0 (tt), which the model must carry because the core
+has the same load. The line run now includes sample_clock and the 10 fF clk_fs load.
