@@ -53,8 +53,9 @@ whole-core run that the model is compared with.
      - DC sweep of the array with its bias, each cell in turn on outp and the rest in MID; 32 times
        the cell's current over the mean unit current.
    * - G_I(n), G_Q(n)
-     - The LO path (divider, shared buffers, lo_driver and the transmit branch) with 36 real cell
-       drivers on its lines, 36, 18 and 0 of them with both bits set. Each line pair's phasor
+     - The LO path (divider, shared buffers, lo_driver, sample_clock and the transmit branch) with
+       36 real cell drivers on its lines, 36, 18 and 0 of them with both bits set, one state after
+       each of four load toggles a whole LO period apart. Each line pair's phasor
        against lo_tx0 comes from the centres and widths of its pulses. It is scaled to full scale
        by the Norton current of unit 0 in the pulse bench (below) over the line-pair phasor of
        that bench.
@@ -62,8 +63,8 @@ whole-core run that the model is compared with.
      - The same LO path run with both signs negative, as the ratio of the line-pair phasors.
    * - S_equal, S_opposite
      - The pulse bench: one cell driver switching unit 0 of the array with its bias, the outputs
-       held at vct, the six lines replayed from one recorded period of the LO path at full
-       scale. S is the both-bit current over the sum of the I-only and the signed Q-only
+       held at vct, the six lines replayed through 40 ohm from one recorded period of the LO path
+       at full scale (from one strobe to the next, where every line rests). S is the both-bit current over the sum of the I-only and the signed Q-only
        currents, less one. For opposite signs the Q lines come from the negative run.
    * - Y_0, Y_lsb (port_admittance)
      - AC run of the front end and the array at 1 GHz, every cell held in MID and every cell held
@@ -71,7 +72,8 @@ whole-core run that the model is compared with.
        turn the model's port voltage into a pin current for the comparison.
    * - update_q, update_i
      - The LO path run, at the toggle that flips both signs: the midpoint between the last old
-       and the first new gate pulse of cell 0 on each rail, after the toggle.
+       and the first new gate pulse of cell 0 on each rail, after the toggle. Every line phasor is
+       taken against the fundamental of lo_tx0, as in the whole-core run.
 
 The pulse bench replays the recorded lines because the summation terms follow the handovers
 between two lines of one cell, which moved by several picoseconds when the bench drove its lines

@@ -169,6 +169,13 @@ def state_pwl(values):
     return "pwl(" + " ".join(points) + ")"
 
 
+def sample_clock_nodeset(prefix):
+    """The sample clock's reset state, for the operating point."""
+    nodes = ["run", "q1", "q2", "q3", "q4"]
+    values = " ".join(f"v({prefix}xsample_clock.{node})=0" for node in nodes)
+    return f".nodeset {values} v({prefix}xsample_clock.hold_b)={{vdd}} v(clk_fs)=0"
+
+
 def lines_deck():
     """The LO path with 36 real cell drivers on its lines, taking the line states one by one."""
     drivers = []
@@ -206,6 +213,8 @@ Xdriver lo_tx0 lo_tx90 lo_tx180 lo_tx270 reset_n sign_i sign_q load_lines lo_ip 
 + lo_qb strobe_i strobe_q vdd_pin 0 lo_driver
 Xsample_clock lo_tx0 lo_tx90 lo_tx180 lo_tx270 reset_n clk_fs vdd_pin 0 sample_clock
 Cclk_fs clk_fs 0 10f
+* Without the sample clock's reset state the operating point failed at ss_cold.
+{sample_clock_nodeset("")}
 
 * TRANSMIT BRANCH
 {transmit}
@@ -350,6 +359,7 @@ def core_deck():
 .param code_i={abs(code_i)} code_q={abs(code_q)} negative_i={int(code_i < 0)} negative_q={int(code_q < 0)}
 .param code_i2={abs(code_i2)} code_q2={abs(code_q2)} negative_i2={int(code_i2 < 0)} negative_q2={int(code_q2 < 0)}
 .param t_change={CORE_LOADS[1] - 0.1e-9:.4g}
+{sample_clock_nodeset("xdut.")}
 
 .save {saved}
 

@@ -11,6 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 BAND_MHZ = 10
+TONE_FLOOR_DBV = -200  # empty bins of the leakage read -300
 
 
 def columns(path):
@@ -44,13 +45,15 @@ def spectrum(folder, output, title):
     data = columns(Path(folder) / "residual_spectrum.csv")
     figure, axis = plt.subplots(figsize=(6, 3.8))
     axis.axvspan(-BAND_MHZ, BAND_MHZ, color="0.9")
-    axis.plot(data["frequency_mhz"], data["leakage_dbv"], marker="o", markersize=3, linewidth=0.8,
+    tones = [(frequency, level) for frequency, level in zip(data["frequency_mhz"], data["leakage_dbv"])
+             if level > TONE_FLOOR_DBV]
+    axis.plot([frequency for frequency, _ in tones], [level for _, level in tones], "o", markersize=4,
               label="leakage alone")
     axis.plot(data["frequency_mhz"], data["residual_dbv"], marker=".", markersize=3, linewidth=0.8,
               label="residual after cancellation")
     axis.set_xlabel("offset from the carrier (MHz)")
     axis.set_ylabel("port voltage (dBV a 1 MHz bin)")
-    axis.set_ylim(bottom=max(min(data["residual_dbv"]) - 5, -200))
+    axis.set_ylim(bottom=min(data["residual_dbv"]) - 5)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, loc="lower right")
     axis.set_title(f"Ten-tone leakage and residual, band shaded\n{title}", fontsize=9)
