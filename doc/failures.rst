@@ -325,8 +325,9 @@ The first line run with four states spaced its load toggles 1.5 ns apart. lo_dri
 load on lo_tx270, so the latency from the toggle to strobe_q alternated between 1.13 and 0.62 ns,
 and the bits of the second state changed while its strobe_q was open. The bench's own check
 stopped the run. The toggles are now whole LO periods apart, so every state meets the same
-latency, and the bits change 0.85 ns after a toggle, between the last strobe_i and the next
-strobe_q.
+latency. At 0.85 ns after a toggle the bits still changed as strobe_i of the last state shut at
+ss_cold (2.75 ns), so they now change 1.0 ns after it, which is 100 ps after that strobe and at
+least 150 ps before the next strobe_q shuts at every corner.
 
 LO path without the sample clock
 --------------------------------
@@ -335,3 +336,13 @@ The model's line run was written before the sample clock joined the core, and it
 load for clk_fs on lo_tx. With sample_clock in place the line pulses at full scale were 2 ps
 narrower and 1.3 degrees later against lo_tx0 (tt), which the model must carry because the core
 has the same load. The line run now includes sample_clock and the 10 fF clk_fs load.
+
+Line run without an operating point at ss_cold
+----------------------------------------------
+
+With the sample clock on its LO path, the model's line run found no operating point at ss_cold:
+gmin stepping, source stepping and the transient operating point all failed (signoff sim
+signoff/mondra.toml model --corner ss_cold, commit 92791f4). The same deck's operating point
+alone converged only by source stepping. A node set of the sample clock's reset state (run, the
+four ring outputs and clk_fs low, hold_b high) lets it converge at once, and the whole-core run
+of the bench takes the same node set.

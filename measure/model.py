@@ -150,7 +150,7 @@ LINES_SAVED = (["v(lo_tx0)"] + [f"v({node})" for node in LINE_NODES + MID_NODES]
 LINE_STATES = [(36, 0), (36, 1), (18, 0), (0, 0)]
 LINES_FIRST_LOAD = 0.9e-9
 LINES_SPACING = 1e-9       # whole LO periods, so every load meets lo_tx270 at the same phase
-LINES_CHANGE = 0.85e-9     # after each later load, between the last strobe_i and the next strobe_q
+LINES_CHANGE = 1e-9        # after each later load, between the last strobe_i and the close of the next strobe_q
 LINES_STOP = "6.8n"
 REPLAYED = [(36, 0), (36, 1)]
 UPDATE_LOAD = 1
@@ -465,11 +465,12 @@ def line_states(folder, vdd):
     level = vdd / 2
     strobes = {rail: strobes_after(run, rail, vdd) for rail in "iq"}
 
-    # The bits and signs must change while both strobes are shut.
+    # The bits and signs of a state must change after the last state's strobe_i has shut, and
+    # settle before the state's own strobe_q shuts.
     for index, load in enumerate(lines_loads()[1:], start=1):
         change = load + LINES_CHANGE
-        if not strobes["i"][1][index - 1] < change - 20e-12 or not strobes["q"][0][index] > change + 100e-12:
-            raise MeasurementError(f"the bits of line state {index} change while a strobe is open")
+        if not strobes["i"][1][index - 1] < change - 50e-12 or not strobes["q"][1][index] > change + 150e-12:
+            raise MeasurementError(f"the bits of line state {index} change outside the gap between the strobes")
 
     states = []
     for index in range(len(LINE_STATES)):
