@@ -145,15 +145,28 @@ MID_NODES = ["lo_ib", "lo_qb"]
 LINES_SAVED = (["v(lo_tx0)"] + [f"v({node})" for node in LINE_NODES + MID_NODES]
                + ["v(strobe_i)", "v(strobe_q)", "v(load_lines)", "v(g_ip0)", "v(g_in0)", "v(g_qp0)", "v(g_qn0)"])
 
-# (loaded cells, negative) after each load toggle. The sign flip comes second, so cell 0 keeps
-# both bits across it and its gate pulses give the update times.
-LINE_STATES = [(36, 0), (36, 1), (18, 0), (0, 0)]
+# Line states, one after each load toggle: the cells with the I bit, the cells with the Q bit,
+# and whether both words are negative. A one-bit cell loads the MID lines otherwise than a cell
+# with both bits, so each pulse bench replays the state of its own case. The sign flip follows
+# the state with both bits, so cell 0 keeps both bits across it and its gate pulses give the
+# update times. At ss_cold the first strobes after reset left the data latches of this run at
+# zero, so the first state is only a start.
+ALL = range(36)
+LINE_STATES = {
+    "start": (ALL, ALL, 0),
+    "both": (ALL, ALL, 0),
+    "both_negative": (ALL, ALL, 1),
+    "i_only": (ALL, (), 0),
+    "q_only": ((), ALL, 0),
+    "half": (range(18), range(18, 36), 0),
+    "idle": ((), (), 0),
+}
+GAIN_STATES = {"i": ["idle", "half", "i_only"], "q": ["idle", "half", "q_only"]}
 LINES_FIRST_LOAD = 0.9e-9
 LINES_SPACING = 1e-9       # whole LO periods, so every load meets lo_tx270 at the same phase
 LINES_CHANGE = 1e-9        # after each later load, between the last strobe_i and the close of the next strobe_q
-LINES_STOP = "6.8n"
-REPLAYED = [(36, 0), (36, 1)]
-UPDATE_LOAD = 1
+LINES_STOP = "9.8n"
+UPDATE_LOAD = list(LINE_STATES).index("both_negative")
 
 
 def lines_loads():
@@ -180,12 +193,14 @@ def lines_deck():
     """The LO path with 36 real cell drivers on its lines, taking the line states one by one."""
     drivers = []
     for k in range(CELLS):
-        drivers.append(f"Vbit{k} bit{k}_src 0 {state_pwl([int(k < loaded) for loaded, _ in LINE_STATES])}")
-        drivers.append(f"Rbit{k} bit{k}_src bit{k} 1k")
-        drivers.append(f"Xcd{k} bit{k} bit{k} strobe_i strobe_q lo_ip lo_qp lo_in lo_qn lo_ib lo_qb "
+        for rail, column in (("i", 0), ("q", 1)):
+            bits = [int(k in cells[column]) for cells in LINE_STATES.values()]
+            drivers.append(f"Vbit_{rail}{k} bit_{rail}{k}_src 0 {state_pwl(bits)}")
+            drivers.append(f"Rbit_{rail}{k} bit_{rail}{k}_src bit_{rail}{k} 1k")
+        drivers.append(f"Xcd{k} bit_i{k} bit_q{k} strobe_i strobe_q lo_ip lo_qp lo_in lo_qn lo_ib lo_qb "
                        f"g_ip{k} g_qp{k} g_in{k} g_qn{k} g_mid{k} vdd_pin 0 cell_driver")
         drivers += [f"Cgate_{gate}{k} g_{gate}{k} 0 14f" for gate in ("ip", "qp", "in", "qn", "mid")]
-    negative = state_pwl([negative for _, negative in LINE_STATES])
+    negative = state_pwl([negative for _, _, negative in LINE_STATES.values()])
     signs = "\n".join(f"Vsign_{word} sign_{word}_src 0 {negative}\nRsign_{word} sign_{word}_src sign_{word} 1k"
                       for word in ("i", "q"))
     load = " ".join(f"{edge:.4e} {{vdd*{index % 2}}} {edge + 50e-12:.4e} {{vdd*{(index + 1) % 2}}}"
@@ -227,8 +242,7 @@ Cclk_fs clk_fs 0 10f
 {signs}
 
 * CELL DRIVERS
-* Both bits of the loaded cells are set, the rest are idle. Each gate output carries a unit
-* switch gate and the drawn wire inside the array, about 14 fF.
+* Each gate output carries a unit switch gate and the drawn wire inside the array, about 14 fF.
 {chr(10).join(drivers)}
 
 .save {saved}
@@ -547,30 +561,28 @@ LOADED = [0, 18, 36]
 
 
 def line_results(folder, vdd):
-    """Line phasors against lo_tx0 for each (loaded cells, negative) state, the recorded lines for
-    the pulse benches, and the update times."""
+    """Line phasors against lo_tx0 for each line state, the recorded lines of each state for the
+    pulse benches, and the update times."""
     found, run, strobes = line_states(folder, vdd)
     phasors, replays = {}, {}
-    for index, (state, (shapes, reference)) in enumerate(zip(LINE_STATES, found)):
-        phasors[state] = (pair_phasor(shapes, "lo_ip", "lo_in") / reference,
-                          pair_phasor(shapes, "lo_qp", "lo_qn") / reference)
-        if state in REPLAYED:
-            ph0 = shapes["lo_in" if state[1] else "lo_ip"][0]
-            replays[state] = {node: recorded_period(run, node, strobes[rail_of(node)][0][index], ph0)
-                              for node in LINE_NODES + MID_NODES}
+    for index, (name, (shapes, reference)) in enumerate(zip(LINE_STATES, found)):
+        phasors[name] = (pair_phasor(shapes, "lo_ip", "lo_in") / reference,
+                         pair_phasor(shapes, "lo_qp", "lo_qn") / reference)
+        ph0 = shapes["lo_in" if LINE_STATES[name][2] else "lo_ip"][0]
+        replays[name] = {node: recorded_period(run, node, strobes[rail_of(node)][0][index], ph0)
+                         for node in LINE_NODES + MID_NODES}
     return phasors, replays, update_times(run, vdd, strobes)
 
 
 def pulse_cases(replays):
-    """Bits and replayed lines of each pulse case, from the LO path at full scale.
+    """Bits and replayed lines of each pulse case, each from the line state of its own case.
 
     With I positive and Q negative the I lines come from the positive state and the Q lines from
     the negative one, each placed against its own ph0 line.
     """
-    positive, negative = replays[(36, 0)], replays[(36, 1)]
-    opposite = dict(positive, **{node: negative[node] for node in ("lo_qp", "lo_qn", "lo_qb")})
-    return {"i_only": (1, 0, positive), "q_only": (0, 1, positive), "both_equal": (1, 1, positive),
-            "both_opposite": (1, 1, opposite)}
+    opposite = dict(replays["both"], **{node: replays["both_negative"][node] for node in ("lo_qp", "lo_qn", "lo_qb")})
+    return {"i_only": (1, 0, replays["i_only"]), "q_only": (0, 1, replays["q_only"]),
+            "both_equal": (1, 1, replays["both"]), "both_opposite": (1, 1, opposite)}
 
 
 def parameters_from(folder, vdd):
@@ -583,17 +595,17 @@ def parameters_from(folder, vdd):
     front_end = admittance_ms((Path(folder) / "front_end.log").read_text(errors="replace"), "port_alone")
 
     # Unit 0's current per line-pair phasor on the bench, scaled to full scale, times the LO
-    # path's line-pair phasor against lo_tx0.
+    # path's line-pair phasor against lo_tx0 in each state of the table.
     scale = FULL_SCALE / cell_weights[0] * 1e3
     transfer_i = pulses["i_only"][0] / pair_phasor(pulses["i_only"][1], "lo_ip", "lo_in")
     transfer_q = pulses["q_only"][0] / pair_phasor(pulses["q_only"][1], "lo_qp", "lo_qn")
     i_only, q_only = pulses["i_only"][0], pulses["q_only"][0]
-    negative_i = -line[(36, 1)][0] / line[(36, 0)][0]
-    negative_q = -line[(36, 1)][1] / line[(36, 0)][1]
+    negative_i = -line["both_negative"][0] / line["both"][0]
+    negative_q = -line["both_negative"][1] / line["both"][1]
     parameters = ModelParameters(
         weights=[float(weight) for weight in cell_weights], gain_cells=LOADED,
-        gain_i=[scale * transfer_i * line[(loaded, 0)][0] for loaded in LOADED],
-        gain_q=[scale * transfer_q * line[(loaded, 0)][1] for loaded in LOADED],
+        gain_i=[scale * transfer_i * line[state][0] for state in GAIN_STATES["i"]],
+        gain_q=[scale * transfer_q * line[state][1] for state in GAIN_STATES["q"]],
         negative_i=negative_i, negative_q=negative_q,
         summation_equal=pulses["both_equal"][0] / (i_only + q_only) - 1,
         summation_opposite=pulses["both_opposite"][0] / (i_only - negative_q * q_only) - 1,

@@ -223,8 +223,9 @@ def test_update_times_from_gate_pulses():
     step = model.lines_loads()[model.UPDATE_LOAD]
     load = 1.2 * ((time > step) & (time < step + 1e-9))
     # the strobes of the sign-flip load open at 3.0 ns (Q) and 3.25 ns (I)
-    strobes = {"q": (np.array([0.5e-9, 3.0e-9]), np.array([0.75e-9, 3.25e-9])),
-               "i": (np.array([0.75e-9, 3.25e-9]), np.array([1.0e-9, 3.5e-9]))}
+    earlier = [0.1e-9] * (model.UPDATE_LOAD - 1)
+    strobes = {"q": (np.array(earlier + [0.5e-9, 3.0e-9]), np.array(earlier + [0.75e-9, 3.25e-9])),
+               "i": (np.array(earlier + [0.75e-9, 3.25e-9]), np.array(earlier + [1.0e-9, 3.5e-9]))}
     before, after = time < 3.1e-9, time >= 3.1e-9
     # Q pulses in ph90 and ph270, swapped by a sign change at the strobe
     qp = 1.2 * (before * pulse(time, 0.25e-9, 0.25e-9) + after * pulse(time, 0.75e-9, 0.25e-9))
