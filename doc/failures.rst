@@ -346,3 +346,12 @@ signoff/mondra.toml model --corner ss_cold, commit 92791f4). The same deck's ope
 alone converged only by source stepping. A node set of the sample clock's reset state (run, the
 four ring outputs and clk_fs low, hold_b high) lets it converge at once, and the whole-core run
 of the bench takes the same node set.
+
+Data latches left at zero by the first strobes of the line run
+--------------------------------------------------------------
+
+At ss_cold the model's line run loaded its first state at the first strobes after reset, and
+cell 0 gave no gate pulse until the strobes of the next toggle, so the bench found no Q pulse
+before the sign-flip strobe (signoff sim signoff/mondra.toml model --corner ss_cold, commit
+1151f71). The whole core loaded its first code at the same strobes in the same run. The line run
+now spends its first toggle on a start state and measures from the second.

@@ -146,26 +146,22 @@ LINES_SAVED = (["v(lo_tx0)"] + [f"v({node})" for node in LINE_NODES + MID_NODES]
                + ["v(strobe_i)", "v(strobe_q)", "v(load_lines)", "v(g_ip0)", "v(g_in0)", "v(g_qp0)", "v(g_qn0)"])
 
 # Line states, one after each load toggle: the cells with the I bit, the cells with the Q bit,
-# and whether both words are negative. A one-bit cell loads the MID lines otherwise than a cell
-# with both bits, so each pulse bench replays the state of its own case. The sign flip follows
-# the state with both bits, so cell 0 keeps both bits across it and its gate pulses give the
-# update times. At ss_cold the first strobes after reset left the data latches of this run at
-# zero, so the first state is only a start.
+# and whether both words are negative. The sign flip follows the full state, so cell 0 keeps both
+# bits across it and its gate pulses give the update times. At ss_cold the first strobes after
+# reset left the data latches of this run at zero, so the first state is only a start.
 ALL = range(36)
 LINE_STATES = {
     "start": (ALL, ALL, 0),
     "both": (ALL, ALL, 0),
     "both_negative": (ALL, ALL, 1),
-    "i_only": (ALL, (), 0),
-    "q_only": ((), ALL, 0),
-    "half": (range(18), range(18, 36), 0),
+    "half": (range(18), range(18), 0),
     "idle": ((), (), 0),
 }
-GAIN_STATES = {"i": ["idle", "half", "i_only"], "q": ["idle", "half", "q_only"]}
+GAIN_STATES = {"i": ["idle", "half", "both"], "q": ["idle", "half", "both"]}
 LINES_FIRST_LOAD = 0.9e-9
 LINES_SPACING = 1e-9       # whole LO periods, so every load meets lo_tx270 at the same phase
 LINES_CHANGE = 1e-9        # after each later load, between the last strobe_i and the close of the next strobe_q
-LINES_STOP = "9.8n"
+LINES_STOP = "7.8n"
 UPDATE_LOAD = list(LINE_STATES).index("both_negative")
 
 
@@ -561,28 +557,30 @@ LOADED = [0, 18, 36]
 
 
 def line_results(folder, vdd):
-    """Line phasors against lo_tx0 for each line state, the recorded lines of each state for the
-    pulse benches, and the update times."""
+    """Line phasors against lo_tx0 for each line state, the recorded lines of the full states for
+    the pulse benches, and the update times."""
     found, run, strobes = line_states(folder, vdd)
     phasors, replays = {}, {}
     for index, (name, (shapes, reference)) in enumerate(zip(LINE_STATES, found)):
         phasors[name] = (pair_phasor(shapes, "lo_ip", "lo_in") / reference,
                          pair_phasor(shapes, "lo_qp", "lo_qn") / reference)
-        ph0 = shapes["lo_in" if LINE_STATES[name][2] else "lo_ip"][0]
-        replays[name] = {node: recorded_period(run, node, strobes[rail_of(node)][0][index], ph0)
-                         for node in LINE_NODES + MID_NODES}
+        if name in ("both", "both_negative"):
+            ph0 = shapes["lo_in" if LINE_STATES[name][2] else "lo_ip"][0]
+            replays[name] = {node: recorded_period(run, node, strobes[rail_of(node)][0][index], ph0)
+                             for node in LINE_NODES + MID_NODES}
     return phasors, replays, update_times(run, vdd, strobes)
 
 
 def pulse_cases(replays):
-    """Bits and replayed lines of each pulse case, each from the line state of its own case.
+    """Bits and replayed lines of each pulse case, from the LO path at full scale.
 
     With I positive and Q negative the I lines come from the positive state and the Q lines from
     the negative one, each placed against its own ph0 line.
     """
-    opposite = dict(replays["both"], **{node: replays["both_negative"][node] for node in ("lo_qp", "lo_qn", "lo_qb")})
-    return {"i_only": (1, 0, replays["i_only"]), "q_only": (0, 1, replays["q_only"]),
-            "both_equal": (1, 1, replays["both"]), "both_opposite": (1, 1, opposite)}
+    positive, negative = replays["both"], replays["both_negative"]
+    opposite = dict(positive, **{node: negative[node] for node in ("lo_qp", "lo_qn", "lo_qb")})
+    return {"i_only": (1, 0, positive), "q_only": (0, 1, positive), "both_equal": (1, 1, positive),
+            "both_opposite": (1, 1, opposite)}
 
 
 def parameters_from(folder, vdd):
@@ -595,7 +593,7 @@ def parameters_from(folder, vdd):
     front_end = admittance_ms((Path(folder) / "front_end.log").read_text(errors="replace"), "port_alone")
 
     # Unit 0's current per line-pair phasor on the bench, scaled to full scale, times the LO
-    # path's line-pair phasor against lo_tx0 in each state of the table.
+    # path's line-pair phasor against lo_tx0 at each point of the table.
     scale = FULL_SCALE / cell_weights[0] * 1e3
     transfer_i = pulses["i_only"][0] / pair_phasor(pulses["i_only"][1], "lo_ip", "lo_in")
     transfer_q = pulses["q_only"][0] / pair_phasor(pulses["q_only"][1], "lo_qp", "lo_qn")
