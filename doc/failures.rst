@@ -326,8 +326,10 @@ load on lo_tx270, so the latency from the toggle to strobe_q alternated between 
 and the bits of the second state changed while its strobe_q was open. The bench's own check
 stopped the run. The toggles are now whole LO periods apart, so every state meets the same
 latency. At 0.85 ns after a toggle the bits still changed as strobe_i of the last state shut at
-ss_cold (2.75 ns), so they now change 1.0 ns after it, which is 100 ps after that strobe and at
-least 150 ps before the next strobe_q shuts at every corner.
+ss_cold (2.75 ns). At 1.0 ns they arrived only 130 ps before strobe_q opened at tt, and the first
+pulse of each Q line that the sign flip swapped came out 7 to 12 ps narrow, which moved the
+measured N_Q by 1.8% (commit 3c68d3c). The states after the start now last two LO periods, and
+the bits change 0.5 ns after each toggle, at least 0.3 ns clear of both strobes at every corner.
 
 LO path without the sample clock
 --------------------------------

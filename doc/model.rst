@@ -54,22 +54,19 @@ whole-core run that the model is compared with.
        the cell's current over the mean unit current.
    * - G_I(n), G_Q(n)
      - The LO path (divider, shared buffers, lo_driver, sample_clock and the transmit branch) with
-       36 real cell drivers on its lines, one line state after each load toggle, the toggles a
-       whole LO period apart: every cell I-only (G_I at 36), every cell Q-only (G_Q at 36), cells
-       0 to 17 I-only and 18 to 35 Q-only (both at 18), and every cell idle (both at 0). Each line pair's phasor
-       against lo_tx0 comes from the centres and widths of its pulses. It is scaled to full scale
-       by the Norton current of unit 0 in the pulse bench (below) over the line-pair phasor of
-       that bench.
+       36 real cell drivers on its lines, one line state after each load toggle: 36, 18 and 0
+       cells with both bits set. Each line pair's phasor against lo_tx0 comes from the centres
+       and widths of its pulses. It is scaled to full scale by the Norton current of unit 0 in
+       the pulse bench (below) over the line-pair phasor of that bench.
    * - N_I, N_Q (negative)
      - The same LO path run, every cell with both bits, positive and then negative, as the ratio
        of the line-pair phasors.
    * - S_equal, S_opposite
      - The pulse bench: one cell driver switching unit 0 of the array with its bias, the outputs
-       held at vct, the six lines replayed through 40 ohm from one recorded period of the line
-       state of the case (from one strobe to the next, where every line rests): I-only, Q-only,
-       both bits positive, and for opposite signs the I lines of the positive state with the Q
-       lines of the negative one. S is the both-bit current over the sum of the I-only and the signed Q-only
-       currents, less one. For opposite signs the Q lines come from the negative run.
+       held at vct, the six lines replayed through 40 ohm from one recorded period of the full
+       state (from one strobe to the next, where every line rests). For opposite signs the I
+       lines come from the positive state and the Q lines from the negative one. S is the
+       both-bit current over the sum of the I-only and the signed Q-only currents, less one.
    * - Y_0, Y_lsb (port_admittance)
      - AC run of the front end and the array at 1 GHz, every cell held in MID and every cell held
        on outp; Y_lsb is the difference over the 1023 LSB. The front end alone is run too, to

@@ -158,15 +158,17 @@ LINE_STATES = {
     "idle": ((), (), 0),
 }
 GAIN_STATES = {"i": ["idle", "half", "both"], "q": ["idle", "half", "both"]}
-LINES_FIRST_LOAD = 0.9e-9
-LINES_SPACING = 1e-9       # whole LO periods, so every load meets lo_tx270 at the same phase
-LINES_CHANGE = 1e-9        # after each later load, between the last strobe_i and the close of the next strobe_q
-LINES_STOP = "7.8n"
+# The toggles are whole LO periods apart, so every load meets lo_tx270 at the same phase. The
+# start takes one period; the others two, so that the bits of a state change 0.5 ns after its
+# toggle, clear of the last strobe_i and well before the state's own strobe_q at every corner.
+LINES_LOADS = [0.9e-9, 1.9e-9, 3.9e-9, 5.9e-9, 7.9e-9]
+LINES_CHANGE = 0.5e-9
+LINES_STOP = "10.6n"
 UPDATE_LOAD = list(LINE_STATES).index("both_negative")
 
 
 def lines_loads():
-    return [LINES_FIRST_LOAD + index * LINES_SPACING for index in range(len(LINE_STATES))]
+    return LINES_LOADS
 
 
 def state_pwl(values):
@@ -445,7 +447,7 @@ def pair_phasor(shapes, plus, minus):
     return (pulse_phasor(*shapes[plus]) - pulse_phasor(*shapes[minus])) / 2
 
 
-def strobes_after(run, rail, vdd, first_load=LINES_FIRST_LOAD, count=len(LINE_STATES), name=None):
+def strobes_after(run, rail, vdd, first_load=LINES_LOADS[0], count=len(LINE_STATES), name=None):
     """Rising and falling edges of the rail's strobe pulses that follow the first load, one for each load."""
     values = run[name or f"v(strobe_{rail})"]
     rises = crossings(run["time"], values, vdd / 2, rising=True)
@@ -476,10 +478,14 @@ def line_states(folder, vdd):
     strobes = {rail: strobes_after(run, rail, vdd) for rail in "iq"}
 
     # The bits and signs of a state must change after the last state's strobe_i has shut, and
-    # settle before the state's own strobe_q shuts.
+    # settle well before the state's own strobe_q opens, or the first pulse of a swapped line is
+    # cut.
+    states = list(LINE_STATES.values())
     for index, load in enumerate(lines_loads()[1:], start=1):
         change = load + LINES_CHANGE
-        if not strobes["i"][1][index - 1] < change - 50e-12 or not strobes["q"][1][index] > change + 150e-12:
+        if states[index] == states[index - 1]:
+            continue
+        if not strobes["i"][1][index - 1] < change - 50e-12 or not strobes["q"][0][index] > change + 300e-12:
             raise MeasurementError(f"the bits of line state {index} change outside the gap between the strobes")
 
     states = []
