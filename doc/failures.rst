@@ -330,6 +330,9 @@ ss_cold (2.75 ns). At 1.0 ns they arrived only 130 ps before strobe_q opened at 
 pulse of each Q line that the sign flip swapped came out 7 to 12 ps narrow, which moved the
 measured N_Q by 1.8% (commit 3c68d3c). The states after the start now last two LO periods, and
 the bits change 0.5 ns after each toggle, at least 0.3 ns clear of both strobes at every corner.
+Even so, at ss_cold the first pulse of a line that a sign flip swapped was still up to 15 ps
+narrow at half swing (commit 6daf5a8), and the summation terms read +8.6%, so every state is now
+measured and recorded in its second period.
 
 LO path without the sample clock
 --------------------------------

@@ -166,7 +166,88 @@ from them.
 Results
 -------
 
-RESULTS
+Each figure below comes from ``signoff sim signoff/mondra.toml model --corner CORNER`` with
+MONDRA_NGSPICE_JOBS=3, on the schematic cells and the drawn array (parasitics c), at the commit
+named. The model figures are model figures; the comparison figures compare the model with the
+whole-core transistor run of the same bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Row
+FIGURE_ROWS
+
+Cancellation meets its row and the stretch at every corner we ran, and the full-scale magnitude
+agrees within the model_agreement row. The complex error misses its 0.3% row at every corner, and
+the row stays open with the figures above.
+
+Attempts on the complex error
+-----------------------------
+
+All at tt. The whole-core figure itself moved when the sample clock's reset state was given as a
+node set (commit b73de3e): the full-scale pin current went from 7.618 to 7.446 mA. Attempts 1
+and 2 were compared with the earlier core figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 12 12 12
+
+   * - Run
+     - Change
+     - Full scale (%)
+     - (600, -400) (%)
+     - Row (%)
+   * - 46bcbba
+     - first complete run; pulse-bench lines from copies of the last stage, 246 ps wide
+     - 0.78
+     - 2.20
+     - 2.20
+   * - attempt 1, d0db887
+     - pulse bench replays one recorded period of each of the six lines
+     - 1.50
+     - 0.37
+     - 1.50
+   * - attempt 2, df77047
+     - sample clock on the LO path of the line run, lo_tx0 taken by its fundamental
+     - 1.32
+     - 0.50
+     - 1.32
+   * - attempt 3, c97fdd2
+     - line states with one-bit cells for the one-bit pulse cases (the core's lo_qb was 10 ps
+       wider than in the full state at full-scale I-only, and its gate pulses 3 ps wider than
+       the bench's)
+     - 2.74
+     - 0.70
+     - 2.74
+   * - FINAL_COMMIT
+     - attempt 2's pulse cases, line states two LO periods apart, the core's node set
+     - FINAL_FULL
+     - FINAL_PARTIAL
+     - FINAL_ROW
+
+Attempt 1 ran on the working tree of d0db887 with a tighter PWL tolerance (1 mV in place of
+5 mV); d0db887 also replaced the PWL sources by behavioural ones, which moved unit 0's current by
+0.09% and 0.13 degrees. Attempt 3 moved the one-bit currents by 1.7% the wrong way, so the pulse
+benches went back to the full state.
+
+What remains is larger than any single term we could measure on the blocks. With the port
+driven at the full-scale port voltage (0.19 V), one switching unit departs from the model's static
+port admittance by about 0.2% of its current, and the term in the conjugate of the port voltage,
+which the model has no place for, is about 0.2% of full scale at (600, -400). Unit 15 and unit 30
+gave the same current as unit 0 within 0.01%, and unit 30 was 0.7 degrees later. Benches that
+drove the other cells from copies of unit 0's gates drew more than 8 mA of tail current and were
+not used. The rest must come from cells switching together in the whole core (tail return, bias
+and gate-wire coupling), which no one-unit bench sees.
+
+CPU and wall time
+-----------------
+
+CPU_TEXT
 
 Tests
 -----

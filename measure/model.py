@@ -24,7 +24,7 @@ GRID_PS = 8.0
 FIRST_LOAD_PS = 1000.0     # the testbench's first load toggle
 LEAKAGE_PEAK = 0.9         # of the reachable amplitude
 BAND_HZ = 10e6
-SETTLE = 0.6e-9            # after a strobe_i, before a whole-core window
+SETTLE = 0.8e-9            # after a strobe_i, before a whole-core window; 0.6 ns read 0.7% low at ss_cold
 COMPARED = [(FULL_SCALE, 0), (600, -400)]
 MODEL_FILES = [ngspice.ROOT / "model" / "mondra_model.sv", ngspice.ROOT / "model" / "model_testbench.sv"]
 
@@ -160,10 +160,11 @@ LINE_STATES = {
 GAIN_STATES = {"i": ["idle", "half", "both"], "q": ["idle", "half", "both"]}
 # The toggles are whole LO periods apart, so every load meets lo_tx270 at the same phase. The
 # start takes one period; the others two, so that the bits of a state change 0.5 ns after its
-# toggle, clear of the last strobe_i and well before the state's own strobe_q at every corner.
+# toggle, clear of the last strobe_i and well before the state's own strobe_q at every corner,
+# and each state has a second period to be measured in.
 LINES_LOADS = [0.9e-9, 1.9e-9, 3.9e-9, 5.9e-9, 7.9e-9]
 LINES_CHANGE = 0.5e-9
-LINES_STOP = "10.6n"
+LINES_STOP = "11.6n"
 UPDATE_LOAD = list(LINE_STATES).index("both_negative")
 
 
@@ -488,12 +489,14 @@ def line_states(folder, vdd):
         if not strobes["i"][1][index - 1] < change - 50e-12 or not strobes["q"][0][index] > change + 300e-12:
             raise MeasurementError(f"the bits of line state {index} change outside the gap between the strobes")
 
+    # Every state is taken in its second period. At ss_cold the first pulse of a line that a sign
+    # flip swaps came out up to 15 ps narrow.
     states = []
     for index in range(len(LINE_STATES)):
-        shapes = {node: pulse_shape(time, run[f"v({node})"], level, strobes[rail_of(node)][0][index])
+        shapes = {node: pulse_shape(time, run[f"v({node})"], level, strobes[rail_of(node)][0][index] + PERIOD)
                   for node in LINE_NODES + MID_NODES}
         # lo_tx0's fundamental, as the whole-core comparison takes it
-        reference = phasor(time, run["v(lo_tx0)"], strobes["q"][0][index], PERIOD, 1)
+        reference = phasor(time, run["v(lo_tx0)"], strobes["q"][0][index] + PERIOD, PERIOD, 1)
         if abs(reference) < 0.1 * vdd:
             raise MeasurementError("lo_tx0 has no fundamental in the line run")
         states.append((shapes, reference / abs(reference)))
@@ -572,7 +575,7 @@ def line_results(folder, vdd):
                          pair_phasor(shapes, "lo_qp", "lo_qn") / reference)
         if name in ("both", "both_negative"):
             ph0 = shapes["lo_in" if LINE_STATES[name][2] else "lo_ip"][0]
-            replays[name] = {node: recorded_period(run, node, strobes[rail_of(node)][0][index], ph0)
+            replays[name] = {node: recorded_period(run, node, strobes[rail_of(node)][0][index] + PERIOD, ph0)
                              for node in LINE_NODES + MID_NODES}
     return phasors, replays, update_times(run, vdd, strobes)
 
@@ -621,16 +624,16 @@ def parameters_from(folder, vdd):
 def core_phasors(folder, vdd):
     """Pin current phasors (mA, against lo_tx0) of the two codes of the whole-core run.
 
-    Each window is one period from SETTLE after the code's strobe_i, and the first must end
-    before the second code's strobe_q.
+    Each window is one period from SETTLE after the code's strobe_i. The first must end before
+    the second code's Q pulses, which start after its strobe_q has shut.
     """
     run = read_wrdata(Path(folder) / "core.txt", CORE_SAVED)
     time = run["time"]
     strobes_i, _ = strobes_after(run, "i", vdd, first_load=CORE_LOADS[0], count=2, name="v(xdut.strobe_i)")
     strobes_q, _ = strobes_after(run, "q", vdd, first_load=CORE_LOADS[0], count=2, name="v(xdut.strobe_q)")
     starts = strobes_i + SETTLE
-    if starts[0] + PERIOD > strobes_q[1]:
-        raise MeasurementError("the second code's strobe_q falls inside the first window")
+    if starts[0] + PERIOD > strobes_q[1] + 0.1e-9:
+        raise MeasurementError("the second code's Q pulses fall inside the first window")
     if starts[1] + PERIOD > time[-1]:
         raise MeasurementError(f"the run ends before the window after the strobe at {strobes_i[1] * 1e9:.2f} ns")
     result = []

@@ -22,8 +22,9 @@ iref ─► tail_bias ─► vtail ─► dac_array ─► outp, outn, ct;  tail
 The circuit is hand-written SPICE on sg13_lv devices in `circuits/`, one block a file, with
 the reason for each size beside its device. The unit array is drawn by a KLayout script,
 `layout/dac_array.py`, and `make layout` builds its GDS. The design notes are in `doc/`: the
-layout in doc/layout.rst, power by block in doc/power.rst, the crossed corners in
-doc/crossings.rst, run times in doc/run_time.rst, departures from the plan in
+layout in doc/layout.rst, power by block in doc/power.rst, the real-number model and its
+predistortion in doc/model.rst, the crossed corners in doc/crossings.rst, run times in
+doc/run_time.rst, departures from the plan in
 doc/departures.rst, design failures in doc/failures.rst and the review findings in
 doc/design_review.rst.
 
