@@ -331,8 +331,8 @@ pulse of each Q line that the sign flip swapped came out 7 to 12 ps narrow, whic
 measured N_Q by 1.8% (commit 3c68d3c). The states after the start now last two LO periods, and
 the bits change 0.5 ns after each toggle, at least 0.3 ns clear of both strobes at every corner.
 Even so, at ss_cold the first pulse of a line that a sign flip swapped was still up to 15 ps
-narrow at half swing (commit 6daf5a8), and the summation terms read +8.6%, so every state is now
-measured and recorded in its second period.
+narrow at half swing (commit 6daf5a8), so every state is now measured and recorded in its second
+period.
 
 LO path without the sample clock
 --------------------------------
@@ -360,3 +360,14 @@ cell 0 gave no gate pulse until the strobes of the next toggle, so the bench fou
 before the sign-flip strobe (signoff sim signoff/mondra.toml model --corner ss_cold, commit
 1151f71). The whole core loaded its first code at the same strobes in the same run. The line run
 now spends its first toggle on a start state and measures from the second.
+
+Model above the core at ss_cold
+-------------------------------
+
+At ss_cold the whole core's full-scale I-only current is 6.59 mA, while unit 0 in the pulse bench,
+scaled to 1023 LSB, gives 6.86 mA and the model 6.97 mA at the pins (signoff sim
+signoff/mondra.toml model --corner ss_cold, commit 92092f3). At tt the same gap is 0.8%. The
+pulse bench holds the outputs at vct, and one unit switches alone, so it sees neither the port
+swing on a tail drain that has little headroom at ss_cold nor the cells switching together on
+the tail return. The model's linear port cannot carry a compression, and the gap stays open on
+the complex error row (doc/model.rst).

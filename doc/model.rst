@@ -167,8 +167,8 @@ Results
 -------
 
 Each figure below comes from ``signoff sim signoff/mondra.toml model --corner CORNER`` with
-MONDRA_NGSPICE_JOBS=3, on the schematic cells and the drawn array (parasitics c), at the commit
-named. The model figures are model figures; the comparison figures compare the model with the
+MONDRA_NGSPICE_JOBS=3, on the schematic cells and the drawn array (parasitics c), at commit
+92092f3. Cancellation comes from the model; the other figures compare the model with the
 whole-core transistor run of the same bench.
 
 .. list-table::
@@ -180,11 +180,59 @@ whole-core transistor run of the same bench.
      - ss_cold
      - ff_hot
      - Row
-FIGURE_ROWS
+   * - cancellation_db (dB), model
+     - 67.4
+     - 65.5
+     - 66.2
+     - cancellation, at least 45; stretch 50; met
+   * - fullscale_error_db (dB), model against transistors
+     - +0.10
+     - +0.49
+     - +0.28
+     - model_agreement, within 0.5; met
+   * - complex_error_pct (%), model against transistors
+     - 1.23
+     - 6.02
+     - 3.42
+     - model_complex_error, at most 0.3; missed
+   * - at full scale I-only (%)
+     - 1.23
+     - 6.02
+     - 3.42
+     -
+   * - at (600, -400) (%)
+     - 0.75
+     - 4.75
+     - 1.38
+     -
+   * - full-scale pin current, transistors (mA)
+     - 7.445
+     - 6.587
+     - 7.396
+     -
+   * - full-scale pin current, model (mA)
+     - 7.528
+     - 6.970
+     - 7.642
+     -
+   * - update_q, update_i (ps after the toggle)
+     - 1285, 1536
+     - 1595, 1843
+     - 1138, 1390
+     -
+   * - largest code of the ten-tone search (LSB)
+     - 770
+     - 916
+     - 914
+     -
 
-Cancellation meets its row and the stretch at every corner we ran, and the full-scale magnitude
-agrees within the model_agreement row. The complex error misses its 0.3% row at every corner, and
-the row stays open with the figures above.
+Cancellation meets its row and the stretch at every corner, and the full-scale magnitude agrees
+within the model_agreement row, at ss_cold by only 0.01 dB. The complex error misses its 0.3% row
+at every corner, and the row stays open with the figures above. At tt the model stands above the
+transistors by nearly one common factor, 1.1% and 0.3 degrees at both codes. At ss_cold one unit
+in the pulse bench, scaled to 1023 LSB, gives 6.86 mA against the core's 6.59 mA.
+
+doc/model_constellation.png and doc/residual_spectrum.png are plotted from the tt run.
 
 Attempts on the complex error
 -----------------------------
@@ -224,11 +272,18 @@ and 2 were compared with the earlier core figure.
      - 2.74
      - 0.70
      - 2.74
-   * - FINAL_COMMIT
-     - attempt 2's pulse cases, line states two LO periods apart, the core's node set
-     - FINAL_FULL
-     - FINAL_PARTIAL
-     - FINAL_ROW
+   * - 6daf5a8
+     - attempt 2's pulse cases again, line states two LO periods apart; at ss_cold this read
+       7.69%, with the first pulse of a swapped line cut
+     - 0.81
+     - 0.98
+     - 0.98
+   * - 92092f3 (final)
+     - attempt 2's pulse cases, line states two LO periods apart and taken in their second
+       period, whole-core windows 0.8 ns after the strobe
+     - 1.23
+     - 0.75
+     - 1.23
 
 Attempt 1 ran on the working tree of d0db887 with a tighter PWL tolerance (1 mV in place of
 5 mV); d0db887 also replaced the PWL sources by behavioural ones, which moved unit 0's current by
@@ -240,14 +295,38 @@ driven at the full-scale port voltage (0.19 V), one switching unit departs from 
 port admittance by about 0.2% of its current, and the term in the conjugate of the port voltage,
 which the model has no place for, is about 0.2% of full scale at (600, -400). Unit 15 and unit 30
 gave the same current as unit 0 within 0.01%, and unit 30 was 0.7 degrees later. Benches that
-drove the other cells from copies of unit 0's gates drew more than 8 mA of tail current and were
-not used. The rest must come from cells switching together in the whole core (tail return, bias
+drove the other cells from copies of unit 0's gates drew 8.9 mA of tail current in place of 8 mA,
+so they were not used. The rest must come from cells switching together in the whole core (tail return, bias
 and gate-wire coupling), which no one-unit bench sees.
 
 CPU and wall time
 -----------------
 
-CPU_TEXT
+The bench runs at most three ngspice processes at once, one thread each, capped by
+MONDRA_NGSPICE_JOBS. The whole-core run (6.5 ns) and the line run (11.6 ns, five states) take
+most of it; the four pulse benches take about 12 s each and the model in Icarus about 10 s.
+signoff gives the bench 20 minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+   * - CPU (min), user and system of the bench and its children
+     - 9.0
+     - 9.1
+     - 9.0
+   * - Wall (min), three jobs
+     - 4.8
+     - 4.6
+     - 4.8
+
+These were measured with /usr/bin/time around ``signoff sim`` on a machine that two other
+sessions shared; the same tt bench took 8.5 CPU-minutes in a run at commit 6daf5a8, whose line
+run was 1 ns shorter.
 
 Tests
 -----
