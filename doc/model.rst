@@ -76,6 +76,12 @@ whole-core run that the model is compared with.
        and the first new gate pulse of cell 0 on each rail, after the toggle. Every line phasor is
        taken against the fundamental of lo_tx0, as in the whole-core run.
 
+The line run takes one state after each load toggle, the toggles whole LO periods apart: a start
+state, then every cell with both bits positive, the same negative, cells 0 to 17 with both bits,
+and every cell idle, each for two LO periods. The bits of a state change 0.5 ns after its toggle,
+clear of the strobes at every corner, and each state is measured and recorded in its second
+period. The bench stops if a state's bits change too near a strobe.
+
 The pulse bench replays the recorded lines because the summation terms follow the handovers
 between two lines of one cell, which moved by several picoseconds when the bench drove its lines
 from copies of the last stage (doc/failures.rst).
@@ -152,7 +158,7 @@ Comparison with the transistors
 
 The bench runs the whole core (mondra with the front end) from reset, with full-scale I-only
 loaded at 0.9 ns and (600, -400) at 2.9 ns, and takes the pin current's fundamental over one LO
-period from 0.6 ns after each code's strobe_i, against lo_tx0 of the same window. The model's pin
+period from 0.8 ns after each code's strobe_i, against lo_tx0 of the same window. The model's pin
 current is its port voltage times the admittance of the front end alone. model_agreement is the
 full-scale magnitude ratio in dB, and model_complex_error the worse of the two complex
 differences in % of the full-scale magnitude. (600, -400) shares 400 LSB between the words with
