@@ -306,3 +306,68 @@ To shorten the noise bench, its clock stop was tried one LO cycle earlier (2.6 n
 3.1 ns). At ss_cold strobe_i is open from 2.52 to 2.75 ns, so the stop fell inside the I strobe.
 The held state carried no pin current there, and the bench gave no figure.
 The stop stays at 3.6 ns and the hold at 4.6 ns (doc/run_time.rst).
+
+Summation terms from bench lines that were too narrow
+-----------------------------------------------------
+
+The first pulse bench of the model drove its lines through copies of the last LO stage from
+ideal pulses 250 ps wide. Its lines came out 246 ps wide at half swing, against 253 to 254 ps on
+the LO path with 36 cell drivers, so the handovers of a cell with both bits overlapped less than
+in the core. The summation term for opposite signs read +0.9 - 1.7j % where the whole core needed
+about -3.1 - 1.7j %, and the model missed the (600, -400) code by 2.2% of full scale at tt
+(signoff sim signoff/mondra.toml model --corner tt, commit 46bcbba). The pulse bench now replays
+one recorded period of each of the six lines, which brought that code to 0.37%.
+
+Line states changed inside a strobe
+-----------------------------------
+
+The first line run with four states spaced its load toggles 1.5 ns apart. lo_driver registers
+load on lo_tx270, so the latency from the toggle to strobe_q alternated between 1.13 and 0.62 ns,
+and the bits of the second state changed while its strobe_q was open. The bench's own check
+stopped the run. The toggles are now whole LO periods apart, so every state meets the same
+latency. At 0.85 ns after a toggle the bits still changed as strobe_i of the last state shut at
+ss_cold (2.75 ns). At 1.0 ns they arrived only 130 ps before strobe_q opened at tt, and the first
+pulse of each Q line that the sign flip swapped came out 7 to 12 ps narrow, which moved the
+measured N_Q by 1.8% (commit 3c68d3c). The states after the start now last two LO periods, and
+the bits change 0.5 ns after each toggle, at least 0.3 ns clear of both strobes at every corner.
+Even so, at ss_cold the first pulse of a line that a sign flip swapped was still up to 15 ps
+narrow at half swing (commit 6daf5a8), so every state is now measured and recorded in its second
+period.
+
+LO path without the sample clock
+--------------------------------
+
+The model's line run was written before the sample clock joined the core, and its LO path had no
+load for clk_fs on lo_tx. With sample_clock in place the line pulses at full scale were 2 ps
+narrower and 1.3 degrees later against lo_tx0 (tt), which the model must carry because the core
+has the same load. The line run now includes sample_clock and the 10 fF clk_fs load.
+
+Line run without an operating point at ss_cold
+----------------------------------------------
+
+With the sample clock on its LO path, the model's line run found no operating point at ss_cold:
+gmin stepping, source stepping and the transient operating point all failed (signoff sim
+signoff/mondra.toml model --corner ss_cold, commit 92791f4). The same deck's operating point
+alone converged only by source stepping. A node set of the sample clock's reset state (run, the
+four ring outputs and clk_fs low, hold_b high) lets it converge at once, and the whole-core run
+of the bench takes the same node set.
+
+Data latches left at zero by the first strobes of the line run
+--------------------------------------------------------------
+
+At ss_cold the model's line run loaded its first state at the first strobes after reset, and
+cell 0 gave no gate pulse until the strobes of the next toggle, so the bench found no Q pulse
+before the sign-flip strobe (signoff sim signoff/mondra.toml model --corner ss_cold, commit
+1151f71). The whole core loaded its first code at the same strobes in the same run. The line run
+now spends its first toggle on a start state and measures from the second.
+
+Model above the core at ss_cold
+-------------------------------
+
+At ss_cold the whole core's full-scale I-only current is 6.59 mA, while unit 0 in the pulse bench,
+scaled to 1023 LSB, gives 6.86 mA and the model 6.97 mA at the pins (signoff sim
+signoff/mondra.toml model --corner ss_cold, commit 92092f3). At tt the same gap is 0.8%. The
+pulse bench holds the outputs at vct, and one unit switches alone, so it sees neither the port
+swing on a tail drain that has little headroom at ss_cold nor the cells switching together on
+the tail return. The model's linear port cannot carry a compression, and the gap stays open on
+the complex error row (doc/model.rst).
