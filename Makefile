@@ -78,9 +78,19 @@ stimulus:
 	python3 tools/gen_stimulus.py
 
 # PLOTS
-# Needs matplotlib, and a fullscale run at tt in build/.
-plots:
-	python3 tools/plot_fullscale.py build/signoff/mondra.sim.fullscale/spec/fullscale/tt doc/fullscale_tt.png
+# Every PNG in doc/ from the run folder RUN, which signoff run on signoff/mondra.toml (make test)
+# fills: fullscale_tt.png from the fullscale run at tt, quadrature_skew.png from the fullscale runs
+# at the three corners and their mismatch samples, and the model's constellation and residual
+# spectrum from the model bench at tt. The layout picture is drawn from make layout's GDS.
+# SKEW_RUNS adds other fullscale folders to the skew plot, such as make skew-mismatch's
+# (build/signoff/mondra.sim.fullscale/spec/fullscale). Needs matplotlib.
+RUN ?= build/signoff/mondra
+SKEW_RUNS ?=
+
+plots: layout-plot
+	python3 tools/plot_fullscale.py $(RUN)/spec/fullscale/tt doc/fullscale_tt.png
+	python3 tools/plot_skew.py doc/quadrature_skew.png $(RUN)/spec/fullscale $(SKEW_RUNS)
+	python3 tools/plot_model.py $(RUN)/spec/model/tt
 
 # POWER BY BLOCK
 # The whole core at tt on the extracted array, with an ammeter in the supply of each block. The

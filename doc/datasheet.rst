@@ -1,22 +1,41 @@
 Mondra datasheet
 ================
 
-Mondra is a 10-bit mixing current DAC on IHP SG13G2 that builds a replica of the transmitter
-leakage in shunt with the receiver input of a low-band FDD transceiver. Its 8 mA tail is split
-into 31 thermometer units of 32 LSB and five binary cells of 16 to 1 LSB. Each cell switches its
-tail current to outp, outn or the transformer center tap with four 25% LO phases, so one cell
-serves I, Q or both. The two words are sign-magnitude codes over a square set of
-|I|, |Q| <= 1023 LSB.
+Mondra is a 10-bit mixing current DAC on IHP SG13G2 for a low-band FDD transceiver. It builds a
+replica of the transmitter leakage current in shunt with the receiver input, which virtually
+shorts the transmit signal there, so the off-chip SAW duplexer can go. The carrier is 1.0 GHz,
+the supply 1.2 V (1.08 to 1.32 V) and the temperature range -40 to 125 C.
 
-The unit array is drawn and extracted (capacitance only); the LO path, the cell drivers and the
-tail bias are schematics with junction areas and estimated wire loads. Every whole-core figure
-below is simulated with the extracted array inside those schematics.
+The 8 mA tail is split into 31 thermometer units of 32 LSB and five binary cells of 16 to 1 LSB.
+Each cell is a static tail under five hard-switched cascode switches, to outp and outn through
+the I and Q phases and to the transformer center tap through MID. Every switch gate is a data bit
+combined with one of four 25% LO phases at the same logic depth, so a cell serves I, Q or both.
+The I and Q words are two sign-magnitude codes over a square set, with each magnitude up to
+1023 LSB. With the 8 mA tail the LSB is 7.82 uA, and the ideal full-scale I-only fundamental at
+the pins is 7.2 mA.
+
+The core contains these blocks, all hand-written SPICE on sg13_lv devices except select:
+
+- lo_divider, the 2 GHz input buffer, divide-by-two and the four 25% phases;
+- lo_buffer, the shared LO buffers up to the split between the transmit LO (lo_tx) and the DAC;
+- lo_driver, the DAC's last buffer with the sign swap, the two load registers and the strobes;
+- sample_clock, lo_tx270 divided by 8 in custom logic, which gives clk_fs;
+- cell_driver, one per cell, with an I and a Q data latch and the five gate drivers;
+- dac_array, the 36 cells, drawn and extracted;
+- tail_bias, the mirror from iref with an rppd and cap_cmim filter near 1 MHz;
+- select, synthesisable SystemVerilog placed and routed by the kit's stock OpenROAD flow, which
+  turns the baseband's words into the selection pins.
+
+The unit array is the only drawn analog block. Every whole-core figure is simulated with the
+extracted array (capacitance only) inside the schematics of the other blocks, which carry
+junction areas and estimated wire loads.
 
 Pins
 ----
 
 .. list-table::
    :header-rows: 1
+   :widths: 22 9 69
 
    * - Pin
      - Direction
@@ -26,26 +45,31 @@ Pins
      - 2 GHz differential clock, rail to rail
    * - reset_n
      - in
-     - holds the divider in reset; release it while ck_p is low
+     - low holds the divider, the sample clock and lo_driver's load registers in reset; select
+       takes the same pin
    * - iref
      - in
      - 100 uA reference into the tail mirror
    * - sel_i[35:0], sel_q[35:0]
      - in
-     - cell selection; cells 0 to 30 are the units, 31 to 35 the binary cells from 16 LSB down
+     - cell selection from select; cells 0 to 30 are the units, 31 to 35 the binary cells from
+       16 LSB down
    * - sign_i, sign_q
      - in
      - signs of the I and Q words, high for negative
    * - load
      - in
-     - registered on the rising edge of lo_tx270 (150 ps setup, 0 ps hold); the new Q bits
-       and sign act from the next ph90, the new I bits and sign from the next ph180
+     - level that select toggles once a sample; lo_driver samples it on the rising edge of
+       lo_tx270 and opens the strobes once after each change
+   * - clk_fs
+     - out
+     - 125 MHz sample clock, 50% duty, lo_tx270 divided by 8; still while reset_n is low
    * - outp, outn
      - out
      - differential current into the transformer secondary
    * - ct
      - inout
-     - transformer center tap, the return of the MID switches
+     - transformer center tap, the supply of the tails and the return of the MID switches
    * - tail_rtn
      - inout
      - common source of the tails, to ground through the package inductance
@@ -56,120 +80,215 @@ Pins
      - supply
      - 1.2 V (1.08 to 1.32 V) and ground
 
+select sits between the baseband and the core and has these ports:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 69
+
+   * - Port
+     - Direction
+     - Description
+   * - clk_fs
+     - in
+     - sample clock from the core
+   * - reset_n
+     - in
+     - asynchronous reset; low puts every cell in MID
+   * - word_i[10:0], word_q[10:0]
+     - in
+     - baseband words, two's complement, launched on clk_fs; -1024 is taken as -1023
+   * - sel_i[35:0], sel_q[35:0]
+     - out
+     - to the core's pins of the same name
+   * - sign_i, sign_q
+     - out
+     - high for a negative word, low for zero
+   * - load
+     - out
+     - toggles on every clk_fs edge out of reset
+
 Operation
 ---------
 
-The divider starts from reset, so ph0 is always the first phase after reset_n rises and every
-run has the same LO phase. A selection word may change at any time away from a strobe's closing
-edge. One load pulse, one LO cycle wide, is registered by lo_driver, which then opens strobe_q
-during the next ph0 and strobe_i during the next ph90. Each line therefore changes only while it
-is low, and no pulse is cut (code_step bench).
+**Reset.** While reset_n is low the divider holds its reset state, both load registers in
+lo_driver are cleared, the sample clock is still, and select drives every sel bit, both signs
+and load low. Every cell then sends its current to ct through MID. The divider starts with ph0
+when reset_n rises, so every run has the same LO phase. The sample clock arms at the first
+lo_tx90 pulse after the release, which lies 500 ps away from any lo_tx270 edge, and clk_fs then
+runs at fLO/8.
+
+**Sample clock and select.** On each rising edge of clk_fs select registers the baseband's
+words, decodes each magnitude m into units k < m/32 and binary cell 31 + j from bit 4 - j of m,
+sets the signs and toggles load. Every output leaves straight from a register. The same cell may
+be set in sel_i and sel_q at once and then carries both.
+
+**Load and strobes.** lo_driver samples load on lo_tx270 and keeps the previous sample in a
+second register. The two differ for exactly one LO cycle after each toggle, and in that cycle
+strobe_q opens during ph0 and strobe_i during ph90. The Q bits and sign act from the next ph90,
+the I bits and sign from the next ph180, so I trails Q by 250 ps. A line may change its phase,
+and a data bit may reach its NAND, only while that line is low, so a selection word can change
+at any time away from a strobe's closing edge and no pulse is ever cut. Between toggles the
+strobes stay quiet, and the latches cost power once a sample. The code_step bench changes both
+words and both signs through a toggle and checks every LO slot of two cells (rows
+code_step_slots and code_step_pulses).
+
+**Baseband.** The baseband drives Mondra with codes chosen by nearest-constellation-point
+predistortion on the constellation of the real-number model. The model gives the output phasor
+for any pair of words from parameters measured at the corner: the cell weights, the full-scale
+I-only and Q-only phasors as functions of the number of loaded cells, a phase and gain for each
+negative line pair, the summation term of a cell that carries both bits (for equal and for
+opposite signs), the port admittance per connected LSB, and the update time of each rail after
+the load toggle. Before the search, a short linear pre-filter advances each rail to the centre
+of its own hold and undoes the hold's sinc droop. The model bench takes the parameters from short
+block runs at the same corner, computes the ten-tone cancellation row, and compares the model
+with a whole-core transient (rows model_agreement and model_complex_error).
 
 Results
 -------
 
-The figures come from the clean-clone CI run (signoff run) at commit 7b8adc8, at tt (1.2 V, 27 C),
-ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 125 C), with the extracted array. The skew over
-mismatch at ss_cold and ff_hot comes from make skew-mismatch on the same circuits (605e83a).
+The table is written by ``tools/results_table.py`` from signoff's reports of one whole run; its
+first line names the run. A figure marked "schematic with the extracted array" comes from
+transistors, with the drawn array extracted and every other block as a schematic. ngspice has no
+periodic noise analysis, so the noise figure is an estimate from .noise in the held I+ state.
+
+.. include:: results.rst
+
+The plots below are drawn by ``make plots`` from the same run folder, and each names its run in
+its footer.
+
+.. image:: fullscale_tt.png
+
+The full-scale I-only run at tt: the pin current, the gates of unit 0 and its tail drain, whose
+ringing after each handover is the excursion listed under what is open.
+
+.. image:: quadrature_skew.png
+
+Quadrature skew at the three corners and over the fixed-seed mismatch samples of the fullscale
+bench, against the specification's 5 degrees.
+
+.. image:: model_constellation.png
+
+.. image:: residual_spectrum.png
+
+The model's constellation at tt, and the ten-tone residual spectrum before and after
+cancellation, from the model bench at tt.
+
+Power
+-----
+
+The power row is judged at tt with the core at full scale, I only, and includes select's routed
+power at 125 MS/s, which the flow reports for words toggling at random. The row of the core and
+select's own row are in the results table, and their sum is the goal power_with_select of the
+same run.
+
+By block, the core took 25.43 mW at tt on the extracted array (``make power`` at 605e83a, before
+the sample clock and the load toggle were added). The routed select took 1.37 mW at typical
+(``make flow`` at 6192caf), above the 1 mW that the plan gives it.
 
 .. list-table::
    :header-rows: 1
+   :widths: 60 20
 
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Full-scale I-only fundamental of i(outp) - i(outn) (mA)
-     - at least 6.0
-     - 7.57
-     - 7.30
-     - 7.41
-   * - Quadrature skew (deg)
-     - within 5
-     - -0.20
-     - -0.16
-     - -0.15
-   * - Quadrature skew over 6 mismatch samples (deg)
-     - within 5
-     - -0.69 to 0.73
-     - -1.64 to 1.19
-     - -0.64 to 0.53
-   * - Unit current mismatch, mean sigma of 30 samples (%)
-     - at most 0.5
-     - 0.262
-     -
-     -
-   * - Binary weight error (LSB)
-     - at most 0.5
-     - 0.022
-     - 0.373
-     - 0.333
-   * - Parallel output resistance (ohm)
-     - at least 1000
-     - 7581
-     - 8866
-     - 6284
-   * - Parallel output capacitance (fF)
-     - reported
-     - 287
-     - 291
-     - 288
-   * - Output noise at 1.04 GHz, estimate from .noise (pA/rtHz)
-     - at most 30
-     - 22.3
-     - 21.2
-     - 23.2
-   * - Power, one load in eight LO cycles (mW)
-     - at most 28 at tt
-     - 25.45
-     - 21.13
-     - 31.07
-   * - Single-tone cancellation of a 3.0 mA tone (dB)
-     - 45 at tt, 40 at each corner
-     - 62.8
-     - 61.0
-     - 62.0
-   * - Single-tone cancellation, calibrated nearest code alone (dB)
-     - none
-     - 43.5
-     - 34.5
-     - 36.7
-   * - Drain-current width of unit 0 (ps)
-     - 250 planned
-     - 260
-     - 247
-     - 252
-   * - Tail-drain excursion of unit 0 (mV)
-     - 50 planned
-     - 136
-     - 116
-     - 122
+   * - Block
+     - Power at tt (mW)
+   * - lo_divider
+     - 0.87
+   * - lo_buffer, shared
+     - 1.03
+   * - lo_driver with its six lines and two strobe lines
+     - 6.93
+   * - 36 cell drivers with the switch gates and gate wires
+     - 7.05
+   * - tail_bias and the 100 uA reference
+     - 0.12
+   * - Tails, from ct
+     - 9.43
+   * - Core (make power, 605e83a)
+     - 25.43
+   * - select, routed (make flow, 6192caf)
+     - 1.37
+   * - Sum
+     - 26.80
 
-The power at ss_cold and ff_hot is from make skew-mismatch's nominal runs; the row is judged at
-tt alone. The selection logic is not built, and its power is not counted yet.
+Of select's 1.37 mW, the 75 registers take 0.70 mW and the clock tree 0.24 mW. The sample clock
+is not in the breakdown above. Its four registers run from lo_tx270, and its share is in the
+power row of the results table.
 
-ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise in the
-held I+ state. The wideband cancellation and the model agreement need the model, which is not
-built yet. The 1.8 GHz stretch fundamental at ss_cold is zero, because the LO path cannot pass
-139 ps phases at that corner.
-
-Port from the reference design
-------------------------------
+Port from 65 nm
+---------------
 
 The design follows the 65 nm canceller of the IEEE Journal of Solid-State Circuits paper on
-active transmitter cancellation with a shared antenna interface (August 2017), Sections II
-and III.B. We changed the following:
+active transmitter cancellation for FDD with a shared antenna interface (August 2017), Sections
+II and III.B. These are the changes that SG13G2 forced, each with its reason.
 
-- The carrier is 1.0 GHz, below the 1.3 GHz of the reference's measurements (Section IV.A),
-  because 130 nm gate edges of 30 to 45 ps take too large a share of a 25% pulse at higher
-  carriers. The 1.8 GHz stretch row shows the limit.
-- The supply is 1.2 V on sg13_lv devices, with 1.08 V at the slow corner. The unit tails are
-  40 by 2.5 um, enough area for 0.26% matching with 80 mV less overdrive than a 4 um tail, which
-  the 6 um switches take as headroom; the switches stay at minimum length.
-- MID is driven at the same logic depth as the phase switches from complement lines made in
-  lo_driver, where the reference's NAND-based MID was one gate deeper.
-- The tail bias has a replica switch in its diode branch, which holds the tail current within
-  1% over corners.
-- The transmitter's last LO buffer is a copy on its own supply in the testbenches, fed from the
-  same shared buffers, so the transmit and replica phase noise stay correlated.
+**Carrier.** We run at 1.0 GHz, where the reference measured at 1.3 GHz and showed the residual
+from 1 to 1.8 GHz (Section IV.A). At 1.0 GHz a 25% phase is 250 ps wide. The sg13_lv gates of
+the LO path and the cell drivers have edges of 30 to 45 ps, so at higher carriers the edges take
+too large a share of each pulse. The 1.8 GHz stretch row shows the limit: at ss_cold its 139 ps
+phases do not reach full swing through the LO path (lo_tx0 peaks at 0.71 V), the switches never
+turn on, and the row read 0.0 mA (the clean-clone CI run at 7b8adc8).
+
+**Supply.** The core runs from 1.2 V, with 1.08 V at ss_cold, and ct follows vdd. The
+reference's power analysis assumes a 1 V center tap (Section II.A). Here the noise and headroom
+rows bind each other. Tail noise of 30 pA/rtHz at 125 C needs at least 0.26 V of overdrive, and
+at -40 C the same tail runs at about two thirds of it while the switch gates reach only 1.08 V.
+We budgeted the tails near 0.35 V of overdrive hot and the switches at about 0.14 V at ss_cold. A
+unit tail is 40/2.5 um in four fingers, 100 um2 for 0.26% matching, and gives 80 mV more
+headroom than a 26/4 um tail of the same current, which the 6 um minimum-length switches take.
+The tail drain sits 75 mV above Vdsat at ss_cold.
+
+**Edges against a 25% pulse.** The fundamental follows the width of each switch's drain current,
+not of its gate pulse, so every edge on the way to a switch costs fundamental or makes the output
+depend on the code. All five gate paths of a cell are two stages from the lines. MID is driven
+from complement lines (lo_ib and lo_qb) made in lo_driver, so it hands over to a phase switch
+near the top of the swing with less than 10 ps of overlap. The reference names MID skew against
+the differential signals as a source of I/Q nonlinearity (Section III.B). A MID path one gate
+deeper is a planted fault here, and it raised the release dip of the tail drain from 25 mV to
+219 mV at tt (cell_pulse, clean-clone CI run at 7b8adc8, row at most 70 mV). The lines change
+phase only while they are low, and the strobes follow the load toggle, for the same reason.
+
+**Power.** Of the 28 mW, the tails take 9.43 mW from ct, and most of the rest goes into edges at
+1 GHz. The switches therefore stay at minimum length, since their gate charge grows with L², and
+went from 12 um to 6 um wide. Each fF on a gate wire costs about 0.21 mW over the 36 cells at full
+scale, so the floorplan came before the sizes of the drivers. Standard cells stay off the LO
+rate, because a flip-flop at 1 GHz costs about 32 uW at its clock pin alone. The core divides
+lo_tx270 by 8 in custom logic, and select runs at 125 MS/s, where the reference fed its DAC
+through 10 Gb/s links (Section III.B).
+
+**Layout.** The unit array is drawn by a KLayout script and extracted, and every whole-core bench
+simulates the extracted array. It is a grid of 3 by 11 slots in a ring of dummies, 289 by 99 um.
+
+- An odd grid puts unit 0 at the centre and pairs the other 30 units point-symmetrically, in the
+  order in which the code turns them on, so linear gradients cancel for every thermometer code.
+  The binary cells together weigh one unit and share one slot, paired with a dummy.
+- g_mid switches against every phase gate edge, so 3.5 fF of coupling to it would delay a cell's
+  fundamental by about 6 degrees at ss_cold. It runs on Metal4 with Metal5 opened above it, and
+  the phase wires run on Metal3 with mirror-image neighbours for each I wire and its Q twin.
+- tail_rtn carries the whole 8 mA. It is two stacked planes (Metal5 and TopMetal1) fed from the
+  centre, because a drop of 1 mV between two tails moves their currents apart by about 0.8% at
+  ss_cold.
+
+The array's own figures (DRC, LVS, unit mismatch, binary weights, the tail_rtn drop and the
+coupling of g_mid) are in the second part of the results table.
+
+.. image:: dac_array_layout.png
+
+The unit array as drawn by ``make layout-plot``, with the tail_rtn planes hidden.
+
+What is open
+------------
+
+Rows that are open in the results table stand in the pending list, which CI prints. Beyond them:
+
+- select's routed power is 1.37 mW against the 1 mW of the plan (``make flow`` at 6192caf). The
+  row's sum with the core must still stay under 28 mW.
+- The tail drain of unit 0 moves by 136, 116 and 122 mV at each handover at tt, ss_cold and
+  ff_hot, against the plan's 50 mV, and its drain-current pulse is 260, 247 and 252 ps wide
+  against 250 ps (fullscale, clean-clone CI run at 7b8adc8). No row depends on either, but both
+  cost fundamental and make the output depend on the code, which the model has to carry.
+- The binary weights miss by up to 0.37 LSB at ss_cold, from the narrow-width effect of the small
+  binary tails and switches (row at most 0.5 LSB).
+- The 1.8 GHz stretch row is unmet at ss_cold, as above.
+- The later work is a harmonic-rejection cell arrangement for the uncancelled third harmonic,
+  then on-chip adaptation.

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Plots the full-scale I-only run of the fullscale bench: pin current, unit 0 gates and tail drain."""
-
+import argparse
+import io
 import sys
 from pathlib import Path
 
@@ -8,13 +8,21 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.fullscale import NAMES, WINDOW_AFTER  # noqa: E402
 from measure.waveform import read_wrdata, window_start  # noqa: E402
 
 
-def main(folder, output, vdd=1.2):
+def save(figure, output):
+    # A 32-colour palette keeps the picture near 20 kB with no visible loss.
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=80)
+    Image.open(buffer).convert("RGB").quantize(colors=32).save(output, optimize=True)
+
+
+def main(folder, output, run_name, vdd=1.2):
     run = read_wrdata(Path(folder) / "fullscale_i.txt", NAMES)
     time = run["time"]
     start = window_start(time, run["v(lo_tx0)"], vdd / 2, WINDOW_AFTER)
@@ -34,9 +42,15 @@ def main(folder, output, vdd=1.2):
     for axis in axes:
         axis.grid(True, alpha=0.3)
     figure.suptitle("Full-scale I-only, fullscale bench at tt (extracted array)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(output, dpi=80)
+    figure.text(0.01, 0.005, run_name, fontsize=6, color="grey")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    save(figure, output)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", help="run folder of the fullscale bench at tt")
+    parser.add_argument("output")
+    parser.add_argument("--run", default="", help="the run that made the folder, for the footer")
+    arguments = parser.parse_args()
+    main(arguments.folder, arguments.output, arguments.run)

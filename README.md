@@ -9,110 +9,115 @@ The DAC has 31 thermometer units of 32 LSB and five binary cells of 16 to 1 LSB,
 current in all. Each cell is a static tail under five hard-switched cascode switches to outp,
 outn (through the I and Q phases) and the transformer center tap (MID). Every switch gate is a
 data bit combined with one of four 25% LO phases at the same logic depth, so a cell serves I, Q
-or both. The I and Q words are independent sign-magnitude codes over a square set.
+or both. The I and Q words are independent sign-magnitude codes over a square set. select, in
+SystemVerilog, registers the baseband's words on a 125 MHz sample clock that the core divides
+from the LO, and toggles load once a sample.
 
 ```
 ck_p, ck_n ─► lo_divider ─► lo_buffer ─┬─► lo_tx[3:0] ─► transmit last buffer (bench)
-reset_n ───►  ÷2, 25%       shared     └─► lo_driver ─► lines, MID lines, strobes
-sign_i, sign_q, load ─────────────────────► (signs, retimed load)
-sel_i[35:0], sel_q[35:0] ─► cell_driver ×36 ─► switch gates
+reset_n ───►  ÷2, 25%       shared     ├─► sample_clock ─► clk_fs (125 MHz) ─► select
+                                       └─► lo_driver ─► lines, MID lines, strobes
+word_i, word_q ─► select ─► sel_i[35:0], sel_q[35:0], sign_i, sign_q, load (toggled)
+sel_i, sel_q ─► cell_driver ×36 ─► switch gates
 iref ─► tail_bias ─► vtail ─► dac_array ─► outp, outn, ct;  tail_rtn ─► 500 pH ─► ground
 ```
 
 The circuit is hand-written SPICE on sg13_lv devices in `circuits/`, one block a file, with
 the reason for each size beside its device. The unit array is drawn by a KLayout script,
-`layout/dac_array.py`, and `make layout` builds its GDS. The design notes are in `doc/`: the
-layout in doc/layout.rst, power by block in doc/power.rst, the crossed corners in
-doc/crossings.rst, run times in doc/run_time.rst, departures from the plan in
-doc/departures.rst, design failures in doc/failures.rst and the review findings in
-doc/design_review.rst.
+`layout/dac_array.py`, and `make layout` builds its GDS. select is in `rtl/`, and the kit's stock
+OpenROAD flow places and routes it (`make flow`). The real-number model of the DAC is in
+`model/`. The datasheet (doc/datasheet.rst) gives the pins, the operation, the results and what
+the port from 65 nm changed. The design notes in `doc/` are the layout of the unit array, power,
+the selection logic, the model, the crossed corners, run time, departures from the plan, design
+failures and the design review.
 
 ## Results
 
-The figures are from the clean-clone run of `.ci/run` at commit 7b8adc8 (`signoff run` on
-signoff/mondra.toml and signoff/dac_array.toml). Every whole-core bench simulates the drawn unit
-array, extracted by Magic with capacitance only (`parasitics = "c"`), inside the schematic of the
-LO path, the 36 cell drivers and the tail bias. signoff labels such a run "schematic", since not
-every block is drawn; the Netlist column below says which part is extracted. The skew at ss_cold
-and ff_hot over mismatch comes from `make skew-mismatch` on the same circuits (commit 605e83a).
+The table is written by `tools/results_table.py` from signoff's reports of the run that its first
+line names, and the same table is in the datasheet. Every whole-core bench simulates the drawn unit
+array, extracted by Magic with capacitance only (`parasitics = "c"`), inside the schematics of the
+LO path, the sample clock, the 36 cell drivers and the tail bias. ngspice has no periodic noise
+analysis, so the noise figure is an estimate from .noise.
 
-| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
-|---|---|---|---|---|---|---|
-| Full-scale I-only fundamental, i(outp) - i(outn) (mA) | at least 6.0 | 7.57 | 7.30 | 7.41 | extracted array | met |
-| Quadrature skew (deg) | within 5 | -0.20 | -0.16 | -0.15 | extracted array | met |
-| Quadrature skew, 6 mismatch samples (deg) | within 5 (row at tt) | -0.69 to 0.73 | -1.64 to 1.19 | -0.64 to 0.53 | extracted array | met |
-| Unit current mismatch, mean sigma of 30 samples (%) | at most 0.5 | 0.262 | | | extracted array | met |
-| Parallel output resistance (ohm) | at least 1000 | 7581 | 8866 | 6284 | extracted array | met |
-| Parallel output capacitance (fF) | reported | 287 | 291 | 288 | extracted array | stretch row |
-| Output noise at 1.04 GHz, estimate from .noise (pA/rtHz) | at most 30 | 22.3 | 21.2 | 23.2 | extracted array | met |
-| Power at tt, one load in eight cycles (mW) | at most 28 | 25.45 | | | extracted array | met |
-| Single-tone cancellation (dB) | 45 at tt, 40 at each corner | 62.8 | 61.0 | 62.0 | extracted array | met |
-| Single-tone cancellation, first pass before the corrective step (dB) | none | 43.5 | 34.5 | 36.7 | extracted array | printed |
-| code_step, wrong or missing slots | 0 | 0 | 0 | 0 | extracted array | met |
-| code_step, cut or merged pulses | 0 | 0 | 0 | 0 | extracted array | met |
-| Release dip of one cell's tail drain (mV), own row | at most 70 | 25.4 | 23.6 | 23.8 | extracted array | met |
-| 1.8 GHz carrier fundamental (mA) | 5.0 at ss_cold | | 0.0 | | extracted array | stretch, unmet |
-| Wideband cancellation and model agreement (model) | 45 dB, 0.5 dB | | | | | model not built, pending |
-| Selection logic bench, reset and flow rows | | | | | | not built, pending |
+<!-- results table: written by tools/results_table.py, do not edit by hand -->
+Run: `make test` (`signoff run` on both configurations) at commit b3cddda. `signoff run signoff/mondra.toml` has no report in build/signoff/mondra; `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (report of 2026-12-20 17:41 UTC, signoff 1.6c).
 
-The drawn array on its own (signoff/dac_array.toml, SIGNOFF PASS in the same run):
+A corner marked n/a is not one at which the row is judged, and none marks a judged corner without a figure. Open rows are on the pending list.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| DRC errors, the kit's KLayout deck (no density or antenna rules) | 0 | 0 | | | met |
-| LVS against circuits/dac_array.spice (Magic, netgen) | match | match | | | met |
-| Unit current mismatch, mean sigma of 30 samples (%), the array's locked row | at most 0.5 | 0.262 | | | met |
-| Binary weight error (LSB), own row | at most 0.5 | 0.022 | 0.373 | 0.333 | met |
-| Worst tail_rtn drop between two units (mV), own row | at most 0.1 | 0.042 | | | met |
-| Coupling of unit 0's g_mid wire to its phase wires (fF) | 0.35, stretch | 0.127 | | | met |
+`signoff/mondra.toml`:
 
-Three planted faults are caught in the same run: the noise bench refuses a clock stopped in ph90,
-a MID path one gate deeper than the phase paths fails the release-dip row (219, 136 and 247 mV at
-tt, ss_cold and ff_hot against at most 70), and tail_rtn fed from one end of the array fails the
-drop row (0.136 mV against at most 0.1).
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Status | Simulated |
+|---|---|---|---|---|---|---|---|
+| `fullscale_fundamental` | Full-scale I-only fundamental (mA) | at least 6 | no run | no run | no run | no run | no run |
+| `quadrature_skew` | Quadrature skew (deg) | within ±5 | no run | no run | no run | no run | no run |
+| `unit_mismatch` | Unit current mismatch, sigma (%) | at most 0.5 | no run | n/a | n/a | no run | no run |
+| `output_resistance` | Parallel output resistance (Ohm) | at least 1000 | no run | no run | no run | no run | no run |
+| `output_capacitance` | Parallel output capacitance (fF) | reported | no run | no run | no run | no run | no run |
+| `output_noise` | Output noise at 1.04 GHz, .noise estimate (pA/rtHz) | at most 30 | no run | no run | no run | no run | no run |
+| `power` | Power, full scale (mW) | at most 28 | no run | n/a | n/a | no run | no run |
+| `cancellation` | Ten-tone cancellation after predistortion (dB) | at least 45 | no run | no run | no run | no run, pending | no run |
+| `cancellation_stretch` | Ten-tone cancellation, stretch (dB) | at least 50, stretch | no run | no run | no run | no run | no run |
+| `carrier_1g8` | Fundamental at a 1.8 GHz carrier, stretch (mA) | at least 5, stretch | n/a | no run | n/a | no run | no run |
+| `tone_cancellation_typical` | Single-tone cancellation at tt (dB) | at least 45 | no run | n/a | n/a | no run | no run |
+| `tone_cancellation` | Single-tone cancellation (dB) | at least 40 | no run | no run | no run | no run | no run |
+| `quadrature_skew_mismatch` | Quadrature skew over mismatch (deg) | within ±5 | no run | n/a | n/a | no run | no run |
+| `model_agreement` | Model against transistors, full-scale fundamental (dB) | within ±0.5 | no run | no run | no run | no run, pending | no run |
+| `logic_bench` | Selection logic testbench, failed checks | at most 0 | no run | n/a | n/a | no run, pending | no run |
+| `logic_reset` | Selection logic reset, unknown outputs | at most 0 | no run | n/a | n/a | no run, pending | no run |
+| `logic_setup_slack` | Selection logic setup slack (ns) | at least 0 | no run | n/a | n/a | no run, pending | no run |
+| `logic_hold_slack` | Selection logic hold slack (ns) | at least 0 | no run | n/a | n/a | no run, pending | no run |
+| `logic_route_violations` | Selection logic routing violations | at most 0 | no run | n/a | n/a | no run, pending | no run |
+| `code_step_slots` | Word and sign change, wrong or missing slots, own row | at most 0 | no run | no run | no run | no run | no run |
+| `code_step_pulses` | Word and sign change, cut or merged pulses, own row | at most 0 | no run | no run | no run | no run | no run |
+| `cell_pulse_release_dip` | Release dip of unit 0's tail drain (mV), own row | at most 70 | no run | no run | no run | no run | no run |
 
-### Margins
+`signoff/dac_array.toml`:
 
-Every binding transistor row is met at tt, ss_cold and ff_hot with more than 10% to its limit,
-except power: 25.45 mW against 28 mW is 9.1%. That is by design, since the 28 mW row must also
-carry the selection logic (budget 1 mW), which is not built yet; the core alone was brought below
-the 26.5 mW that leaves room for it (doc/power.rst). The skew row is judged at tt; at ss_cold and
-ff_hot its six samples keep more than 3.3 degrees of the 5 degrees.
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Status | Simulated |
+|---|---|---|---|---|---|---|---|
+| `unit_mismatch` | Unit current mismatch, sigma (%) | at most 0.5 | 0.262 (mean of 30 samples) | n/a | n/a | met | extracted array |
+| `tail_rtn_drop` | Worst tail_rtn drop between units (mV), own row | at most 0.1 | 0.0423 | 0.0423 | 0.0423 | met | extracted array |
+| `binary_weights` | Binary weight error (LSB), own row | at most 0.5 | 0.02245 | 0.3728 | 0.3329 | met | extracted array |
+| `mid_coupling` | Coupling of g_mid to its phase wires, stretch (fF), own row | at most 0.35, stretch | 0.1268 | 0.1268 | 0.1268 | stretch, met | extracted array |
 
-### Open against the plan
+Other checks of the same run:
 
-- The tail drain of unit 0 moves by 136, 116 and 122 mV at each handover (fullscale,
-  drain_excursion_mv), against the plan's 50 mV. No row depends on it, but it costs fundamental
-  and makes the output depend on the code. doc/failures.rst (Tail drain excursion at the
-  handovers) gives the causes traced: the common mode of the secondary ringing near 8 GHz, the
-  Miller overshoot of the outgoing gate, and MID released early at the MID-to-phase handover.
-- The drain-current pulse of unit 0 is 260, 247 and 252 ps wide, against the plan's 250 ps.
-- The binary weights miss by up to 0.37 LSB at ss_cold (row at most 0.5 LSB), from the
-  narrow-width effect of the small binary tails and switches (doc/failures.rst).
-- The first-pass cancellation (the calibrated nearest code alone) is 43.5, 34.5 and 36.7 dB; the
-  corrective step gives the row figure. The model must carry the errors behind the first pass.
+| Configuration | Check | Status | Items |
+|---|---|---|---|
+| dac_array | drc | pass | dac_array: no violation |
+| dac_array | lvs | pass | dac_array: 216 devices and 186 ports match |
+| dac_array | pex | pass | dac_array: 2735 fF and 0 resistors of wiring in build/signoff/dac_array/netlists/dac_array.spice |
+| dac_array | faults | pass | tail_rtn_end_feed: caught by spec:tail_rtn_drop: 0.1358 mV (at most 0.1) at tt; 3 values from 0.1358 to 0.1358, 3 outside |
+<!-- end of results table -->
+
+The quadrature skew over six mismatch samples at ss_cold and ff_hot, which the specification
+does not ask for, was -1.64 to 1.19 and -0.64 to 0.53 degrees (`make skew-mismatch` at 605e83a,
+before the sample clock was added). The datasheet lists what is still open beyond the pending
+rows.
 
 ![Full-scale I-only run at tt](doc/fullscale_tt.png)
 
-The full-scale I-only run at tt from the clean-clone run at 7b8adc8, drawn by
-`tools/plot_fullscale.py` (`make plots` after `make fullscale`): pin current, the gates of unit 0
-and its tail drain, whose ringing is the excursion above.
+![Quadrature skew over corners and mismatch samples](doc/quadrature_skew.png)
 
 ![The unit array](doc/dac_array_layout.png)
 
-Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints: the model,
-its cancellation and agreement rows, the selection logic with its flow rows, and their two
-planted faults.
+`make plots` draws these pictures and the model's constellation and residual spectrum from the
+run folder of a whole run, and each names its run in its footer. It needs matplotlib
+(`python3 -m pip install matplotlib`), which CI does not install.
+
+Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
 ## Running
 
 The project needs `signoff`, the sign-off command installed on the chip machines, together with
-ngspice 45, KLayout with the kit's DRC deck, Magic, netgen and the IHP SG13G2 PDK under
-`$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+ngspice 45, KLayout with the kit's DRC deck, Magic, netgen, Icarus Verilog, the OpenROAD flow
+scripts of the chip image and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` whose
+last line is SIGNOFF PASS is signed off.
 
-Set up and run the main job, the whole circuit cancelling a leakage tone at the typical corner:
+Set up, then run the main job, the whole circuit cancelling a leakage tone at the typical corner:
 
-    python3 -m pip install -r requirements.txt && make cancel
+    python3 -m pip install -r requirements.txt
+    make cancel
 
 Run the tests (the measurement tests beside `signoff run` on both configurations, then the
 pending list):
@@ -122,9 +127,10 @@ pending list):
 One bench at one corner is `make fullscale CORNER=ss_cold` and likewise for unit_match, rout,
 noise, cancel_tone and carrier_1g8. `make layout` draws the array, `make power` gives the power
 by block on the extracted array, `make skew-mismatch` runs the six skew samples at ss_cold and
-ff_hot, `make blocks` runs the block testbenches in `benches/blocks/`, and `make stimulus`
-rewrites the selection-pin stimulus and the unit_match and binary_weights decks from
-`tools/gen_stimulus.py`.
+ff_hot, `make blocks` runs the block testbenches in `benches/blocks/`, `make logic` and
+`make flow` run select's testbench and its flow, and `make stimulus` rewrites the selection-pin
+stimulus and the unit_match and binary_weights decks from `tools/gen_stimulus.py`. After a whole
+run, `python3 tools/results_table.py` rewrites the results table here and in doc/results.rst.
 
 ## Run time
 
