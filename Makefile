@@ -83,13 +83,15 @@ stimulus:
 # at the three corners and their mismatch samples, and the model's constellation and residual
 # spectrum from the model bench at tt. The layout picture is drawn from make layout's GDS.
 # SKEW_RUNS adds other fullscale folders to the skew plot, such as make skew-mismatch's
-# (build/signoff/mondra.sim.fullscale/spec/fullscale). Needs matplotlib.
+# (build/signoff/mondra.sim.fullscale/spec/fullscale). RUN_NAME goes in each picture's footer and
+# should name the command and commit that made RUN. Needs matplotlib.
 RUN ?= build/signoff/mondra
+RUN_NAME ?= $(RUN) at commit $(shell git rev-parse --short HEAD)
 SKEW_RUNS ?=
 
 plots: layout-plot
-	python3 tools/plot_fullscale.py $(RUN)/spec/fullscale/tt doc/fullscale_tt.png
-	python3 tools/plot_skew.py doc/quadrature_skew.png $(RUN)/spec/fullscale $(SKEW_RUNS)
+	python3 tools/plot_fullscale.py $(RUN)/spec/fullscale/tt doc/fullscale_tt.png --run "$(RUN_NAME), tt"
+	python3 tools/plot_skew.py doc/quadrature_skew.png $(RUN)/spec/fullscale $(SKEW_RUNS) --run "$(RUN_NAME)"
 	python3 tools/plot_model.py $(RUN)/spec/model/tt
 
 # POWER BY BLOCK

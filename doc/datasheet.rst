@@ -154,8 +154,9 @@ periodic noise analysis, so the noise figure is an estimate from .noise in the h
 
 .. include:: results.rst
 
-The plots below are drawn by ``make plots`` from the same run folder, and each names its run in
-its footer.
+The plots below are drawn by ``make plots`` from a whole run's folder. The full-scale and skew
+plots name their run in their footer, and the model note names the run of the model's two
+pictures.
 
 .. image:: fullscale_tt.png
 

@@ -42,6 +42,8 @@ LABELS = {
     "tail_rtn_drop": "Worst tail_rtn drop between units",
     "binary_weights": "Binary weight error",
     "mid_coupling": "Coupling of g_mid to its phase wires, stretch",
+    "select_power": "Routed power of select at 125 MS/s",
+    "power_with_select": "Power of the core and select",
 }
 
 # Benches that simulate no SPICE netlist
@@ -65,7 +67,7 @@ def load_config(path):
     rows += [dict(row, locked=False) for row in config.get("spec", [])]
     corners += [corner["name"] for corner in config.get("corner", [])]
     return {"name": config.get("name", Path(path).stem), "rows": rows, "corners": corners,
-            "benches": {bench["name"]: bench for bench in config.get("bench", [])}}
+            "goals": config.get("goal", [])}
 
 
 def pending_rows():
@@ -220,7 +222,28 @@ def table_rows(config_path, build):
                    f"{config['name']}:spec:{row['name']}", pending),
             simulated(folder, row) if report is not None else "no run",
         ])
+    lines += [goal_line(goal, report, config["corners"]) for goal in config["goals"]]
     return config, report, lines
+
+
+def goal_line(goal, report, corners):
+    """A [[goal]] as a line of the table: its figure stands in the first corner's column."""
+    name = goal["figure"]
+    label = LABELS.get(name, name) + (f" ({goal['unit']})" if goal.get("unit") else "") + ", goal"
+    value = report["figures"].get(name) if report else None
+    check = report["checks"].get("goals") if report else None
+    items = [item for item in check["items"] if item["name"].split("/")[0] == name] if check else []
+    if report is None:
+        word = "no run"
+    elif not items:
+        word = "not judged, no item in the report" if check else "not judged, goals check not run"
+    elif any("pending" in item for item in items):
+        word = "open"
+    else:
+        word = "met" if all(item["status"] == "pass" for item in items) else "missed"
+    figure = number(value) if value is not None else "none" if report else "no run"
+    simulated = f"formula {goal['value']}" if "value" in goal else "figure of the run"
+    return [f"``{name}``", label, limit(goal), figure, *["n/a"] * (len(corners) - 1), word, simulated]
 
 
 def check_lines(config, report):
@@ -229,7 +252,7 @@ def check_lines(config, report):
     if report is None:
         return lines
     for name, check in report["checks"].items():
-        if name == "spec" or check["status"] == "n/a":
+        if name in ("spec", "goals") or check["status"] == "n/a":
             continue
         texts = "; ".join(f"{item['name']}: {item['text']}" for item in check["items"])
         lines.append([config["name"], name, check["status"], texts])
