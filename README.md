@@ -15,10 +15,10 @@ from the LO, and toggles load once a sample.
 
 ```
 ck_p, ck_n ─► lo_divider ─► lo_buffer ─┬─► lo_tx[3:0] ─► transmit last buffer (bench)
-reset_n ───►  ÷2, 25%       shared     ├─► sample_clock ─► clk_fs (125 MHz) ─► select
+reset_n ───►  ÷2, 25%       shared     ├─► sample_clock ─► clk_fs, 125 MHz ─► select
                                        └─► lo_driver ─► lines, MID lines, strobes
-word_i, word_q ─► select ─► sel_i[35:0], sel_q[35:0], sign_i, sign_q, load (toggled)
-sel_i, sel_q ─► cell_driver ×36 ─► switch gates
+word_i, word_q ─► select ─┬─► sign_i, sign_q, load (toggled) ─► lo_driver
+                          └─► sel_i[35:0], sel_q[35:0] ─► cell_driver ×36 ─► switch gates
 iref ─► tail_bias ─► vtail ─► dac_array ─► outp, outn, ct;  tail_rtn ─► 500 pH ─► ground
 ```
 
@@ -26,7 +26,7 @@ The circuit is hand-written SPICE on sg13_lv devices in `circuits/`, one block a
 the reason for each size beside its device. The unit array is drawn by a KLayout script,
 `layout/dac_array.py`, and `make layout` builds its GDS. select is in `rtl/`, and the kit's stock
 OpenROAD flow places and routes it (`make flow`). The real-number model of the DAC is in
-`model/`. The datasheet (doc/datasheet.rst) gives the pins, the operation, the results and what
+`model/`. The datasheet in `doc/` gives the pins, the operation, the results and what
 the port from 65 nm changed. The design notes in `doc/` are the layout of the unit array, power,
 the selection logic, the model, the crossed corners, run time, departures from the plan, design
 failures and the design review.
