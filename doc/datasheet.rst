@@ -14,17 +14,31 @@ The I and Q words are two sign-magnitude codes over a square set, with each magn
 1023 LSB. With the 8 mA tail the LSB is 7.82 uA, and the ideal full-scale I-only fundamental at
 the pins is 7.2 mA.
 
-The core contains these blocks, all hand-written SPICE on sg13_lv devices except select:
+The core contains these blocks, all hand-written SPICE on sg13_lv devices except select.
 
-- lo_divider, the 2 GHz input buffer, divide-by-two and the four 25% phases;
-- lo_buffer, the shared LO buffers up to the split between the transmit LO (lo_tx) and the DAC;
-- lo_driver, the DAC's last buffer with the sign swap, the two load registers and the strobes;
-- sample_clock, lo_tx270 divided by 8 in custom logic, which gives clk_fs;
-- cell_driver, one per cell, with an I and a Q data latch and the five gate drivers;
-- dac_array, the 36 cells, drawn and extracted;
-- tail_bias, the mirror from iref with an rppd and cap_cmim filter near 1 MHz;
-- select, synthesisable SystemVerilog placed and routed by the kit's stock OpenROAD flow, which
-  turns the baseband's words into the selection pins.
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Function
+   * - lo_divider
+     - 2 GHz input buffer, divide-by-two and the four 25% phases
+   * - lo_buffer
+     - shared LO buffers up to the split between the transmit LO (lo_tx) and the DAC
+   * - lo_driver
+     - the DAC's last buffer with the sign swap, the two load registers and the strobes
+   * - sample_clock
+     - lo_tx270 divided by 8 in custom logic, which gives clk_fs
+   * - cell_driver
+     - one per cell, an I and a Q data latch and the five gate drivers
+   * - dac_array
+     - the 36 cells, drawn and extracted
+   * - tail_bias
+     - mirror from iref, with an rppd and cap_cmim filter near 1 MHz
+   * - select
+     - synthesisable SystemVerilog, placed and routed by the kit's stock OpenROAD flow, which
+       turns the baseband's words into the selection pins
 
 The unit array is the only drawn analog block. Every whole-core figure is simulated with the
 extracted array (capacitance only) inside the schematics of the other blocks, which carry
@@ -45,25 +59,25 @@ Pins
      - 2 GHz differential clock, rail to rail
    * - reset_n
      - in
-     - low holds the divider, the sample clock and lo_driver's load registers in reset; select
-       takes the same pin
+     - low holds the divider, the sample clock and lo_driver's load registers in reset, and
+       resets select too
    * - iref
      - in
      - 100 uA reference into the tail mirror
    * - sel_i[35:0], sel_q[35:0]
      - in
-     - cell selection from select; cells 0 to 30 are the units, 31 to 35 the binary cells from
+     - cell selection from select, cells 0 to 30 the units and 31 to 35 the binary cells from
        16 LSB down
    * - sign_i, sign_q
      - in
      - signs of the I and Q words, high for negative
    * - load
      - in
-     - level that select toggles once a sample; lo_driver samples it on the rising edge of
-       lo_tx270 and opens the strobes once after each change
+     - level that select toggles once a sample, sampled by lo_driver on the rising edge of
+       lo_tx270, which opens the strobes once after each change
    * - clk_fs
      - out
-     - 125 MHz sample clock, 50% duty, lo_tx270 divided by 8; still while reset_n is low
+     - 125 MHz sample clock of 50% duty, lo_tx270 divided by 8, still while reset_n is low
    * - outp, outn
      - out
      - differential current into the transformer secondary
@@ -94,10 +108,10 @@ select sits between the baseband and the core and has these ports:
      - sample clock from the core
    * - reset_n
      - in
-     - asynchronous reset; low puts every cell in MID
+     - asynchronous reset, low puts every cell in MID
    * - word_i[10:0], word_q[10:0]
      - in
-     - baseband words, two's complement, launched on clk_fs; -1024 is taken as -1023
+     - baseband words in two's complement, launched on clk_fs (-1024 is taken as -1023)
    * - sel_i[35:0], sel_q[35:0]
      - out
      - to the core's pins of the same name
@@ -147,8 +161,8 @@ with a whole-core transient (rows model_agreement and model_complex_error).
 Results
 -------
 
-The table is written by ``tools/results_table.py`` from signoff's reports of one whole run; its
-first line names the run. A figure marked "schematic with the extracted array" comes from
+The table is written by ``tools/results_table.py`` from signoff's reports of one whole run, and
+its first line names the run. A figure marked "schematic with the extracted array" comes from
 transistors, with the drawn array extracted and every other block as a schematic. ngspice has no
 periodic noise analysis, so the noise figure is an estimate from .noise in the held I+ state.
 

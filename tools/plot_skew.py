@@ -47,7 +47,7 @@ def skews(folders):
 
 def main(output, folders, run_name):
     found = skews(folders)
-    figure, axis = plt.subplots(figsize=(4.6, 3.0))
+    figure, axis = plt.subplots(figsize=(5.2, 3.4))
     for x, corner in enumerate(CORNERS):
         samples = found[corner]["samples"]
         spread = [x + 0.06 + 0.03 * (index % 3) for index in range(len(samples))]

@@ -287,7 +287,7 @@ def run_line(runs, commit, command):
         written = datetime.datetime.fromtimestamp((folder / "report.json").stat().st_mtime, datetime.timezone.utc)
         parts.append(f"``signoff run {config_path}`` ended SIGNOFF {report['verdict']} "
                      f"(report of {written:%Y-%m-%d %H:%M} UTC, signoff {report['version']})")
-    text = f"Run: {command} at commit {commit}. " + "; ".join(parts) + "."
+    text = f"Run: {command} at commit {commit}. " + " ".join(part[0].upper() + part[1:] + "." for part in parts)
     for config_path, report, _ in runs:
         if report is not None:
             differ = differing_inputs(report, commit)

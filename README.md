@@ -40,7 +40,7 @@ LO path, the sample clock, the 36 cell drivers and the tail bias. ngspice has no
 analysis, so the noise figure is an estimate from .noise.
 
 <!-- results table: written by tools/results_table.py, do not edit by hand -->
-Run: `make test` (`signoff run` on both configurations) at commit b3cddda. `signoff run signoff/mondra.toml` has no report in build/signoff/mondra; `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (report of 2026-12-20 17:41 UTC, signoff 1.6c).
+Run: `signoff run signoff/dac_array.toml -j 2` alone (the whole core was not run) at commit 00c42e3. `signoff run signoff/mondra.toml` has no report in build/signoff/mondra. `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (report of 2026-12-20 17:41 UTC, signoff 1.6c).
 
 A corner marked n/a is not one at which the row is judged, and none marks a judged corner without a figure. Open rows are on the pending list.
 
