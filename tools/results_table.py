@@ -130,7 +130,9 @@ def simulated(folder, row):
         break
     if bench == "model":
         about = row.get("about", "").strip()
-        return "model" if about.endswith("(model)") else f"model against the {netlist}"
+        if about.endswith("(model)"):
+            return "model"
+        return f"model against the {netlist}" if netlist.startswith(("schematic", "extracted")) else "model, no run folder"
     return netlist
 
 
