@@ -199,7 +199,7 @@ same run.
 
 By block, the core took 25.43 mW at tt on the extracted array (``make power`` at 605e83a, before
 the sample clock and the load toggle were added). The routed select took 1.37 mW at typical
-(``make flow`` at 6192caf), above the 1 mW that the plan gives it.
+(``make flow`` at 6192caf), above its 1 mW in the budgets of the architecture plan.
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +235,7 @@ Port from 65 nm
 
 The design follows the 65 nm canceller of the IEEE Journal of Solid-State Circuits paper on
 active transmitter cancellation for FDD with a shared antenna interface (August 2017), Sections
-II and III.B. These are the changes that SG13G2 forced, each with its reason.
+II and III.B. These are the changes of the port, each with its reason.
 
 **Carrier.** We run at 1.0 GHz, where the reference measured at 1.3 GHz and showed the residual
 from 1 to 1.8 GHz (Section IV.A). At 1.0 GHz a 25% phase is 250 ps wide. The sg13_lv gates of
@@ -296,14 +296,16 @@ What is open
 
 Rows that are open in the results table stand in the pending list, which CI prints. Beyond them:
 
-- select's routed power is 1.37 mW against the 1 mW of the plan (``make flow`` at 6192caf). The
-  row's sum with the core must still stay under 28 mW.
+- select's routed power is 1.37 mW against its 1 mW budget (``make flow`` at 6192caf). Its sum
+  with the core must still stay under the 28 mW of the power row.
 - The tail drain of unit 0 moves by 136, 116 and 122 mV at each handover at tt, ss_cold and
-  ff_hot, against the plan's 50 mV, and its drain-current pulse is 260, 247 and 252 ps wide
-  against 250 ps (fullscale, clean-clone CI run at 7b8adc8). No row depends on either, but both
+  ff_hot, against the 50 mV of the architecture plan (Operation), and its drain-current pulse is
+  260, 247 and 252 ps wide against 250 ps (fullscale in the clean-clone CI run at 7b8adc8, and
+  the same in ``signoff sim signoff/mondra.toml fullscale`` at 00c42e3). No row depends on either, but both
   cost fundamental and make the output depend on the code, which the model has to carry.
 - The binary weights miss by up to 0.37 LSB at ss_cold, from the narrow-width effect of the small
-  binary tails and switches (row at most 0.5 LSB).
+  binary tails and switches (row at most 0.5 LSB, ``signoff run signoff/dac_array.toml`` at
+  00c42e3).
 - The 1.8 GHz stretch row is unmet at ss_cold, as above.
 - The later work is a harmonic-rejection cell arrangement for the uncancelled third harmonic,
   then on-chip adaptation.
