@@ -92,7 +92,7 @@ SKEW_RUNS ?=
 plots: layout-plot
 	python3 tools/plot_fullscale.py $(RUN)/spec/fullscale/tt doc/fullscale_tt.png --run "$(RUN_NAME), tt"
 	python3 tools/plot_skew.py doc/quadrature_skew.png $(RUN)/spec/fullscale $(SKEW_RUNS) --run "$(RUN_NAME)"
-	python3 tools/plot_model.py $(RUN)/spec/model/tt
+	python3 tools/plot_model.py $(RUN)/spec/model/tt "$(RUN_NAME), tt"
 
 # POWER BY BLOCK
 # The whole core at tt on the extracted array, with an ammeter in the supply of each block. The

@@ -168,9 +168,8 @@ periodic noise analysis, so the noise figure is an estimate from .noise in the h
 
 .. include:: results.rst
 
-The plots below are drawn by ``make plots`` from a whole run's folder. The full-scale and skew
-plots name their run in their footer, and the model note names the run of the model's two
-pictures.
+The plots below are drawn by ``make plots`` from a whole run's folder, and each names its run in
+its footer or title.
 
 .. image:: fullscale_tt.png
 
