@@ -156,7 +156,8 @@ opposite signs), the port admittance per connected LSB, and the update time of e
 the load toggle. Before the search, a short linear pre-filter advances each rail to the centre
 of its own hold and undoes the hold's sinc droop. The model bench takes the parameters from short
 block runs at the same corner, computes the ten-tone cancellation row, and compares the model
-with a whole-core transient (rows model_agreement and model_complex_error).
+with a whole-core transient (rows model_agreement and model_complex_error). The real-number
+model note gives its equations, the source of each parameter and its figures at each corner.
 
 Results
 -------
