@@ -92,7 +92,8 @@ Other checks of the same run:
 
 The quadrature skew over six mismatch samples at ss_cold and ff_hot, which the specification
 does not ask for, was -1.64 to 1.19 and -0.64 to 0.53 degrees (`make skew-mismatch` at 605e83a,
-before the sample clock was added). The datasheet lists what is still open beyond the pending
+and the same from its command at 00c42e3, both before the sample clock was added). The skew plot
+below holds those samples beside the six at tt. The datasheet lists what is still open beyond the pending
 rows.
 
 ![Full-scale I-only run at tt](doc/fullscale_tt.png)
