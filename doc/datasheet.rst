@@ -180,8 +180,9 @@ ringing after each handover is the excursion listed under what is open.
 .. image:: quadrature_skew.png
 
 Quadrature skew at the three corners and over the fixed-seed mismatch samples of the fullscale
-bench, against the specification's 5 degrees. The row over mismatch is judged at tt, and the
-committed picture also holds six samples at ss_cold and at ff_hot (``make skew-mismatch``).
+bench, against the specification's 5 degrees. The row over mismatch is judged at tt. ``make
+skew-mismatch`` adds six samples at ss_cold and at ff_hot, which ``make plots`` draws when
+SKEW_RUNS names their folder.
 
 .. image:: model_constellation.png
 
