@@ -93,8 +93,8 @@ Other checks of the same run:
 The quadrature skew over six mismatch samples at ss_cold and ff_hot, which the specification
 does not ask for, was -1.64 to 1.19 and -0.64 to 0.53 degrees (`make skew-mismatch` at 605e83a,
 and the same from its command at 00c42e3, both before the sample clock was added). The skew plot
-below holds those samples beside the six at tt. The datasheet lists what is still open beyond the pending
-rows.
+below holds those samples beside the six at tt. The datasheet lists what is still open beyond
+the pending rows.
 
 ![Full-scale I-only run at tt](doc/fullscale_tt.png)
 
@@ -103,7 +103,7 @@ rows.
 ![The unit array](doc/dac_array_layout.png)
 
 `make plots` draws these pictures and the model's constellation and residual spectrum from the
-run folder of a whole run, and each names its run in its footer. It needs matplotlib
+run folder of a whole run, and each names its run in its footer or title. It needs matplotlib
 (`python3 -m pip install matplotlib`), which CI does not install.
 
 Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
