@@ -5,7 +5,7 @@ BENCHES := fullscale unit_match rout noise cancel_tone carrier_1g8
 BLOCKS := lo_divider lo_driver cell_driver lo_path
 
 .PHONY: test unit sign-off cancel stimulus blocks unit-match-cold skew-mismatch noise-guard plots timing \
-	layout tail-rtn-drop layout-plot power $(BENCHES)
+	layout tail-rtn-drop layout-plot power logic flow $(BENCHES)
 
 # TESTS
 # The measurement tests and the drawn array's own check are short, so they run beside the whole
@@ -116,3 +116,19 @@ tail-rtn-drop:
 
 layout-plot: layout
 	$(KLAYOUT) -r tools/plot_layout.py
+
+# SELECTION LOGIC
+# The testbench runs select into the model with ideal parameters. It must reach its end and
+# print both figures, or the target fails.
+logic:
+	@dir=$${SIGNOFF_DIR:-build/logic}; mkdir -p $$dir; \
+	iverilog -g2012 -o $$dir/select_tb.vvp rtl/select.sv model/mondra_model.sv benches/logic/select_tb.sv || exit 1; \
+	vvp -n $$dir/select_tb.vvp +model_params=tests/cases/model_ideal.params > $$dir/select_tb.log 2>&1; status=$$?; \
+	cat $$dir/select_tb.log; \
+	test $$status -eq 0 && grep -q '^failures = [0-9][0-9]*$$' $$dir/select_tb.log && \
+	grep -q '^reset_unknowns = [0-9][0-9]*$$' $$dir/select_tb.log || \
+	{ echo "logic: the testbench did not finish or printed no figures" >&2; exit 1; }
+
+# The kit's stock OpenROAD flow on select, two threads, in build/flow.
+flow:
+	@flow/run
