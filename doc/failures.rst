@@ -306,3 +306,13 @@ To shorten the noise bench, its clock stop was tried one LO cycle earlier (2.6 n
 3.1 ns). At ss_cold strobe_i is open from 2.52 to 2.75 ns, so the stop fell inside the I strobe.
 The held state carried no pin current there, and the bench gave no figure.
 The stop stays at 3.6 ns and the hold at 4.6 ns (doc/run_time.rst).
+
+load behind the clock tree
+--------------------------
+
+In the first flow run of select, the register that launches load sat behind the balanced clock
+tree like the other 74. At the slow corner the tree took 0.52 ns and load reached its pin at
+0.95 ns, against a window that ends at 0.65 ns, so the core would have taken the toggle one LO
+cycle later at the slow corner than at the fast one. The flow now clocks that register straight
+from the clk_fs pin after the tree is built and places load beside clk_fs, which gives 0.49 ns
+(doc/select.rst).

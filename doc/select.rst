@@ -1,0 +1,152 @@
+Selection logic
+===============
+
+select takes the baseband's I and Q words at the sample rate and drives the core's selection
+pins, signs and load. It is one SystemVerilog module (rtl/select.sv) with a single register stage.
+On each rising edge of clk_fs it registers the decoded words and toggles load, so every output
+leaves straight from a register. The core samples load on lo_tx270, sees the toggle, and opens
+strobe_q and then strobe_i once, which latch the new cells and signs.
+
+Each word is two's complement. Its sign goes to sign_i or sign_q (high for a negative word, low for
+zero), and its magnitude m (0 to 1023, with -1024 taken as -1023) sets units k < m / 32 and binary
+cell 31 + j from bit 4 - j of m, as benches/core.inc does. The same cell can be set in sel_i and
+sel_q at once, and it then carries both.
+
+reset_n is asynchronous. While it is low every sel bit, both signs and load are low, so every cell
+sits in MID. The core's sample clock is held by the same reset, so clk_fs is still when reset_n
+rises.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk_fs
+     - in
+     - 125 MHz sample clock from the core, lo_tx270 divided by 8
+   * - reset_n
+     - in
+     - asynchronous reset, low puts every cell in MID
+   * - word_i[10:0], word_q[10:0]
+     - in
+     - baseband words, two's complement, launched by the baseband on clk_fs
+   * - sel_i[35:0], sel_q[35:0]
+     - out
+     - cells 0 to 30 are the units, 31 to 35 the binary cells of 16 down to 1 LSB
+   * - sign_i, sign_q
+     - out
+     - high for a negative word
+   * - load
+     - out
+     - toggles on every clk_fs edge out of reset
+
+Timing
+------
+
+The constraints are in flow/select.sdc. All of them count from clk_fs at select's pin, which we take
+as the core's pin. d1 is the delay from lo_tx270 rising to clk_fs rising at the core's pins. Until
+the sample clock's transistor runs give it, we assume 60 to 200 ps. lo_tx270 is described to the
+timer as a virtual 1 GHz clock whose rising edges come d1 before each clk_fs edge.
+
+**load.** lo_driver takes load on lo_tx270 rising with 150 ps of setup and 0 ps of hold. A toggle
+must land inside one LO cycle's safe window, (k - d1 + hold, k + 1 - d1 - setup) ns after clk_fs,
+for the same k at both corners, or the strobes move by a whole LO cycle between corners. We chose
+k = 0, so load must reach the pin within 0.65 ns at d1 = 200 ps and can never be early.
+
+k = 1 can't be met with standard cells. It needs the fast-corner arrival above 0.94 ns and the
+slow-corner arrival below 1.65 ns, a ratio of 1.75 at most. The slow and fast Liberty views differ
+by a ratio of 2.3 in cell delay (a dfrbp clock-to-output and a delay gate, measured with OpenSTA),
+and 2.6 with the 5% derates, so hold buffers that lift the fast arrival past 0.94 ns push the slow
+one past 2 ns.
+
+k = 0 is met only if the register that launches load sits ahead of the clock tree. Behind the
+balanced tree its slow arrival was 0.95 ns (the tree alone took 0.52 ns). The flow therefore moves
+that register's clock pin onto the clk_fs net after the tree is built, and the pin constraints
+place load beside clk_fs. Its slow arrival is then about 0.49 ns.
+
+**sel and signs.** The edge that takes load opens strobe_q through the next ph0, 250 to 500 ps
+after it, and strobe_i through the ph90 after that. A word may change while a strobe is open,
+because the lines it gates are low then. It must therefore settle a latch setup, taken as 150 ps
+like the load register's, before strobe_q closes, which is 0.35 ns after the edge that takes load
+and 1.15 ns after clk_fs at d1 = 200 ps. The previous strobes closed most of a sample earlier, so
+the hold side is met by any arrival after the clk_fs edge.
+
+**Words and reset.** The baseband launches the words on clk_fs and may use half the sample for its
+own logic (input delay 4 ns at most, 0 ns at least). reset_n has no clock edge to meet while it
+rises, so its recovery is bounded to 4 ns and its hold side is dropped.
+
+Every path carries a 5% derate, early and late, on cells and nets.
+
+Testbench
+---------
+
+benches/logic/select_tb.sv drives select into the real-number model (model/mondra_model.sv) with
+its ideal parameters (tests/cases/model_ideal.params). With those parameters the model's output is
+the commanded complex word, so each sample is compared with I times the full-scale I phasor plus Q
+times the full-scale Q phasor, over 1023, within a quarter LSB. The phasors are read from the
+parameter file, not from the model, so a swapped sign or rail shows. The words are:
+
+- zero, and full scale in every quadrant, on one rail and on both, with -1024 on each rail;
+- 32 t - 2 to 32 t + 1 for every unit step t, on each rail and with both signs, and with the other
+  rail at the complement to 1023, which shares cells;
+- pairs that share cells with equal and opposite signs;
+- 2000 random pairs from a fixed seed.
+
+A zero word must also give sign 0. Before any of this the testbench holds reset_n low, first with
+the clock still and the words unknown, then with the clock running, and counts every output bit
+that is unknown (reset_unknowns) or away from MID (a failure).
+
+``make logic`` prints checks, failures and reset_unknowns. At commit 6192caf it gave 2776 checks,
+0 failures and 0 reset_unknowns. The planted fault tests/faults/unit16_early.patch turns unit 16
+on at 543 instead of 544, and the same testbench then gave 12 failures.
+
+Flow
+----
+
+flow/run runs the OpenROAD flow scripts of the chip image with their ihp-sg13g2 platform, in
+build/flow, on two threads. Settings (flow/config.mk):
+
+- CORNERS = slow fast, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell views;
+- core utilisation 50%, placement density 0.65, load, clk_fs and reset_n together on the left edge;
+- clock tree with clusters of 8 and buffers every 60 um, which keeps the root within Liberty's
+  fanout of 8 (100 um gave a root fanout of 16);
+- timing repair after the tree with 50 ps of setup and hold margin;
+- tracks at 0.48 um by 0.42 um on Metal1 to Metal5, a global-routing layer adjustment of 0.3, and
+  fill cells without decaps.
+
+flow/report.tcl then reads the routed layout with its extracted parasitics and times it at both
+corners. It prints the worst slacks, the detailed router's and antenna violations, and the power
+at the typical corner (1.2 V, 25 C). For power every word bit toggles with a probability of one
+half at each clk_fs edge, as random words do, and OpenSTA carries that activity through the logic.
+
+Figures of ``make flow`` at commit 6192caf, 2 min 44 s wall and about 3.4 CPU-minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Worst setup slack, slow and fast (ns)
+     - 0.086
+   * - Worst hold slack, slow and fast (ns)
+     - 0.064
+   * - Routing and antenna violations
+     - 0
+   * - Power at typical, 125 MS/s (mW)
+     - 1.37
+   * - load arrival at the slow corner (ns), window ends at 0.65
+     - 0.49
+
+The power is above the 1 mW that the power budget gives select. About half of it is the 75
+registers. The hold buffers on the word inputs come from the 0 ns minimum input delay.
+
+Open
+----
+
+- d1 is assumed. The windows must be rechecked with the sample clock's figures at each corner.
+- The 150 ps latch setup for sel and the signs is an assumption, not a figure of the cell driver.
+- The whole-core power row does not yet hold select's routed power.
