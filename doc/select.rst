@@ -104,6 +104,11 @@ that is unknown (reset_unknowns) or away from MID (a failure).
 0 failures and 0 reset_unknowns. The planted fault tests/faults/unit16_early.patch turns unit 16
 on at 543 instead of 544, and the same testbench then gave 12 failures.
 
+The same testbench was also run by hand on the routed netlist of ``make flow`` at commit 6192caf
+(6_final.v with the kit's Verilog cell models, zero delay, in Icarus). It gave the same 2776
+checks, 0 failures and 0 reset_unknowns, so the flow's change to the load register's clock left
+the function as it was.
+
 Flow
 ----
 

@@ -18,7 +18,11 @@ report_checks -path_delay max -corner slow -to [get_ports load] -digits 3
 report_checks -path_delay min -corner fast -to [get_ports load] -digits 3
 report_checks -path_delay max -corner slow -to [get_ports {sel_i[*] sel_q[*] sign_i sign_q}] -digits 3
 report_checks -path_delay min -corner fast -digits 3
+sta::redirect_string_begin
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+set checks [sta::redirect_string_end]
+puts $checks
+puts "electrical_violations = [regexp -all {\(VIOLATED\)} $checks]"
 
 # ROUTING
 # Violations left by the detailed router, and antenna violations on the routed nets.
