@@ -129,6 +129,6 @@ logic:
 	grep -q '^reset_unknowns = [0-9][0-9]*$$' $$dir/select_tb.log || \
 	{ echo "logic: the testbench did not finish or printed no figures" >&2; exit 1; }
 
-# The kit's stock OpenROAD flow on select, two threads, in build/flow.
+# The kit's stock OpenROAD flow on select, on two threads, in build/flow or the run folder.
 flow:
 	@flow/run
