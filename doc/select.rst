@@ -146,8 +146,11 @@ Figures of ``make flow`` at commit 6192caf, 2 min 44 s wall and about 3.4 CPU-mi
    * - load arrival at the slow corner (ns), window ends at 0.65
      - 0.49
 
-The power is above the 1 mW that the power budget gives select. About half of it is the 75
-registers. The hold buffers on the word inputs come from the 0 ns minimum input delay.
+The power is above the 1 mW that the power budget gives select. By instance, the 75 registers
+take 0.70 mW, the clock tree's 25 buffers 0.24 mW, the port buffers 0.16 mW, the decode 0.18 mW
+and the 43 hold buffers 0.08 mW. The hold buffers sit on the word inputs because of the 0 ns
+minimum input delay. A clock tree with buffers every 100 um had 17 buffers and saved about
+0.1 mW, but its root drove 16 loads against Liberty's limit of 8.
 
 Open
 ----
