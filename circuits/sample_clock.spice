@@ -1,20 +1,27 @@
 .subckt sample_clock lo0 lo90 lo180 lo270 reset_n clk_fs vdd vss
 
 * CLOCK
-* lo270 drives the four registers directly, to keep clk_fs close to its edge.
-XMn_clock_b clock_b lo270 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives four register clocks
-XMp_clock_b clock_b lo270 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2:1 for equal edges
+* lo270 sees one small inverter, and two more make the register clocks. Driving the registers
+* straight from lo270 put 16 um of gate on each LO phase, which slowed the strobes enough to lose
+* strobe_q at ss_cold.
+XMn_clock_in clock_in_b lo270 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; light load on the shared LO node
+XMp_clock_in clock_in_b lo270 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; light load on the shared LO node
+XMn_clock clock clock_in_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; four register clocks and the next inverter
+XMp_clock clock clock_in_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2:1 for equal edges
+XMn_clock_b clock_b clock vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives four register clocks
+XMp_clock_b clock_b clock vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2:1 for equal edges
+Cwire_clock clock vss 2f ; 10 um along the four registers
 Cwire_clock_b clock_b vss 2f ; 10 um along the four registers
 
 * LOAD BALANCE
-* lo270 carries the clock inverter and four register clocks, 7.2 um of NMOS and 9.2 um of PMOS
-* gate, and lo90 one input of the arming gate. Each phase gets copies of what it lacks.
-XMn_balance_lo0 vss lo0 vss vss sg13_lv_nmos w=7.2u l=0.13u ng=1 ad=2.448p as=2.448p pd=15.08u ps=15.08u ; register clocks on lo270
-XMp_balance_lo0 vdd lo0 vdd vdd sg13_lv_pmos w=9.2u l=0.13u ng=1 ad=3.128p as=3.128p pd=19.08u ps=19.08u ; register clocks on lo270
-XMn_balance_lo90 vss lo90 vss vss sg13_lv_nmos w=7.2u l=0.13u ng=1 ad=2.448p as=2.448p pd=15.08u ps=15.08u ; register clocks on lo270
-XMp_balance_lo90 vdd lo90 vdd vdd sg13_lv_pmos w=9.2u l=0.13u ng=1 ad=3.128p as=3.128p pd=19.08u ps=19.08u ; register clocks on lo270
-XMn_balance_lo180 vss lo180 vss vss sg13_lv_nmos w=7.2u l=0.13u ng=1 ad=2.448p as=2.448p pd=15.08u ps=15.08u ; register clocks on lo270
-XMp_balance_lo180 vdd lo180 vdd vdd sg13_lv_pmos w=9.2u l=0.13u ng=1 ad=3.128p as=3.128p pd=19.08u ps=19.08u ; register clocks on lo270
+* lo270 carries the clock input inverter and lo90 one input of the arming gate. Each phase gets
+* copies of what it lacks.
+XMn_balance_lo0 vss lo0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; clock input on lo270
+XMp_balance_lo0 vdd lo0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; clock input on lo270
+XMn_balance_lo90 vss lo90 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; clock input on lo270
+XMp_balance_lo90 vdd lo90 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; clock input on lo270
+XMn_balance_lo180 vss lo180 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; clock input on lo270
+XMp_balance_lo180 vdd lo180 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; clock input on lo270
 XMn_dummy_lo0_a dummy_b lo0 dummy_stack_lo0 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; copy of the arming gate input
 XMn_dummy_lo0_b dummy_stack_lo0 vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; copy of the arming gate input
 XMp_dummy_lo0_a dummy_b lo0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; copy of the arming gate input
@@ -58,10 +65,10 @@ XMn_feed_q4 feed q4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p p
 XMn_feed_hold feed hold_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; settles within the LO cycle
 XMp_feed_q4 feed_stack q4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; arming edge, lo90 to the first register inside 500 ps at ss_cold
 XMp_feed_hold feed hold_b feed_stack vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; arming edge, lo90 to the first register inside 500 ps at ss_cold
-Xring1 lo270 clock_b feed reset_n q1 slave1 vdd vss sample_clock_register
-Xring2 lo270 clock_b q1 reset_n q2 slave2 vdd vss sample_clock_register
-Xring3 lo270 clock_b q2 reset_n q3 slave3 vdd vss sample_clock_register
-Xring4 lo270 clock_b q3 reset_n q4 slave4 vdd vss sample_clock_register
+Xring1 clock clock_b feed reset_n q1 slave1 vdd vss sample_clock_register
+Xring2 clock clock_b q1 reset_n q2 slave2 vdd vss sample_clock_register
+Xring3 clock clock_b q2 reset_n q3 slave3 vdd vss sample_clock_register
+Xring4 clock clock_b q3 reset_n q4 slave4 vdd vss sample_clock_register
 
 * OUTPUT
 XMn_out clk_fs slave1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; 10 fF of pin and wire, edges near 30 ps
@@ -86,7 +93,7 @@ XMp_master_keep_clock master clock_b master_keep_p vdd sg13_lv_pmos w=0.3u l=0.1
 XMn_master_keep_clock master clock master_keep_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; keeper only
 XMn_master_keep_data master_keep_n master_b master_keep_clear vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; keeper only
 XMn_master_keep_clear master_keep_clear clear_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; opens the keeper while clear pulls up
-XMp_master_clear master clear_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; sets the master to a low d while lo270 is high
+XMp_master_clear master clear_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; sets the master to a low d while the clock is high
 XMn_delay delay master_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; race delay, minimum size
 XMp_delay delay master_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; race delay, minimum size
 XMn_master_late master_late delay vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; race delay, minimum size
