@@ -15,23 +15,21 @@ Cwire_clock_b clock_b vss 2f ; 10 um along the four registers
 
 * LOAD BALANCE
 * lo270 carries the clock input inverter and lo90 one input of the arming gate. Each phase gets
-* copies of what it lacks.
+* copies of what it lacks. The NMOS copies are plain gates, because a stack node between two off
+* transistors floats in the operating point, and enough of them made it fail.
 XMn_balance_lo0 vss lo0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; clock input on lo270
 XMp_balance_lo0 vdd lo0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; clock input on lo270
 XMn_balance_lo90 vss lo90 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; clock input on lo270
 XMp_balance_lo90 vdd lo90 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; clock input on lo270
 XMn_balance_lo180 vss lo180 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; clock input on lo270
 XMp_balance_lo180 vdd lo180 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; clock input on lo270
-XMn_dummy_lo0_a dummy_b lo0 dummy_stack_lo0 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; copy of the arming gate input
-XMn_dummy_lo0_b dummy_stack_lo0 vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; copy of the arming gate input
+XMn_dummy_lo0 vss lo0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; copy of the arming gate input
 XMp_dummy_lo0_a dummy_b lo0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; copy of the arming gate input
 XMp_dummy_lo0_b dummy_b vss vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; copy of the arming gate input
-XMn_dummy_lo180_a dummy_b lo180 dummy_stack_lo180 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; copy of the arming gate input
-XMn_dummy_lo180_b dummy_stack_lo180 vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; copy of the arming gate input
+XMn_dummy_lo180 vss lo180 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; copy of the arming gate input
 XMp_dummy_lo180_a dummy_b lo180 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; copy of the arming gate input
 XMp_dummy_lo180_b dummy_b vss vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; copy of the arming gate input
-XMn_dummy_lo270_a dummy_b lo270 dummy_stack_lo270 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; copy of the arming gate input
-XMn_dummy_lo270_b dummy_stack_lo270 vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; copy of the arming gate input
+XMn_dummy_lo270 vss lo270 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; copy of the arming gate input
 XMp_dummy_lo270_a dummy_b lo270 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; copy of the arming gate input
 XMp_dummy_lo270_b dummy_b vss vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; copy of the arming gate input
 

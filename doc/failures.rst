@@ -316,3 +316,37 @@ tree like the other 74. At the slow corner the tree took 0.52 ns and load reache
 cycle later at the slow corner than at the fast one. The flow now clocks that register straight
 from the clk_fs pin after the tree is built and places load beside clk_fs, which gives 0.49 ns
 (doc/select.rst).
+
+Sample clock without an operating point at ss_cold
+--------------------------------------------------
+
+The first sample clock cleared its four registers from the arming latch (run) and not from
+reset_n. At ss_cold neither gmin nor source stepping found an operating point, and the transient's
+own operating point failed too, with or without the rest of the LO path. The twisted ring closes a
+loop through the feed gate, and with the clears hanging on a latch the solver had no fixed level
+to start from. The registers are now cleared by reset_n directly, and the latch only holds the
+feed gate at zero, which keeps the ring all zeros until it is armed. The operating point then
+converges at every corner and crossing tried without stepping.
+
+First lo_tx270 edge missed at ss_cold
+-------------------------------------
+
+With the operating point fixed, the sample clock bench gave clk_fs 1.2 ns after the first
+lo_tx270 edge at ss_cold instead of 0.2 ns. The arming path from lo_tx90 (arming gate, latch, feed
+gate, first master) took 455 ps of the 496 ps to that edge, and the master's delayed copy then
+reached the slave too late in the lo_tx270 high time, so the ring started one LO cycle late. The
+arming gate, the latch's pull-down, the feed gate's pull-up and the masters' pull-downs were
+widened, which brings the master's delayed copy to 45 ps before the edge and the first rise to
+within 2 ps of the others (doc/sample_clock.rst).
+
+strobe_q lost at ss_cold with the ring on lo_tx270
+--------------------------------------------------
+
+The first sample clock drove its four register clocks straight from lo_tx270, with dummy copies
+on the other phases, which put 16 um of gate on every shared LO node. code_step at ss_cold then
+gave 20 wrong slots and 2 odd pulses: the first strobe_q was 109 ps wide instead of about 230 ps.
+The lo_path block bench showed the mechanism. The load register's output reaches the strobe gate
+only about 50 ps before lo_tx0 rises at ss_cold, the gate's three-transistor stack then discharges
+strobe_q_b slowly, and 20 ps more on the phase edges left strobe_q at 0.66 V. The ring now takes
+its clock through one small inverter on lo_tx270 (3 um of gate) and two more, and lo_path with the
+sample clock gives a 215 ps strobe_q at full swing against 228 ps without it.

@@ -5,11 +5,13 @@ set clk_period 8.0
 create_clock -name clk_fs -period $clk_period [get_ports clk_fs]
 
 # CORE PINS
-# d1 is the delay from lo_tx270 rising to clk_fs rising, both at the core's pins. lo_driver
-# takes load on lo_tx270 rising with 150 ps of setup and 0 ps of hold.
-set d1_min 0.06
-set d1_max 0.20
-set load_setup 0.15
+# d1 is the delay from lo_tx270 rising to clk_fs rising, both at the core's pins. The sample
+# clock's block bench gives 152 ps at ff_hot and 336 ps at ss_cold, and the load register's bench
+# gives at most 167 ps of setup (ss_cold) and -39 ps of hold (ff_hot) at the load pin. Each is
+# rounded outwards, and the hold is kept at 0 because the negative figure is a margin we don't take.
+set d1_min 0.15
+set d1_max 0.34
+set load_setup 0.17
 set load_hold 0.0
 set latch_setup 0.15
 set strobe_q_close 0.50

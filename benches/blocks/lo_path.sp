@@ -2,6 +2,7 @@ lo_path: divider, shared buffer and LO driver together, lines loaded as in the c
 .include circuits/lo_divider.spice
 .include circuits/lo_buffer.spice
 .include circuits/lo_driver.spice
+.include circuits/sample_clock.spice
 
 .param fc=1e9
 Vsupply supply 0 {vdd}
@@ -20,6 +21,11 @@ Vsign_q sign_q 0 0
 Xdivider ck_p ck_n reset_n ph0 ph90 ph180 ph270 supply 0 lo_divider
 Xbuffer ph0 ph90 ph180 ph270 lo_tx0 lo_tx90 lo_tx180 lo_tx270 supply 0 lo_buffer
 Xdriver lo_tx0 lo_tx90 lo_tx180 lo_tx270 reset_n sign_i sign_q load lo_ip lo_qp lo_in lo_qn lo_ib lo_qb strobe_i strobe_q supply 0 lo_driver
+
+* SAMPLE CLOCK
+* It loads the LO phases as in the core, and its output sees select's clock input.
+Xsample_clock lo_tx0 lo_tx90 lo_tx180 lo_tx270 reset_n clk_fs supply 0 sample_clock
+Cclk_fs clk_fs 0 10f
 
 * TRANSMIT BRANCH
 Xtx0 lo_tx0 tx0 tx_supply 0 lo_last
@@ -48,7 +54,10 @@ Csq strobe_q 0 330f
 * phases from the first cycle and no line is swapped before the first load.
 .ic v(xdriver.sel_i)=0 v(xdriver.sel_q)=0
 
-.options method=gear reltol=1e-4
+* The sample clock's register stacks float in the operating point while reset holds them, and with
+* the sign latches forced by .ic the operating point failed at ss_cold. 1 Tohm from every node
+* to ground gives them a level and moves nothing else.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save v(supply) v(lo_tx0) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(lo_ib) v(strobe_i) v(strobe_q) i(vsupply)

@@ -1,0 +1,135 @@
+Sample clock and load toggle
+============================
+
+The core makes select's sample clock itself, so no standard cell runs at the LO rate.
+circuits/sample_clock.spice divides lo_tx270 by 8 with a twisted ring of four registers, and the
+inverted slave of the first register drives the clk_fs pin through one inverter. clk_fs is a 50%
+clock at 125 MHz whose rising edge follows a rising edge of lo_tx270 by d1, so every sample starts
+at the same point of the LO cycle.
+
+Each register is a clocked-inverter master and slave. lo_tx270 drives one small inverter (1 um
+NMOS, 2 um PMOS), and two more inverters make the register clock and its inverse, so the shared LO
+node carries 3 um of gate for the whole ring. The other three phases carry dummy gates that copy
+that input and the arming gate's input on lo_tx90, so the four LO phases stay balanced. The two
+inverters add 65 to 130 ps to d1, which the load window can afford, whereas 16 um of register
+clocks on every LO phase cost strobe_q its width at ss_cold (see the failure notes).
+
+Start-up
+--------
+
+While reset_n is low the divider holds its state but lo_tx270 keeps pulsing, and its first pulse
+after the release can come within 50 ps of reset_n. We therefore arm the ring on the first lo_tx90
+pulse after the release, which comes 500 ps away from either lo_tx270 edge. A static latch (run)
+is set by that pulse and cleared by reset_n, and until it is set the first register takes zero.
+The registers themselves are cleared by reset_n, so the ring is all zeros through reset and shifts
+zeros until it is armed. The first lo_tx270 edge after the arming pulse (E1) then sets the first
+register, clk_fs rises after E1, falls after E5 and rises again after E9.
+
+The arming path (the latch, the feed gate and the first register's master) has to settle inside
+the 500 ps from lo_tx90 to E1, and the register's slave has to follow within the lo_tx270 high
+time. At ss_cold that is the tightest timing of the block.
+
+Load toggle
+-----------
+
+load is a level that select toggles once a sample. lo_driver registers it on lo_tx270 (load_reg)
+and registers that again on the next lo_tx270 edge (load_prev). The two differ for exactly one LO
+cycle after every toggle, and that cycle opens strobe_q during the next ph0 and strobe_i during
+the ph90 after it. Each strobe gate is the phase ANDed with the XOR of the two registers in a
+single stage, so only the first register has to settle inside the lo_tx270 pulse before lo_tx0
+rises. Both registers are cleared by reset_n, and a cycle without a toggle opens no strobe.
+
+Timing per corner
+-----------------
+
+Sample clock, from ``tools/blockrun benches/blocks/sample_clock.sp CORNER`` at commit c1bb096
+(divider, shared buffer and lo_driver as in the core, 10 fF on clk_fs). d1 is taken at half swing
+at the core's lo_tx270 and clk_fs nodes, E9 onwards, and the first-edge figure after E1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - d1, lo_tx270 rising to clk_fs rising (ps)
+     - 336
+     - 210
+     - 152
+   * - lo_tx270 rising to clk_fs falling (ps)
+     - 423
+     - 264
+     - 188
+   * - First clk_fs rise after E1 (ps)
+     - 336
+     - 210
+     - 153
+   * - Duty cycle
+     - 0.511
+     - 0.507
+     - 0.504
+   * - Power of the sample clock (mW)
+     - 0.120
+     - 0.152
+     - 0.195
+
+The late release (reset_n 150 ps later, 30 ps before ck_p rises) gave the same first rise at
+every corner.
+
+Load register at the load pin, from ``tools/blockrun benches/blocks/load_reg.sp CORNER`` on
+circuits/lo_driver.spice as committed in 709084a and unchanged since. The pin is driven through 1 kohm with 50 ps edges.
+Setup and hold are the shortest lead and lag of a load edge on the lo_tx270 edge at which the
+register still takes the new value with a clock-to-output within 10% of its nominal figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - Setup, rising and falling load (ps)
+     - 167, 142
+     - 111, 97
+     - 88, 71
+   * - Hold, rising and falling load (ps)
+     - -95, -68
+     - -67, -47
+     - -49, -39
+   * - Clock to output (ps)
+     - 153
+     - 100
+     - 74
+
+lo_driver, from ``tools/blockrun benches/blocks/lo_driver.sp CORNER`` on the same lo_driver. Every run gave exactly one
+strobe_q and one strobe_i for each of the two toggles, none in the cycles between, and the sign
+swaps with every slot right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - lo_tx270 rising to load_reg at half swing (ps)
+     - 158
+     - 106
+     - 83
+   * - load_reg settled ahead of lo_tx0 rising (ps)
+     - 93
+     - 144
+     - 168
+   * - load_prev settled ahead of the next lo_tx0 (ps)
+     - 101
+     - 151
+     - 171
+   * - lo_driver power, one toggle in eight cycles (mW)
+     - 6.24
+     - 7.84
+     - 9.82
+
+The load window that select's SDC uses follows from these figures. With d1 between 150 and 340 ps
+and 170 ps of setup, a toggle launched by clk_fs must reach the load pin within 0.49 ns at every
+corner, and the hold side is met by any arrival after the clk_fs edge.
