@@ -349,4 +349,4 @@ The lo_path block bench showed the mechanism. The load register's output reaches
 only about 50 ps before lo_tx0 rises at ss_cold, the gate's three-transistor stack then discharges
 strobe_q_b slowly, and 20 ps more on the phase edges left strobe_q at 0.66 V. The ring now takes
 its clock through one small inverter on lo_tx270 (3 um of gate) and two more, and lo_path with the
-sample clock gives a 215 ps strobe_q at full swing against 228 ps without it.
+sample clock gives a 214 ps strobe_q at full swing against 228 ps without it (29ea37c).

@@ -42,7 +42,7 @@ rises. Both registers are cleared by reset_n, and a cycle without a toggle opens
 Timing per corner
 -----------------
 
-Sample clock, from ``tools/blockrun benches/blocks/sample_clock.sp CORNER`` at commit c1bb096
+Sample clock, from ``tools/blockrun benches/blocks/sample_clock.sp CORNER`` at commit 29ea37c
 (divider, shared buffer and lo_driver as in the core, 10 fF on clk_fs). d1 is taken at half swing
 at the core's lo_tx270 and clk_fs nodes, E9 onwards, and the first-edge figure after E1.
 
@@ -56,14 +56,14 @@ at the core's lo_tx270 and clk_fs nodes, E9 onwards, and the first-edge figure a
    * - d1, lo_tx270 rising to clk_fs rising (ps)
      - 336
      - 210
-     - 152
+     - 153
    * - lo_tx270 rising to clk_fs falling (ps)
-     - 423
+     - 424
      - 264
-     - 188
+     - 189
    * - First clk_fs rise after E1 (ps)
      - 336
-     - 210
+     - 211
      - 153
    * - Duty cycle
      - 0.511

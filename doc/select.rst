@@ -49,21 +49,21 @@ Timing
 
 The constraints are in flow/select.sdc. All of them count from clk_fs at select's pin, which we take
 as the core's pin. d1 is the delay from lo_tx270 rising to clk_fs rising at the core's pins. The
-sample clock's block bench gives 87 ps at ff_hot, 123 ps at tt and 205 ps at ss_cold
-(doc/sample_clock.rst), and the SDC takes 80 to 210 ps. lo_tx270 is described to the timer as a
+sample clock's block bench gives 153 ps at ff_hot, 210 ps at tt and 336 ps at ss_cold
+(doc/sample_clock.rst), and the SDC takes 150 to 340 ps. lo_tx270 is described to the timer as a
 virtual 1 GHz clock whose rising edges come d1 before each clk_fs edge.
 
 **load.** lo_driver takes load on lo_tx270 rising. Its register's bench gives at most 167 ps of
 setup (ss_cold) and a negative hold at every corner (-39 ps at worst, ff_hot), and the SDC takes
 170 ps and 0 ps. A toggle must land inside one LO cycle's safe window, (k - d1 + hold,
 k + 1 - d1 - setup) ns after clk_fs, for the same k at both corners, or the strobes move by a whole
-LO cycle between corners. We chose k = 0, so load must reach the pin within 0.62 ns at d1 = 210 ps
+LO cycle between corners. We chose k = 0, so load must reach the pin within 0.49 ns at d1 = 340 ps
 and can never be early.
 
-k = 1 can't be met with standard cells. It needs the fast-corner arrival above 0.92 ns and the
-slow-corner arrival below 1.62 ns, a ratio of 1.76 at most. The slow and fast Liberty views differ
+k = 1 can't be met with standard cells. It needs the fast-corner arrival above 0.85 ns and the
+slow-corner arrival below 1.49 ns, a ratio of 1.75 at most. The slow and fast Liberty views differ
 by a ratio of 2.3 in cell delay (a dfrbp clock-to-output and a delay gate, measured with OpenSTA),
-and 2.6 with the 5% derates, so hold buffers that lift the fast arrival past 0.92 ns push the slow
+and 2.6 with the 5% derates, so hold buffers that lift the fast arrival past 0.85 ns push the slow
 one past 2 ns.
 
 k = 0 is met only if the register that launches load sits ahead of the clock tree. Behind the
@@ -75,7 +75,7 @@ place load beside clk_fs. Its slow arrival is then about 0.49 ns.
 after it, and strobe_i through the ph90 after that. A word may change while a strobe is open,
 because the lines it gates are low then. It must therefore settle a latch setup, taken as 150 ps,
 before strobe_q closes, which is 0.35 ns after the edge that takes load
-and 1.14 ns after clk_fs at d1 = 210 ps. The previous strobes closed most of a sample earlier, so
+and 1.01 ns after clk_fs at d1 = 340 ps. The previous strobes closed most of a sample earlier, so
 the hold side is met by any arrival after the clk_fs edge.
 
 **Words and reset.** The baseband launches the words on clk_fs and may use half the sample for its
