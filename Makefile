@@ -2,7 +2,7 @@ CONFIG := signoff/mondra.toml
 ARRAY_CONFIG := signoff/dac_array.toml
 CORNER ?= tt
 BENCHES := fullscale unit_match rout noise cancel_tone carrier_1g8
-BLOCKS := lo_divider lo_driver cell_driver lo_path
+BLOCKS := lo_divider lo_driver cell_driver lo_path sample_clock load_reg
 
 .PHONY: test unit sign-off cancel stimulus blocks unit-match-cold skew-mismatch noise-guard plots timing \
 	layout tail-rtn-drop layout-plot power logic flow $(BENCHES)

@@ -350,3 +350,15 @@ only about 50 ps before lo_tx0 rises at ss_cold, the gate's three-transistor sta
 strobe_q_b slowly, and 20 ps more on the phase edges left strobe_q at 0.66 V. The ring now takes
 its clock through one small inverter on lo_tx270 (3 um of gate) and two more, and lo_path with the
 sample clock gives a 214 ps strobe_q at full swing against 228 ps without it (29ea37c).
+
+Whole-core operating point at the mercy of netlist details
+----------------------------------------------------------
+
+With the sample clock in the core, the operating point of the whole core converged at ss_cold in
+one revision and failed in the next (29ea37c, code_step at ss_cold), although the change only
+turned three dummy NMOS stacks into plain gates. At tt and ff_hot it needed source stepping.
+The lo_path block bench failed the same way at ss_cold, and there `rshunt` alone fixed it with
+every figure unchanged at tt and ff_hot. In reset, each register stack has nodes between two off
+transistors, and the sample clock and the two load registers add about twenty of them. The
+whole-core decks now run with `rshunt=1e12` in the [spice] options of signoff/mondra.toml, and the
+lo_path bench has it in its own options.

@@ -24,8 +24,9 @@ the reason for each size beside its device. The unit array is drawn by a KLayout
 `layout/dac_array.py`, and `make layout` builds its GDS. The design notes are in `doc/`: the
 layout in doc/layout.rst, power by block in doc/power.rst, the crossed corners in
 doc/crossings.rst, run times in doc/run_time.rst, departures from the plan in
-doc/departures.rst, design failures in doc/failures.rst and the review findings in
-doc/design_review.rst.
+doc/departures.rst, design failures in doc/failures.rst, the review findings in
+doc/design_review.rst, the sample clock and load toggle in doc/sample_clock.rst and the selection
+logic in doc/select.rst.
 
 ## Results
 
