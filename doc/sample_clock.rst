@@ -14,6 +14,22 @@ that input and the arming gate's input on lo_tx90, so the four LO phases stay ba
 inverters add 65 to 130 ps to d1, which the load window can afford, whereas 16 um of register
 clocks on every LO phase cost strobe_q its width at ss_cold (see the failure notes).
 
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - lo0, lo90, lo180, lo270
+     - in
+     - the shared LO phases (lo_tx0 to lo_tx270); lo270 clocks the ring, lo90 arms it
+   * - reset_n
+     - in
+     - low clears the ring and the arming latch, so clk_fs is low and still
+   * - clk_fs
+     - out
+     - 125 MHz sample clock to select
+
 Start-up
 --------
 
@@ -129,6 +145,31 @@ swaps with every slot right.
      - 6.24
      - 7.84
      - 9.82
+
+In the whole core the first strobe after a toggle is the narrowest, because the load register's
+output reaches the strobe gate shortly before lo_tx0 rises. code_step (``signoff sim
+signoff/mondra.toml code_step --corner CORNER`` at commit 52b3506, extracted array) gave these
+strobe widths at half swing, and every slot of cells 0 and 20 right:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - strobe_q, first and second toggle (ps)
+     - 210, 232
+     - 264, 264
+     - 252, 253
+   * - strobe_i, first and second toggle (ps)
+     - 221, 234
+     - 264, 264
+     - 251, 253
+   * - Peak of the first strobe_q (V)
+     - 1.01
+     - 1.23
+     - 1.34
 
 The load window that select's SDC uses follows from these figures. With d1 between 150 and 340 ps
 and 170 ps of setup, a toggle launched by clk_fs must reach the load pin within 0.49 ns at every

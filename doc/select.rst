@@ -69,7 +69,7 @@ one past 2 ns.
 k = 0 is met only if the register that launches load sits ahead of the clock tree. Behind the
 balanced tree its slow arrival was 0.95 ns (the tree alone took 0.52 ns). The flow therefore moves
 that register's clock pin onto the clk_fs net after the tree is built, and the pin constraints
-place load beside clk_fs. Its slow arrival is then about 0.49 ns.
+place load beside clk_fs. Its slow arrival is then 0.37 ns.
 
 **sel and signs.** The edge that takes load opens strobe_q through the next ph0, 250 to 500 ps
 after it, and strobe_i through the ph90 after that. A word may change while a strobe is open,
@@ -105,7 +105,8 @@ that is unknown (reset_unknowns) or away from MID (a failure).
 
 ``make logic`` prints checks, failures and reset_unknowns. At commit 6192caf it gave 2776 checks,
 0 failures and 0 reset_unknowns. The planted fault tests/faults/unit16_early.patch turns unit 16
-on at 543 instead of 544, and the same testbench then gave 12 failures.
+on at 543 instead of 544, and the same testbench then gave 12 failures. Both figures were the same
+after the merge with the sample clock (commit e2ce01f).
 
 The same testbench was also run by hand on the routed netlist of ``make flow`` at commit 6192caf
 (6_final.v with the kit's Verilog cell models, zero delay, in Icarus). It gave the same 2776
@@ -120,6 +121,7 @@ build/flow, on two threads. Settings (flow/config.mk):
 
 - CORNERS = slow fast, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell views;
 - core utilisation 50%, placement density 0.65, load, clk_fs and reset_n together on the left edge;
+- no port buffers, so every output pin is driven by its register;
 - clock tree with clusters of 8 and buffers every 60 um, which keeps the root within Liberty's
   fanout of 8 (100 um gave a root fanout of 16);
 - timing repair after the tree with 50 ps of setup and hold margin;
@@ -131,33 +133,42 @@ corners. It prints the worst slacks, the detailed router's and antenna violation
 at the typical corner (1.2 V, 25 C). For power every word bit toggles with a probability of one
 half at each clk_fs edge, as random words do, and OpenSTA carries that activity through the logic.
 
-Figures of ``make flow`` at commit 6192caf, 2 min 44 s wall and about 3.4 CPU-minutes:
+Figures of ``signoff sim signoff/mondra.toml logic flow`` at commit e2ce01f, 1 min 56 s wall for
+both benches and about 2.5 CPU-minutes:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-   * - Worst setup slack, slow and fast (ns)
-     - 0.086
+   * - Worst setup slack, slow and fast (ns), sel_i[11] at the slow corner
+     - 0.070
    * - Worst hold slack, slow and fast (ns)
-     - 0.064
+     - 0.095
    * - Routing and antenna violations
      - 0
+   * - Slew, capacitance and fanout violations
+     - 0
    * - Power at typical, 125 MS/s (mW)
-     - 1.37
-   * - load arrival at the slow corner (ns), window ends at 0.65
-     - 0.49
+     - 1.30
+   * - load arrival at the slow corner (ns), window ends at 0.49
+     - 0.37
 
-The power is above the 1 mW that the power budget gives select. By instance, the 75 registers
-take 0.70 mW, the clock tree's 25 buffers 0.24 mW, the port buffers 0.16 mW, the decode 0.18 mW
-and the 43 hold buffers 0.08 mW. The hold buffers sit on the word inputs because of the 0 ns
-minimum input delay. A clock tree with buffers every 100 um had 17 buffers and saved about
-0.1 mW, but its root drove 16 loads against Liberty's limit of 8.
+The power is above the 1 mW that the power budget gives select, and the project's row
+select_power fails. By group, the 75 registers take 0.77 mW, the clock tree 0.24 mW and the decode
+with its 45 hold buffers 0.29 mW. With the words held still, as in the core's full-scale power
+row, the same layout takes 0.72 mW, which is the clock's share. The hold buffers sit on the word
+inputs because of the 0 ns minimum input delay. A clock tree with buffers every 100 um had 17
+buffers and saved about 0.1 mW, but its root drove 16 loads against Liberty's limit of 8. Port
+buffers are off (DONT_BUFFER_PORTS), which saved 0.09 mW and 90 ps on the sel paths in a trial
+run. The sum with the core's full-scale power is held by a goal of 28 mW (power_with_select).
 
 Open
 ----
 
-- d1 is assumed. The windows must be rechecked with the sample clock's figures at each corner.
+- select_power: 1.30 mW against 1 mW. Registers with a cheaper clock pin (latches closed while
+  clk_fs is high, with a multicycle exception to the strobes) or a lower word activity would be
+  needed, and neither has been tried.
 - The 150 ps latch setup for sel and the signs is an assumption, not a figure of the cell driver.
-- The whole-core power row does not yet hold select's routed power.
+- The sel paths have 70 ps of slack at the slow corner, since d1 at ss_cold (336 ps) leaves them
+  1.01 ns after clk_fs.
