@@ -174,3 +174,36 @@ strobe widths at half swing, and every slot of cells 0 and 20 right:
 The load window that select's SDC uses follows from these figures. With d1 between 150 and 340 ps
 and 170 ps of setup, a toggle launched by clk_fs must reach the load pin within 0.49 ns at every
 corner, and the hold side is met by any arrival after the clk_fs edge.
+
+Effect on the core
+------------------
+
+The sample clock and the second load register load the shared LO nodes, and the second register
+toggles every LO cycle. fullscale (``signoff sim signoff/mondra.toml fullscale --corner CORNER
+--samples 0`` at commit 52b3506, extracted array) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - Full-scale I-only fundamental (mA)
+     - 6.96
+     - 7.63
+     - 7.41
+   * - Quadrature skew (deg)
+     - -0.25
+     - -0.27
+     - -0.36
+   * - Power (mW), row at tt
+     - 21.32
+     - 25.92
+     - 31.62
+
+Before the load toggle and the sample clock (fullscale at tt, 00c42e3) the core gave 7.57 mA,
+-0.20 degrees and 25.45 mW. At ss_cold the same transient without the sample clock instance gave
+7.09 mA and a drain-current pulse of 240 ps, against 6.96 mA and 236 ps with it, so the LO
+loading of the sample clock costs about 2% of the fundamental there.
+
