@@ -205,6 +205,6 @@ toggles every LO cycle. fullscale (``signoff sim signoff/mondra.toml fullscale -
 Before the load toggle and the sample clock, the clean-clone CI run at 7b8adc8 gave 7.57 mA,
 -0.20 degrees and 25.45 mW at tt, and 7.30 mA at ss_cold. At ss_cold the same transient without
 the sample clock instance gave 7.09 mA and a drain-current pulse of 240 ps, against 6.96 mA and
-236 ps with it. The sample clock's LO loading therefore costs about 2% of the fundamental there,
-and the second load register with its balancing gates about 3%.
+236 ps with it. The sample clock's LO loading therefore costs about 2% of the fundamental there.
+The other 3% came with the load toggle in lo_driver (709084a), which was not separated further.
 
