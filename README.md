@@ -28,7 +28,7 @@ the reason for each size beside its device. The unit array is drawn by a KLayout
 OpenROAD flow places and routes it (`make flow`). The real-number model of the DAC is in
 `model/`. The datasheet in `doc/` gives the pins, the operation, the results and what
 the port from 65 nm changed. The design notes in `doc/` are the layout of the unit array, power,
-the selection logic, the model, the crossed corners, run time, departures from the plan, design
+the selection logic, the sample clock and load toggle, the model, the crossed corners, run time, departures from the plan, design
 failures and the design review.
 
 ## Results
