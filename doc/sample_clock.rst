@@ -208,3 +208,8 @@ the sample clock instance gave 7.09 mA and a drain-current pulse of 240 ps, agai
 236 ps with it. The sample clock's LO loading therefore costs about 2% of the fundamental there.
 The other 3% came with the load toggle in lo_driver (709084a), which was not separated further.
 
+
+cancel_tone at tt (``signoff sim signoff/mondra.toml cancel_tone --corner tt`` at commit 408d6e2,
+three simulations at a time) gave 50.4 dB after the corrective step and 40.5 dB on the first
+pass, against 62.8 dB and 43.5 dB in the clean-clone CI run at 7b8adc8. The row (45 dB) is met,
+but the cause of the lost 12 dB has not been found yet.
