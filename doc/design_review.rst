@@ -195,15 +195,18 @@ DR-20.
        with real cell-driver inputs at the corner. The project's row model_complex_error holds
        the complex error at full scale and at one partial code with opposite signs to 0.3% of
        full scale.
-     - model_complex_error and model_agreement at every corner.
+     - model_complex_error and model_agreement at every corner. model_complex_error is open
+       (signoff/pending), since the one-cell pulse runs miss the cells switching together in
+       the whole core (doc/model.rst).
    * - DR-18
      - One summation term served all four sign quadrants, while a both-bit cell's pulses leave
        a gap for equal signs and an overlap for opposite signs.
      - Costs the cancellation row at ss_cold
      - The model, its parameter runs and the search carry one summation term for equal and one
        for opposite signs.
-     - test_one_summation_term_misses_opposite_signs, and the partial code with opposite signs
-       in model_complex_error.
+     - test_one_summation_term_misses_opposite_signs, the partial code with opposite signs in
+       model_complex_error, and the logic bench's cells with both bits set under equal and
+       opposite signs (ideal model parameters).
    * - DR-19
      - A 1 GS/s envelope could not carry the 250 ps between the Q and I updates.
      - Costs the cancellation row
@@ -218,5 +221,7 @@ DR-20.
      - The core divides lo_tx270 by eight in custom logic (sample_clock) and gives select a 50%
        clock, clk_fs. select toggles load once a sample, and lo_driver detects the toggle with
        a second register. select's routed power comes from the flow.
-     - The sample_clock and lo_driver block testbenches, code_step at every corner, the flow's
-       slack rows, and the goal power_with_select.
+     - The sample_clock, load_reg and lo_driver block testbenches at three corners (make
+       blocks, doc/sample_clock.rst), code_step at every corner, the flow's slack rows, and
+       the goal power_with_select. select's 1.30 mW misses the plan's 1 mW share, which the
+       stretch row select_power prints.

@@ -154,8 +154,9 @@ both benches and about 2.5 CPU-minutes:
    * - load arrival at the slow corner (ns), window ends at 0.49
      - 0.37
 
-The power is above the 1 mW that the power budget gives select, and the project's row
-select_power fails. By group, the 75 registers take 0.77 mW, the clock tree 0.24 mW and the decode
+The power is above the 1 mW that the power budget of the plan gives select, so the project's
+stretch row select_power is unmet. The specification's power row counts the core and select
+together, and the goal power_with_select holds that sum to 28 mW. By group, the 75 registers take 0.77 mW, the clock tree 0.24 mW and the decode
 with its 45 hold buffers 0.29 mW. With the words held still, as in the core's full-scale power
 row, the same layout takes 0.72 mW, which is the clock's share. The hold buffers sit on the word
 inputs because of the 0 ns minimum input delay. A clock tree with buffers every 100 um had 17
@@ -166,7 +167,7 @@ run. The sum with the core's full-scale power is held by a goal of 28 mW (power_
 Open
 ----
 
-- select_power: 1.30 mW against 1 mW. Registers with a cheaper clock pin (latches closed while
+- select_power (stretch): 1.30 mW against 1 mW. Registers with a cheaper clock pin (latches closed while
   clk_fs is high, with a multicycle exception to the strobes) or a lower word activity would be
   needed, and neither has been tried.
 - The 150 ps latch setup for sel and the signs is an assumption, not a figure of the cell driver.

@@ -372,7 +372,6 @@ def core_deck():
 .param code_i={abs(code_i)} code_q={abs(code_q)} negative_i={int(code_i < 0)} negative_q={int(code_q < 0)}
 .param code_i2={abs(code_i2)} code_q2={abs(code_q2)} negative_i2={int(code_i2 < 0)} negative_q2={int(code_q2 < 0)}
 .param t_change={CORE_LOADS[1] - 0.1e-9:.4g}
-{sample_clock_nodeset("xdut.")}
 
 .save {saved}
 
