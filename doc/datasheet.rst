@@ -200,8 +200,9 @@ select's own row are in the results table, and their sum is the goal power_with_
 same run.
 
 By block, the core took 25.43 mW at tt on the extracted array (``make power`` at 605e83a, before
-the sample clock and the load toggle were added). The routed select took 1.37 mW at typical
-(``make flow`` at 6192caf), above its 1 mW in the budgets of the architecture plan.
+the sample clock and the load toggle were added). The routed select took 1.30 mW at typical
+(``signoff sim signoff/mondra.toml flow`` at b7ef82e), above its 1 mW in the budgets of the
+architecture plan, which the stretch row select_power prints.
 
 .. list-table::
    :header-rows: 1
@@ -223,12 +224,12 @@ the sample clock and the load toggle were added). The routed select took 1.37 mW
      - 9.43
    * - Core (make power, 605e83a)
      - 25.43
-   * - select, routed (make flow, 6192caf)
-     - 1.37
+   * - select, routed (flow bench, b7ef82e)
+     - 1.30
    * - Sum
-     - 26.80
+     - 26.73
 
-Of select's 1.37 mW, the 75 registers take 0.70 mW and the clock tree 0.24 mW. The sample clock
+Of select's 1.30 mW, the 75 registers take 0.77 mW and the clock tree 0.24 mW. The sample clock
 is not in the breakdown above. Its four registers run from lo_tx270, and its share is in the
 power row of the results table.
 
@@ -298,8 +299,22 @@ What is open
 
 Rows that are open in the results table stand in the pending list, which CI prints. Beyond them:
 
-- select's routed power is 1.37 mW against its 1 mW budget (``make flow`` at 6192caf). Its sum
-  with the core must still stay under the 28 mW of the power row.
+- The model stands 1.2 to 6% of full scale off the transistors at full scale and at (600, -400),
+  against the project's 0.3% row model_complex_error, which stays in the pending list. Its
+  parameters come from one-cell pulse runs, which do not see the cells switching together in
+  the whole core (the real-number model note, with three recorded attempts).
+- select's routed power is 1.30 mW against the plan's 1 mW share (stretch row select_power). The
+  specification's power row counts the core and select together, and the goal power_with_select
+  holds that sum to 28 mW.
+- cancel_tone at tt read 62.8 dB before the sample clock and the load toggle, 50.4 dB with them
+  (the sample clock note) and 57.2 dB in the clean-clone run at 2104455, which added only node sets.
+  The figure moves by several dB with the numerics, and at reltol 1e-3 it read 43.9 dB, so the
+  bench keeps 1e-4.
+- At ss_cold the first pulse of a line that a sign flip has just swapped can come out up to 15 ps
+  narrow at half swing (the model's line run, doc/failures.rst). code_step counts a pulse as cut
+  at 20 ps, so its rows do not see this.
+- The whole-core operating point needs node sets for the sample clock's reset state, and without
+  them some transients took three times as long (doc/failures.rst).
 - The tail drain of unit 0 moves by 136, 116 and 122 mV at each handover at tt, ss_cold and
   ff_hot, against the 50 mV of the architecture plan (Operation), and its drain-current pulse is
   260, 247 and 252 ps wide against 250 ps (fullscale in the clean-clone CI run at 7b8adc8, and

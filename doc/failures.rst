@@ -427,3 +427,17 @@ every figure unchanged at tt and ff_hot. In reset, each register stack has nodes
 transistors, and the sample clock and the two load registers add about twenty of them. The
 whole-core decks now run with `rshunt=1e12` in the [spice] options of signoff/mondra.toml, and the
 lo_path bench has it in its own options.
+
+Slow whole-core transients after source stepping
+------------------------------------------------
+
+With the sample clock in the core, the first clean-clone run of this landing (commit 8abb6ba) was
+stopped after 40 minutes with cancel_tone's Q-only calibration at one corner and two of the six
+fullscale mismatch samples still running, at 16 to 21 CPU-minutes each against about 6 for their
+neighbours. Their operating point had failed both gmin methods and come from source stepping.
+The same Q-only deck at tt, with the sample clock's reset state given as node sets, found its
+operating point by gmin stepping and ran in 206 s against 690 s, with the same output phasor to
+0.013% (ngspice on the deck of ``signoff sim signoff/mondra.toml cancel_tone --corner tt`` at
+reltol 1e-3). The node sets are now in the generated core include of every whole-core deck. The
+fullscale deck's Q-only transient at tt was still slow with them in one trial beside the CI run,
+so the cause is not fully removed.

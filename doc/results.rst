@@ -1,6 +1,6 @@
-.. Written by tools/results_table.py from build/signoff/*/report.json; do not edit by hand.
+.. Written by tools/results_table.py from /tmp/ci/mondra/build/signoff/*/report.json; do not edit by hand.
 
-Run: ``signoff run signoff/dac_array.toml -j 2`` alone (the whole core was not run) at commit 00c42e3. ``signoff run signoff/mondra.toml`` has no report in build/signoff/mondra. ``signoff run signoff/dac_array.toml`` ended SIGNOFF PASS (report of 2026-12-20 17:41 UTC, signoff 1.6c).
+Run: clean-clone .ci/run (make test: signoff run on signoff/mondra.toml and signoff/dac_array.toml) at commit 2104455. ``signoff run signoff/mondra.toml`` ended SIGNOFF OPEN (report of 2026-12-20 21:55 UTC, signoff 1.6c). ``signoff run signoff/dac_array.toml`` ended SIGNOFF PASS (report of 2026-12-20 21:09 UTC, signoff 1.6c).
 
 A corner marked n/a is not one at which the row is judged, and none marks a judged corner without a figure. Open rows are on the pending list.
 
@@ -21,179 +21,203 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``fullscale_fundamental``
      - Full-scale I-only fundamental (mA)
      - at least 6
-     - no run
-     - no run
-     - no run
-     - no run
-     - no run
+     - 7.631
+     - 6.961
+     - 7.405
+     - met
+     - schematic with the extracted array
    * - ``quadrature_skew``
      - Quadrature skew (deg)
      - within ±5
-     - no run
-     - no run
-     - no run
-     - no run
-     - no run
+     - -0.2962
+     - -0.2484
+     - -0.2883
+     - met
+     - schematic with the extracted array
    * - ``unit_mismatch``
      - Unit current mismatch, sigma (%)
      - at most 0.5
-     - no run
+     - 0.262 (mean of 30 samples)
      - n/a
      - n/a
-     - no run
-     - no run
+     - met
+     - schematic with the extracted array
    * - ``output_resistance``
      - Parallel output resistance (Ohm)
      - at least 1000
-     - no run
-     - no run
-     - no run
-     - no run
-     - no run
+     - 7289
+     - 1.094e+04
+     - 6416
+     - met
+     - schematic with the extracted array
    * - ``output_capacitance``
      - Parallel output capacitance (fF)
      - reported
-     - no run
-     - no run
-     - no run
-     - no run
-     - no run
+     - 286.2
+     - 290.4
+     - 287.2
+     - stretch, measured on the schematic
+     - schematic with the extracted array
    * - ``output_noise``
      - Output noise at 1.04 GHz, .noise estimate (pA/rtHz)
      - at most 30
-     - no run
-     - no run
-     - no run
-     - no run
-     - no run
+     - 22.35
+     - 21.22
+     - 23.18
+     - met
+     - schematic with the extracted array
    * - ``power``
      - Power, full scale (mW)
      - at most 28
-     - no run
+     - 25.92
      - n/a
      - n/a
-     - no run
-     - no run
+     - met
+     - schematic with the extracted array
    * - ``cancellation``
      - Ten-tone cancellation after predistortion (dB)
      - at least 45
-     - no run
-     - no run
-     - no run
-     - no run, pending
-     - no run
+     - 67.92
+     - 66.62
+     - 69.39
+     - met
+     - model
    * - ``cancellation_stretch``
      - Ten-tone cancellation, stretch (dB)
      - at least 50, stretch
-     - no run
-     - no run
-     - no run
-     - no run
-     - no run
+     - 67.92
+     - 66.62
+     - 69.39
+     - stretch, met on the schematic
+     - model
    * - ``carrier_1g8``
      - Fundamental at a 1.8 GHz carrier, stretch (mA)
      - at least 5, stretch
      - n/a
-     - no run
+     - 3.21e-06
      - n/a
-     - no run
-     - no run
+     - stretch, missed on the schematic
+     - schematic with the extracted array
    * - ``tone_cancellation_typical``
      - Single-tone cancellation at tt (dB)
      - at least 45
-     - no run
+     - 57.15
      - n/a
      - n/a
-     - no run
-     - no run
+     - met
+     - schematic with the extracted array
    * - ``tone_cancellation``
      - Single-tone cancellation (dB)
      - at least 40
-     - no run
-     - no run
-     - no run
-     - no run
-     - no run
+     - 57.15
+     - 61.41
+     - 55.91
+     - met
+     - schematic with the extracted array
    * - ``quadrature_skew_mismatch``
      - Quadrature skew over mismatch (deg)
      - within ±5
-     - no run
+     - -1.211 to 0.5328 (6 samples)
      - n/a
      - n/a
-     - no run
-     - no run
+     - met
+     - schematic with the extracted array
    * - ``model_agreement``
      - Model against transistors, full-scale fundamental (dB)
      - within ±0.5
-     - no run
-     - no run
-     - no run
-     - no run, pending
-     - no run
+     - -0.14
+     - 0.2293
+     - 0.1765
+     - met
+     - model against the schematic with the extracted array
    * - ``logic_bench``
      - Selection logic testbench, failed checks
      - at most 0
-     - no run
+     - 0
      - n/a
      - n/a
-     - no run, pending
-     - no run
+     - met
+     - RTL around the model (Icarus)
    * - ``logic_reset``
      - Selection logic reset, unknown outputs
      - at most 0
-     - no run
+     - 0
      - n/a
      - n/a
-     - no run, pending
-     - no run
+     - met
+     - RTL around the model (Icarus)
    * - ``logic_setup_slack``
      - Selection logic setup slack (ns)
      - at least 0
-     - no run
+     - 0.07044
      - n/a
      - n/a
-     - no run, pending
-     - no run
+     - met
+     - routed select (OpenROAD)
    * - ``logic_hold_slack``
      - Selection logic hold slack (ns)
      - at least 0
-     - no run
+     - 0.09515
      - n/a
      - n/a
-     - no run, pending
-     - no run
+     - met
+     - routed select (OpenROAD)
    * - ``logic_route_violations``
      - Selection logic routing violations
      - at most 0
-     - no run
+     - 0
      - n/a
      - n/a
-     - no run, pending
-     - no run
+     - met
+     - routed select (OpenROAD)
    * - ``code_step_slots``
      - Word and sign change, wrong or missing slots, own row
      - at most 0
-     - no run
-     - no run
-     - no run
-     - no run
-     - no run
+     - 0
+     - 0
+     - 0
+     - met
+     - schematic with the extracted array
    * - ``code_step_pulses``
      - Word and sign change, cut or merged pulses, own row
      - at most 0
-     - no run
-     - no run
-     - no run
-     - no run
-     - no run
+     - 0
+     - 0
+     - 0
+     - met
+     - schematic with the extracted array
    * - ``cell_pulse_release_dip``
      - Release dip of unit 0's tail drain (mV), own row
      - at most 70
-     - no run
-     - no run
-     - no run
-     - no run
-     - no run
+     - 25.44
+     - 23.32
+     - 23.83
+     - met
+     - schematic with the extracted array
+   * - ``model_complex_error``
+     - Model against transistors, complex error (%), own row
+     - at most 0.3
+     - 1.739
+     - 3.214
+     - 2.131
+     - open, missed
+     - model against the schematic with the extracted array
+   * - ``select_power``
+     - Routed power of select at 125 MS/s (mW), own row
+     - at most 1, stretch
+     - 1.303
+     - n/a
+     - n/a
+     - stretch, missed
+     - routed select (OpenROAD)
+   * - ``power_with_select``
+     - Power of the core and select, goal
+     - at most 28
+     - 27.23
+     - n/a
+     - n/a
+     - met
+     - formula spec.power + spec.select_power
 
 ``signoff/dac_array.toml``
 
@@ -252,6 +276,10 @@ Other checks of the same run:
      - Check
      - Status
      - Items
+   * - mondra
+     - faults
+     - pass
+     - unit16_early: caught by spec:logic_bench: 12 (at most 0) at tt; mid_one_gate_deeper: caught by spec:cell_pulse_release_dip: 246.952 mV (at most 70) at ff_hot; 3 values from 135.53 to 246.95, 3 outside; noise_stop_ph90: the command exited with 2 and printed 'noise bench gave no figure'
    * - dac_array
      - drc
      - pass
@@ -267,4 +295,4 @@ Other checks of the same run:
    * - dac_array
      - faults
      - pass
-     - tail_rtn_end_feed: caught by spec:tail_rtn_drop: 0.1358 mV (at most 0.1) at tt; 3 values from 0.1358 to 0.1358, 3 outside
+     - binary_tail_as_neighbour: caught by spec:binary_weights: 1.3364 LSB (at most 0.5) at ff_hot; 3 values from 0.82937 to 1.3364, 3 outside; tail_rtn_end_feed: caught by spec:tail_rtn_drop: 0.1358 mV (at most 0.1) at tt; 3 values from 0.1358 to 0.1358, 3 outside

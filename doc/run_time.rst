@@ -247,3 +247,34 @@ left to cut, untried:
 - Measure I-only and Q-only in one transient of fullscale, with a load between them, in place of
   two 6 ns transients. That would save about a quarter of fullscale's CPU time, 10 to 15
   CPU-minutes, but it changes the bench and all its figures have to be compared again.
+
+With the model, the sample clock and select
+-------------------------------------------
+
+This landing adds the model bench at three corners, the logic and flow benches, the planted faults
+binary_tail_as_neighbour and unit16_early, and the sample clock in every whole-core deck. Measured
+on their own, beside at most two other simulations:
+
+- The model bench took 228 s of wall time and 415 CPU-seconds at tt, and 215 s and 403 CPU-seconds
+  at ss_cold (``signoff sim signoff/mondra.toml model``, MONDRA_NGSPICE_JOBS=3, at the circuits
+  and benches of 8abb6ba).
+- The fullscale deck at tt took 344 s against 307 s on 00c42e3, side by side on the same machine,
+  so the sample clock and the load toggle cost about 12% on a whole-core transient.
+- logic and flow together took under 2.5 CPU-minutes.
+- cancel_tone at reltol 1e-3 read 43.9 dB at tt (1514 CPU-seconds), against 50.4 dB at 1e-4
+  (the sample clock note), which misses the 45 dB row. It keeps 1e-4.
+
+The first clean-clone run of this landing (8abb6ba) was stopped after 40 minutes, because some
+whole-core transients ran three to four times longer than their neighbours (doc/failures.rst,
+slow whole-core transients after source stepping). The node sets for the sample clock's reset
+state fixed cancel_tone's Q-only calibration in a trial, and the second clean-clone run (2104455)
+followed.
+
+The second run passed in 49 min 16 s with 296 CPU-minutes: 2742 s for the spec check and 200 s for
+the three faults. cancel_tone's calibrations ran at a normal pace this time, but fullscale's
+nominal run at tt took 15 CPU-minutes, mismatch samples 3 and 4 took 15 and about 23, and
+code_step at tt about 13, against 5 to 7 for their neighbours, and these ended last. The node
+sets therefore do not remove every slow start. Making the sample clock's reset nodes driven in
+reset, so that no operating point has to be found by source stepping, is the next step, and the
+40 minutes of the issue are not met until then.
+

@@ -40,7 +40,7 @@ LO path, the sample clock, the 36 cell drivers and the tail bias. ngspice has no
 analysis, so the noise figure is an estimate from .noise.
 
 <!-- results table: written by tools/results_table.py, do not edit by hand -->
-Run: `signoff run signoff/dac_array.toml -j 2` alone (the whole core was not run) at commit 00c42e3. `signoff run signoff/mondra.toml` has no report in build/signoff/mondra. `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (report of 2026-12-20 17:41 UTC, signoff 1.6c).
+Run: clean-clone .ci/run (make test: signoff run on signoff/mondra.toml and signoff/dac_array.toml) at commit 2104455. `signoff run signoff/mondra.toml` ended SIGNOFF OPEN (report of 2026-12-20 21:55 UTC, signoff 1.6c). `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (report of 2026-12-20 21:09 UTC, signoff 1.6c).
 
 A corner marked n/a is not one at which the row is judged, and none marks a judged corner without a figure. Open rows are on the pending list.
 
@@ -48,28 +48,31 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status | Simulated |
 |---|---|---|---|---|---|---|---|
-| `fullscale_fundamental` | Full-scale I-only fundamental (mA) | at least 6 | no run | no run | no run | no run | no run |
-| `quadrature_skew` | Quadrature skew (deg) | within ±5 | no run | no run | no run | no run | no run |
-| `unit_mismatch` | Unit current mismatch, sigma (%) | at most 0.5 | no run | n/a | n/a | no run | no run |
-| `output_resistance` | Parallel output resistance (Ohm) | at least 1000 | no run | no run | no run | no run | no run |
-| `output_capacitance` | Parallel output capacitance (fF) | reported | no run | no run | no run | no run | no run |
-| `output_noise` | Output noise at 1.04 GHz, .noise estimate (pA/rtHz) | at most 30 | no run | no run | no run | no run | no run |
-| `power` | Power, full scale (mW) | at most 28 | no run | n/a | n/a | no run | no run |
-| `cancellation` | Ten-tone cancellation after predistortion (dB) | at least 45 | no run | no run | no run | no run, pending | no run |
-| `cancellation_stretch` | Ten-tone cancellation, stretch (dB) | at least 50, stretch | no run | no run | no run | no run | no run |
-| `carrier_1g8` | Fundamental at a 1.8 GHz carrier, stretch (mA) | at least 5, stretch | n/a | no run | n/a | no run | no run |
-| `tone_cancellation_typical` | Single-tone cancellation at tt (dB) | at least 45 | no run | n/a | n/a | no run | no run |
-| `tone_cancellation` | Single-tone cancellation (dB) | at least 40 | no run | no run | no run | no run | no run |
-| `quadrature_skew_mismatch` | Quadrature skew over mismatch (deg) | within ±5 | no run | n/a | n/a | no run | no run |
-| `model_agreement` | Model against transistors, full-scale fundamental (dB) | within ±0.5 | no run | no run | no run | no run, pending | no run |
-| `logic_bench` | Selection logic testbench, failed checks | at most 0 | no run | n/a | n/a | no run, pending | no run |
-| `logic_reset` | Selection logic reset, unknown outputs | at most 0 | no run | n/a | n/a | no run, pending | no run |
-| `logic_setup_slack` | Selection logic setup slack (ns) | at least 0 | no run | n/a | n/a | no run, pending | no run |
-| `logic_hold_slack` | Selection logic hold slack (ns) | at least 0 | no run | n/a | n/a | no run, pending | no run |
-| `logic_route_violations` | Selection logic routing violations | at most 0 | no run | n/a | n/a | no run, pending | no run |
-| `code_step_slots` | Word and sign change, wrong or missing slots, own row | at most 0 | no run | no run | no run | no run | no run |
-| `code_step_pulses` | Word and sign change, cut or merged pulses, own row | at most 0 | no run | no run | no run | no run | no run |
-| `cell_pulse_release_dip` | Release dip of unit 0's tail drain (mV), own row | at most 70 | no run | no run | no run | no run | no run |
+| `fullscale_fundamental` | Full-scale I-only fundamental (mA) | at least 6 | 7.631 | 6.961 | 7.405 | met | schematic with the extracted array |
+| `quadrature_skew` | Quadrature skew (deg) | within ±5 | -0.2962 | -0.2484 | -0.2883 | met | schematic with the extracted array |
+| `unit_mismatch` | Unit current mismatch, sigma (%) | at most 0.5 | 0.262 (mean of 30 samples) | n/a | n/a | met | schematic with the extracted array |
+| `output_resistance` | Parallel output resistance (Ohm) | at least 1000 | 7289 | 1.094e+04 | 6416 | met | schematic with the extracted array |
+| `output_capacitance` | Parallel output capacitance (fF) | reported | 286.2 | 290.4 | 287.2 | stretch, measured on the schematic | schematic with the extracted array |
+| `output_noise` | Output noise at 1.04 GHz, .noise estimate (pA/rtHz) | at most 30 | 22.35 | 21.22 | 23.18 | met | schematic with the extracted array |
+| `power` | Power, full scale (mW) | at most 28 | 25.92 | n/a | n/a | met | schematic with the extracted array |
+| `cancellation` | Ten-tone cancellation after predistortion (dB) | at least 45 | 67.92 | 66.62 | 69.39 | met | model |
+| `cancellation_stretch` | Ten-tone cancellation, stretch (dB) | at least 50, stretch | 67.92 | 66.62 | 69.39 | stretch, met on the schematic | model |
+| `carrier_1g8` | Fundamental at a 1.8 GHz carrier, stretch (mA) | at least 5, stretch | n/a | 3.21e-06 | n/a | stretch, missed on the schematic | schematic with the extracted array |
+| `tone_cancellation_typical` | Single-tone cancellation at tt (dB) | at least 45 | 57.15 | n/a | n/a | met | schematic with the extracted array |
+| `tone_cancellation` | Single-tone cancellation (dB) | at least 40 | 57.15 | 61.41 | 55.91 | met | schematic with the extracted array |
+| `quadrature_skew_mismatch` | Quadrature skew over mismatch (deg) | within ±5 | -1.211 to 0.5328 (6 samples) | n/a | n/a | met | schematic with the extracted array |
+| `model_agreement` | Model against transistors, full-scale fundamental (dB) | within ±0.5 | -0.14 | 0.2293 | 0.1765 | met | model against the schematic with the extracted array |
+| `logic_bench` | Selection logic testbench, failed checks | at most 0 | 0 | n/a | n/a | met | RTL around the model (Icarus) |
+| `logic_reset` | Selection logic reset, unknown outputs | at most 0 | 0 | n/a | n/a | met | RTL around the model (Icarus) |
+| `logic_setup_slack` | Selection logic setup slack (ns) | at least 0 | 0.07044 | n/a | n/a | met | routed select (OpenROAD) |
+| `logic_hold_slack` | Selection logic hold slack (ns) | at least 0 | 0.09515 | n/a | n/a | met | routed select (OpenROAD) |
+| `logic_route_violations` | Selection logic routing violations | at most 0 | 0 | n/a | n/a | met | routed select (OpenROAD) |
+| `code_step_slots` | Word and sign change, wrong or missing slots, own row | at most 0 | 0 | 0 | 0 | met | schematic with the extracted array |
+| `code_step_pulses` | Word and sign change, cut or merged pulses, own row | at most 0 | 0 | 0 | 0 | met | schematic with the extracted array |
+| `cell_pulse_release_dip` | Release dip of unit 0's tail drain (mV), own row | at most 70 | 25.44 | 23.32 | 23.83 | met | schematic with the extracted array |
+| `model_complex_error` | Model against transistors, complex error (%), own row | at most 0.3 | 1.739 | 3.214 | 2.131 | open, missed | model against the schematic with the extracted array |
+| `select_power` | Routed power of select at 125 MS/s (mW), own row | at most 1, stretch | 1.303 | n/a | n/a | stretch, missed | routed select (OpenROAD) |
+| `power_with_select` | Power of the core and select, goal | at most 28 | 27.23 | n/a | n/a | met | formula spec.power + spec.select_power |
 
 `signoff/dac_array.toml`:
 
@@ -84,10 +87,11 @@ Other checks of the same run:
 
 | Configuration | Check | Status | Items |
 |---|---|---|---|
+| mondra | faults | pass | unit16_early: caught by spec:logic_bench: 12 (at most 0) at tt; mid_one_gate_deeper: caught by spec:cell_pulse_release_dip: 246.952 mV (at most 70) at ff_hot; 3 values from 135.53 to 246.95, 3 outside; noise_stop_ph90: the command exited with 2 and printed 'noise bench gave no figure' |
 | dac_array | drc | pass | dac_array: no violation |
 | dac_array | lvs | pass | dac_array: 216 devices and 186 ports match |
 | dac_array | pex | pass | dac_array: 2735 fF and 0 resistors of wiring in build/signoff/dac_array/netlists/dac_array.spice |
-| dac_array | faults | pass | tail_rtn_end_feed: caught by spec:tail_rtn_drop: 0.1358 mV (at most 0.1) at tt; 3 values from 0.1358 to 0.1358, 3 outside |
+| dac_array | faults | pass | binary_tail_as_neighbour: caught by spec:binary_weights: 1.3364 LSB (at most 0.5) at ff_hot; 3 values from 0.82937 to 1.3364, 3 outside; tail_rtn_end_feed: caught by spec:tail_rtn_drop: 0.1358 mV (at most 0.1) at tt; 3 values from 0.1358 to 0.1358, 3 outside |
 <!-- end of results table -->
 
 The quadrature skew over six mismatch samples at ss_cold and ff_hot, which the specification
@@ -135,17 +139,17 @@ run, `python3 tools/results_table.py` rewrites the results table here and in doc
 
 ## Run time
 
-The clean-clone `.ci/run` at commit ccf2e77 took 35 min 55 s on this 8-core machine with nothing
-else running, against the 40 minutes of the issue and the 30 minutes that the specification aims
-at, and passed with the same figures as the run at 7b8adc8 that the tables above come from. It
-used 231 CPU-minutes: under half a minute of set-up, 32 min 15 s for the spec check of
-signoff/mondra.toml with the measurement tests and signoff/dac_array.toml beside it, and 3 min 24 s
-for its two planted faults, which run after it. The two runs before it took 41 min 43 s (703f8b3)
-and 38 min 55 s (7b8adc8); doc/run_time.rst says what changed between them.
+The clean-clone `.ci/run` at commit 2104455 passed in 49 min 16 s (2955 s) on this 8-core machine
+with nothing else running, using 296 CPU-minutes. That is over the 40 minutes of the issue and the
+30 minutes that the specification aims at. The spec check of signoff/mondra.toml took 2742 s and
+its three planted faults 200 s; signoff/dac_array.toml and the 120 measurement tests ran beside
+it. Some whole-core transients (fullscale's tt run and mismatch samples 3 and 4, and code_step at
+tt) ran three to four times longer than their neighbours, which doc/failures.rst (slow whole-core
+transients after source stepping) and doc/run_time.rst describe. The first run of this landing
+(8abb6ba) was stopped after 40 minutes for the same reason.
 
-Wall time of each bench at each corner in the run at ccf2e77, from the file times of its folder.
-Eight jobs shared the eight cores, and cancel_tone runs four simulations at once in its first
-step, so a bench alone is faster (doc/run_time.rst has single-bench times).
+The table below is from the run at ccf2e77 (35 min 55 s), before the model, the sample clock and
+select.
 
 | Bench | Netlist | tt (min) | ss_cold (min) | ff_hot (min) | Started at (min) |
 |---|---|---|---|---|---|
