@@ -271,9 +271,10 @@ state fixed cancel_tone's Q-only calibration in a trial, and the second clean-cl
 followed.
 
 The second run passed in 49 min 16 s with 296 CPU-minutes: 2742 s for the spec check and 200 s for
-the three faults. cancel_tone's calibrations ran at a normal pace this time, but fullscale's
-nominal run at tt took 15 CPU-minutes, mismatch samples 3 and 4 took 15 and about 23, and
-code_step at tt about 13, against 5 to 7 for their neighbours, and these ended last. The node
+the three faults. cancel_tone's calibrations ran at a normal pace this time, but from the file
+times of their folders fullscale's nominal run at tt took 24 minutes of wall time, mismatch
+samples 3 and 4 took 20 and 23, and code_step at tt 15 against 4 at ss_cold, and these ended
+last. The node
 sets therefore do not remove every slow start. Making the sample clock's reset nodes driven in
 reset, so that no operating point has to be found by source stepping, is the next step, and the
 40 minutes of the issue are not met until then.
