@@ -1,7 +1,6 @@
 import cmath
 import dataclasses
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -13,10 +12,6 @@ from measure.waveform import MeasurementError
 
 CASES = Path(__file__).resolve().parent / "cases"
 IDEAL = CASES / "model_ideal.params"
-
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
-                                  reason="Icarus Verilog is not installed")
-
 
 def written(tmp_path, parameters, name="case.params"):
     path = tmp_path / name
@@ -62,7 +57,6 @@ def test_missing_file_fails_in_python(tmp_path):
         model_params.read(tmp_path / "none.params")
 
 
-@needs_icarus
 @pytest.mark.parametrize("change", [
     lambda text: text.replace("gain_q 18 0 7.202531", "gain_q 18 0 7.2o2"),
     lambda text: text.rsplit("update_q", 1)[0],
@@ -75,7 +69,6 @@ def test_garbled_file_stops_the_model(tmp_path, change):
         model.run_model(tmp_path, path, "garbled", [(1023, 0)], grid_ps=1000.0)
 
 
-@needs_icarus
 def test_missing_file_stops_the_model(tmp_path):
     with pytest.raises(MeasurementError, match="stopped"):
         model.run_model(tmp_path, tmp_path / "none.params", "missing", [(1023, 0)], grid_ps=1000.0)
@@ -83,7 +76,6 @@ def test_missing_file_stops_the_model(tmp_path):
 
 # MODEL
 
-@needs_icarus
 def test_model_follows_its_equations(tmp_path):
     parameters = model_params.ideal()
     parameters.summation_opposite = 0.02 + 0.01j
@@ -101,7 +93,6 @@ def test_model_follows_its_equations(tmp_path):
         assert port[at] == pytest.approx(expected / (parameters.admittance + bits * parameters.admittance_lsb), rel=1e-7)
 
 
-@needs_icarus
 def test_rails_update_at_their_own_times(tmp_path):
     path = written(tmp_path, model_params.ideal(update_q=300.0, update_i=700.0))
     time, _, _, current = model.run_model(tmp_path, path, "steps", [(0, 0), (1023, 1023)], grid_ps=10.0)
@@ -114,7 +105,6 @@ def test_rails_update_at_their_own_times(tmp_path):
 
 # DR-16: THE PORT SCALES LEAKAGE AND REPLICA ALIKE
 
-@needs_icarus
 def test_port_admittance_leaves_the_null_in_place(tmp_path):
     parameters = model_params.ideal()
     # 2% more admittance at full scale than with every cell idle
@@ -166,7 +156,6 @@ def test_search_agrees_with_an_exhaustive_one():
 
 # DR-19: EACH RAIL AT ITS OWN UPDATE TIME
 
-@needs_icarus
 def test_late_i_rail_needs_its_own_advance(tmp_path):
     parameters = model_params.ideal(update_q=400.0, update_i=650.0)
     path = written(tmp_path, parameters)
@@ -191,7 +180,6 @@ def test_known_tone_gives_its_cancellation():
     assert model.cancellation_db(residual, leak) == pytest.approx(expected, abs=0.1)
 
 
-@needs_icarus
 def test_model_path_reads_a_known_tone(tmp_path):
     path = written(tmp_path, model_params.ideal())
     tone = 1.5 * cmath.exp(0.4j)
