@@ -148,6 +148,10 @@ tt) ran three to four times longer than their neighbours, which doc/failures.rst
 transients after source stepping) and doc/run_time.rst describe. The first run of this landing
 (8abb6ba) was stopped after 40 minutes for the same reason.
 
+A clean-clone run of the review commits (734bd07, a comment, run-time notes, and model tests that
+fail in place of skipping where Icarus is missing) was started but had not finished when this
+record was written, after 20 minutes, so no time is recorded for it.
+
 The table below is from the run at ccf2e77 (35 min 55 s), before the model, the sample clock and
 select.
 
