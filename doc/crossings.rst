@@ -3,8 +3,8 @@ Crossed corners
 
 The locked corners move process, supply, temperature and passives together, and they hold the
 centre tap vct at vdd. The specification lets vdd and vct each lie anywhere from 1.08 to 1.32 V
-and the temperature anywhere from -40 to 125 C, so other combinations can occur in use. We ran
-every block testbench at eight such crossings and the whole core at the two split supplies. All
+and the temperature anywhere from -40 to 125 C, so other combinations can occur in use. Every
+block testbench ran at eight such crossings and the whole core at the two split supplies. All
 runs are on the schematic of ba7a5c9. The branch head, 554f62a, adds only the crossing corners to
 tools/blockrun, and no circuit was changed for this note.
 
@@ -87,7 +87,7 @@ Corners
      - 1.32
      - 27
 
-The first three rows are the locked corners, which we ran again as the reference.
+The first three rows are the locked corners, run again as the reference.
 
 Block runs
 ----------
@@ -97,7 +97,7 @@ run and at most three at a time. These were lo_divider, lo_driver, cell_driver a
 benches/blocks, and the one-cell pulse bench benches/cell_pulse.sp, whose figures come from
 ``python3 -m measure.cell_pulse`` on its run folder. None of these decks was edited.
 
-Two benches did not print what we needed, so we ran copies of them from build/crossings through
+Two benches did not print the figures needed here, so copies of them ran from build/crossings through
 the same tools/blockrun:
 
 * array_op is unit_match with its 31 operating points unchanged, followed by one more operating
@@ -267,8 +267,8 @@ The whole core ran on the schematic as ``signoff sim signoff/mondra.toml BENCH -
 for tt_vdd_low, with the output in build/sim. signoff accepts ``--at`` once for each name,
 writes both parameters into the deck, and names the run folder after them
 (tt_vct_1.08_vdd_1.32). fullscale ran with ``--samples 0``, so its figures are the nominal run
-alone. We also ran rout and fullscale at plain tt on the same circuit as the reference. Because
-the block runs pointed at ss_hot, we added code_step and rout at ss_cold and at ss_cold with
+alone. rout and fullscale also ran at plain tt on the same circuit as the reference. Because
+the block runs pointed at ss_hot, code_step and rout also ran at ss_cold and at ss_cold with
 ``--at temp=125`` (which is ss_hot), and unit_match with 30 samples at tt, ss_cold and ss_hot.
 
 .. list-table:: Whole-core figures

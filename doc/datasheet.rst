@@ -240,7 +240,7 @@ The design follows the 65 nm canceller of the IEEE Journal of Solid-State Circui
 active transmitter cancellation for FDD with a shared antenna interface (August 2017), Sections
 II and III.B. These are the changes of the port, each with its reason.
 
-**Carrier.** We run at 1.0 GHz, where the reference measured at 1.3 GHz and showed the residual
+**Carrier.** Mondra runs at 1.0 GHz, where the reference measured at 1.3 GHz and showed the residual
 from 1 to 1.8 GHz (Section IV.A). At 1.0 GHz a 25% phase is 250 ps wide. The sg13_lv gates of
 the LO path and the cell drivers have edges of 30 to 45 ps, so at higher carriers the edges take
 too large a share of each pulse. The 1.8 GHz stretch row shows the limit: at ss_cold its 139 ps
@@ -251,7 +251,7 @@ turn on, and the row read 0.0 mA (the clean-clone CI run at 7b8adc8).
 reference's power analysis assumes a 1 V center tap (Section II.A). Here the noise and headroom
 rows bind each other. Tail noise of 30 pA/rtHz at 125 C needs at least 0.26 V of overdrive, and
 at -40 C the same tail runs at about two thirds of it while the switch gates reach only 1.08 V.
-We budgeted the tails near 0.35 V of overdrive hot and the switches at about 0.14 V at ss_cold. A
+The tails are budgeted near 0.35 V of overdrive hot and the switches at about 0.14 V at ss_cold. A
 unit tail is 40/2.5 um in four fingers, 100 um2 for 0.26% matching, and gives 80 mV more
 headroom than a 26/4 um tail of the same current, which the 6 um minimum-length switches take.
 The tail drain sits 75 mV above Vdsat at ss_cold.

@@ -428,8 +428,8 @@ transistors, and the sample clock and the two load registers add about twenty of
 whole-core decks now run with `rshunt=1e12` in the [spice] options of signoff/mondra.toml, and the
 lo_path bench has it in its own options.
 
-Slow whole-core transients after source stepping
-------------------------------------------------
+Slow whole-core transients
+--------------------------
 
 With the sample clock in the core, the first clean-clone run of this landing (commit 8abb6ba) was
 stopped after 40 minutes with cancel_tone's Q-only calibration at one corner and two of the six
@@ -440,4 +440,28 @@ operating point by gmin stepping and ran in 206 s against 690 s, with the same o
 0.013% (ngspice on the deck of ``signoff sim signoff/mondra.toml cancel_tone --corner tt`` at
 reltol 1e-3). The node sets are now in the generated core include of every whole-core deck. The
 fullscale deck's Q-only transient at tt was still slow with them in one trial beside the CI run,
-so the cause is not fully removed.
+so the cause was not removed.
+
+The next clean-clone run (2104455) passed in 49 minutes. From the file times of its run folders,
+fullscale's nominal run at tt took 24.6 minutes against 8.7 and 8.9 at ss_cold and ff_hot, its
+mismatch samples 2 to 4 took 20 to 24 minutes against 6 for samples 5 and 6, and code_step took
+15.7 minutes at tt against 4.5 and 4.1 at the other corners, in the same part of the run.
+
+Cause: the solver's pivot order, not the circuit. The code_step deck of that run at tt, run again
+alone by ngspice with ``rusage all``, took 940 s against 296 s at ss_cold, with the same 2001
+time points, no rejected points and 6789 transient iterations. Its LU factorisation took 611 s
+of them: the matrix had 232443 fill-in entries against 26769 for the same deck without the node
+sets (350 s). Sparse, ngspice's default solver here, orders the matrix from its values when it
+first factors it, in the operating point, and keeps that order while the pivots stay large. The
+node sets led the operating point to another state of the core's latches (every cell driver's
+latch low and in MID, and the lo_driver's Q sign latch, which nothing resets, balanced at
+0.60 V on both sides), and that state gave the poor order. A profile of the slow run showed 60%
+of its time in the sparse elimination loop. Which starting states give a poor order can't be
+told in advance, so removing the node sets would only move the problem to other decks.
+
+Fix: the [spice] options choose KLU, which orders the matrix from its structure alone. The same
+deck took 219 s with the node sets (7695 fill-in entries) and 244 s without. ngspice has no
+.noise with KLU, so the noise bench's .noise deck sets Sparse again; its figure at tt was
+22.3453 pA/rtHz as before. The balanced sign latch lasts only until the first strobe_q after
+reset writes it, as the cell drivers' latches do until the first strobes; in silicon any of these
+power-up states settles to one side at once.

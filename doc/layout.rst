@@ -131,7 +131,7 @@ signoff/dac_array.toml``, Magic, typical, wire only):
 
 The mean over all 180 gate wires is 4.5 fF. Of a unit's phase wire, 0.4 to 1.7 fF is coupling to
 other gate wires, mostly to the same phase of the passing cell. The wire from a driver to the
-array edge is not drawn; we estimate it at 20 um of Metal3 and 2.8 fF, 1 fF for the centre columns
+array edge is not drawn; it is estimated at 20 um of Metal3 and 2.8 fF, 1 fF for the centre columns
 to 5 fF at the ends of the 21-driver row.
 
 The gate_wires bench of ``signoff/dac_array.toml`` prints the coupling of unit 0's g_mid to its
@@ -195,7 +195,7 @@ Whole core on the extracted array
 ---------------------------------
 
 ``signoff/mondra.toml`` gives dac_array its layout with parasitics "c", so every whole-core bench
-simulates the extracted array. We ran the fullscale bench at tt once on it and once with
+simulates the extracted array. The fullscale bench ran at tt once on it and once with
 ``--schematic`` (``signoff sim signoff/mondra.toml fullscale --corner tt --samples 0 -j 1``, commit
 403c84c, tail_bias from helper/circuit f977438). The schematic run has no wire load on the array,
 since its estimated capacitors are gone from ``circuits/dac_array.spice``. The cell driver's own

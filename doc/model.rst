@@ -296,7 +296,7 @@ Attempt 1 ran on the working tree of d0db887 with a tighter PWL tolerance (1 mV 
 0.09% and 0.13 degrees. Attempt 3 moved the one-bit currents by 1.7% the wrong way, so the pulse
 benches went back to the full state.
 
-What remains is larger than any single term we could measure on the blocks. With the port
+What remains is larger than any single term measured on the blocks. With the port
 driven at the full-scale port voltage (0.19 V), one switching unit departs from the model's static
 port admittance by about 0.2% of its current, and the term in the conjugate of the port voltage,
 which the model has no place for, is about 0.2% of full scale at (600, -400). Unit 15 and unit 30

@@ -4,7 +4,7 @@ Power
 The power row is judged at tt with the core at full scale, I only, and one load in every eight LO
 cycles. The tails take 8 mA from vct, and everything else runs from vdd: the LO path at 2 GHz, the
 six lines past the 36 cell drivers, and the cell drivers themselves with the switch gates that
-they charge. We measure each block with benches/blocks/power.sp, which wires the core exactly as
+they charge. Each block is measured with benches/blocks/power.sp, which wires the core exactly as
 circuits/mondra.spice does but puts a zero-volt source in the supply of every block. It weighs two
 quiet LO cycles and two cycles that hold a load 3 to 1, as the fullscale bench does, so its sum can
 be compared with fullscale.power_mw.

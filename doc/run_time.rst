@@ -21,10 +21,33 @@ signoff/mondra.toml. The decks no longer carry their own copy, except two:
   the two loads, and at reltol 1e-3 it read 4733 ohm at ff_hot against 4345 ohm, which is more
   than a tenth of the margin (334 ohm).
 
-We tried a larger largest step on the fullscale deck at tt (10 ps and 20 ps in place of 5 ps).
+A larger largest step on the fullscale deck at tt (10 ps and 20 ps in place of 5 ps) was tried.
 Neither was faster at reltol 1e-3, and the power moved by 0.05 and 0.07 mW, so the step stays at
-5 ps. KLU is not used. It gained 5% on one transient, breaks .noise, and [spice] applies to the
-noise bench too.
+5 ps.
+
+KLU is the solver of every deck but the noise bench's .noise deck, which sets Sparse again because
+ngspice has no .noise with KLU. An earlier trial had found KLU 5% faster on one transient and left
+it out for .noise. It came back when Sparse turned out to order the matrix poorly from some
+operating points of the core (doc/failures.rst, slow whole-core transients): the code_step deck
+of the 2104455 run at tt took 940 s with Sparse, 350 s with Sparse from another operating point
+and 219 s with KLU. Single-bench runs at tt with KLU (``signoff sim signoff/mondra.toml BENCH
+--corner tt``, two at a time) against the 2104455 CI run:
+
+=========== =============================== ================= =================
+Bench       Figure                          2104455, Sparse   KLU
+=========== =============================== ================= =================
+code_step   bad slots, odd pulses           0, 0              0, 0
+noise       output noise (pA/rtHz)          22.3453           22.3453
+rout        output resistance (ohm)         7289              14333
+rout        output capacitance (fF)         286.2             294.0
+cancel_tone tone cancellation (dB)          57.15             60.68
+=========== =============================== ================= =================
+
+rout moves the most. Its conductance is about a twentieth of the port admittance at 1 GHz, and
+the bench takes it from the difference of two one-period phasors, so a small change in the
+solver's rounding moves it by a large fraction. Every reading of this row so far, 5636 to
+14333 ohm over the runs recorded here, is at least five times the 1000 ohm of the row. A bench
+that resolves it better would average over more periods at each load.
 
 Benches
 -------
@@ -33,7 +56,7 @@ Benches
   and runs the four as separate ngspice processes side by side, one thread each. Its chain is
   three transients (the slowest calibration, the nearest code and the corrected code). A failed
   run in any of them fails the bench. MONDRA_NGSPICE_JOBS caps how many run at once on a shared
-  machine, and our own runs below used 3.
+  machine, and the single-bench runs below used 3.
 - code_step takes its second load three LO cycles after the first (3.9 ns) and ends at 8.8 ns in
   place of 12.8 ns. Code B reaches the gates at about 5.8 ns at ss_cold, so three LO cycles of
   code B are still checked. The count of checked slots fell from 41 to 25 or 26, against a floor
@@ -100,7 +123,7 @@ carrier_1g8 (mA)               ss_cold  0.0          0.0          stretch
 Notes on the table:
 
 - The rout figures are at reltol 1e-4 in both columns. The 16 ohm at tt is a difference between
-  the CI run and ours at the same settings, which we did not trace.
+  the CI run and the single-bench run at the same settings, which was not traced.
 - The first-pass cancellation, which is printed and has no limit, read 33.8, 30.9 and 38.8 dB
   (34.0, 30.9 and 38.8 dB before).
 - code_step at ss_cold counts slots, so the shorter run finds fewer wrong ones. The 12.8 ns run
@@ -112,7 +135,7 @@ Notes on the table:
 Wall time of each bench
 -----------------------
 
-Our own runs, at most three of our simulations at once on the shared 8-core machine. The last
+Single-bench runs, at most three of them at once on the shared 8-core machine. The last
 column counts the ngspice processes on the machine during the run, this one included, averaged
 over samples every 15 s. CPU is the ngspice CPU time.
 
@@ -150,7 +173,7 @@ CI estimate
 The CPU time of every transient in the spec check, from the CPU column above at light load, is
 165 CPU-minutes, against 223 before (the old settings scaled from the same runs: reltol 1e-4 is
 1.8 times slower on the fullscale deck, and code_step was 12.8 ns). Spread over 8 cores that is
-21 minutes at best. We modelled the run as the benches in file order, at most 8, 16 or any number
+21 minutes at best. A model of the run took the benches in file order, at most 8, 16 or any number
 of jobs at once, sharing the 8 cores evenly:
 
 ============================================ ========= ============ ==============
@@ -167,7 +190,7 @@ simulations and 318 CPU seconds beside about eight). The estimate therefore scal
 fault then adds the noise bench at tt alone, about 2 minutes at reltol 1e-3 (9 before), and the
 set-up and the measurement tests about 2 minutes. The clean-clone .ci/run should take 33 to
 42 minutes on 8 cores with this branch, or 28 to 33 with cancel_tone at reltol 1e-3. The lower
-end needs signoff to start cancel_tone early, which we have not checked, and the upper end is
+end needs signoff to start cancel_tone early, which was not checked, and the upper end is
 the model with every job started at once.
 
 The cancel_tone chain is three transients at reltol 1e-4, 870 to 940 s at light load, so about
@@ -192,8 +215,8 @@ they save:
   the locked specification.
 - unit_match costs 8 CPU-minutes for 30 samples of 31 operating points each.
 - If signoff starts more than 8 jobs at once, `signoff run -j 8` may start cancel_tone's chain
-  earlier. The model gains up to 6 minutes from it, but we have not seen how signoff orders its
-  jobs.
+  earlier. The model gains up to 6 minutes from it, but how signoff orders its jobs was not
+  looked at then.
 
 With the drawn array
 --------------------
@@ -266,7 +289,7 @@ on their own, beside at most two other simulations:
 
 The first clean-clone run of this landing (8abb6ba) was stopped after 40 minutes, because some
 whole-core transients ran three to four times longer than their neighbours (doc/failures.rst,
-slow whole-core transients after source stepping). The node sets for the sample clock's reset
+slow whole-core transients). The node sets for the sample clock's reset
 state fixed cancel_tone's Q-only calibration in a trial, and the second clean-clone run (2104455)
 followed.
 

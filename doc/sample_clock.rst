@@ -34,7 +34,7 @@ Start-up
 --------
 
 While reset_n is low the divider holds its state but lo_tx270 keeps pulsing, and its first pulse
-after the release can come within 50 ps of reset_n. We therefore arm the ring on the first lo_tx90
+after the release can come within 50 ps of reset_n. The ring is therefore armed on the first lo_tx90
 pulse after the release, which comes 500 ps away from either lo_tx270 edge. A static latch (run)
 is set by that pulse and cleared by reset_n, and until it is set the first register takes zero.
 The registers themselves are cleared by reset_n, so the ring is all zeros through reset and shifts

@@ -47,7 +47,7 @@ Ports
 Timing
 ------
 
-The constraints are in flow/select.sdc. All of them count from clk_fs at select's pin, which we take
+The constraints are in flow/select.sdc. All of them count from clk_fs at select's pin, taken
 as the core's pin. d1 is the delay from lo_tx270 rising to clk_fs rising at the core's pins. The
 sample clock's block bench gives 153 ps at ff_hot, 210 ps at tt and 336 ps at ss_cold
 (doc/sample_clock.rst), and the SDC takes 150 to 340 ps. lo_tx270 is described to the timer as a
@@ -57,7 +57,7 @@ virtual 1 GHz clock whose rising edges come d1 before each clk_fs edge.
 setup (ss_cold) and a negative hold at every corner (-39 ps at worst, ff_hot), and the SDC takes
 170 ps and 0 ps. A toggle must land inside one LO cycle's safe window, (k - d1 + hold,
 k + 1 - d1 - setup) ns after clk_fs, for the same k at both corners, or the strobes move by a whole
-LO cycle between corners. We chose k = 0, so load must reach the pin within 0.49 ns at d1 = 340 ps
+LO cycle between corners. k = 0 here, so load must reach the pin within 0.49 ns at d1 = 340 ps
 and can never be early.
 
 k = 1 can't be met with standard cells. It needs the fast-corner arrival above 0.85 ns and the

@@ -47,6 +47,10 @@ NOISE = """.include {root}/benches/frontend.inc
 .param fc=1e9 r_load=50 r_step=0 t_step=1 tone_amp=0 tone_phase=0
 .param code_i=1023 code_q=0 negative_i=0 negative_q=0
 
+* ngspice has no .noise with the KLU solver, which the [spice] options of signoff/mondra.toml
+* choose for every other deck, so this one goes back to Sparse.
+.options sparse
+
 * STATIC PINS
 * The clock is held where the transient stopped it and reset is released. load stays at the level
 * of its one change in the transient, so the two load registers agree and no strobe is open.
