@@ -45,8 +45,8 @@ cancel_tone tone cancellation (dB)          57.15             60.68
 
 rout moves the most. Its conductance is about a twentieth of the port admittance at 1 GHz, and
 the bench takes it from the difference of two one-period phasors, so a small change in the
-solver's rounding moves it by a large fraction. Every reading of this row so far, 5636 to
-14333 ohm over the runs recorded here, is at least five times the 1000 ohm of the row. A bench
+solver's rounding moves it by a large fraction. Every reading of this row in these notes, from
+4345 ohm (ff_hot) to 14333 ohm (tt), is more than four times the 1000 ohm of the row. A bench
 that resolves it better would average over more periods at each load.
 
 Benches
