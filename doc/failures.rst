@@ -461,7 +461,8 @@ told in advance, so removing the node sets would only move the problem to other 
 
 Fix: the [spice] options choose KLU, which orders the matrix from its structure alone. The same
 deck took 219 s with the node sets (7695 fill-in entries) and 244 s without. ngspice has no
-.noise with KLU, so the noise bench's .noise deck sets Sparse again; its figure at tt was
-22.3453 pA/rtHz as before. The balanced sign latch lasts only until the first strobe_q after
+.noise with KLU, and the noise bench's hold deck found its operating point slowly with it (17
+minutes at ff_hot in the clean-clone run of 7cc9a33), so both noise decks set Sparse again; the
+figures were 22.3453 and 23.1835 pA/rtHz at tt and ff_hot, as before. The balanced sign latch lasts only until the first strobe_q after
 reset writes it, as the cell drivers' latches do until the first strobes; in silicon any of these
 power-up states settles to one side at once.

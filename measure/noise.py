@@ -32,6 +32,11 @@ HOLD = """.include {root}/benches/frontend.inc
 * gave the same figure to five digits at all three corners.
 .options reltol=1e-2
 
+* Sparse in place of the KLU of the [spice] options. With KLU this deck's operating point took
+* 4787 Newton iterations against 362, and the deck 153 s against 60 s at tt alone; at ff_hot it
+* ran 17 minutes in the CI run of 7cc9a33.
+.options sparse
+
 .control
 set num_threads=1
 set filetype=ascii
@@ -48,7 +53,7 @@ NOISE = """.include {root}/benches/frontend.inc
 .param code_i=1023 code_q=0 negative_i=0 negative_q=0
 
 * ngspice has no .noise with the KLU solver, which the [spice] options of signoff/mondra.toml
-* choose for every other deck, so this one goes back to Sparse.
+* choose for the other benches, so this deck goes back to Sparse as the hold deck does.
 .options sparse
 
 * STATIC PINS
