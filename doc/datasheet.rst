@@ -307,8 +307,9 @@ Rows that are open in the results table stand in the pending list, which CI prin
   specification's power row counts the core and select together, and the goal power_with_select
   holds that sum to 28 mW.
 - cancel_tone at tt read 62.8 dB before the sample clock and the load toggle, 50.4 dB with them
-  (the sample clock note) and 57.2 dB in the clean-clone run at 2104455, which added only node sets.
-  The figure moves by several dB with the numerics, and at reltol 1e-3 it read 43.9 dB, so the
+  (the sample clock note), 57.2 dB in the clean-clone run at 2104455, which added only node sets,
+  and 60.7 dB in the clean-clone run at 5f6939c with the KLU solver. The figure moves by several
+  dB with the numerics, and at reltol 1e-3 it read 43.9 dB, so the
   bench keeps 1e-4.
 - At ss_cold the first pulse of a line that a sign flip has just swapped can come out up to 15 ps
   narrow at half swing (the model's line run, doc/failures.rst). code_step counts a pulse as cut

@@ -238,7 +238,14 @@ at every corner, and the row stays open with the figures above. At tt the model 
 transistors by nearly one common factor, 1.1% and 0.3 degrees at both codes. At ss_cold one unit
 in the pulse bench, scaled to 1023 LSB, gives 6.86 mA against the core's 6.59 mA.
 
-doc/model_constellation.png and doc/residual_spectrum.png are plotted from the tt run.
+The clean-clone CI runs read the complex error as 1.74, 3.21 and 2.13% at tt, ss_cold and ff_hot
+with the Sparse solver (2104455), and 0.71, 3.21 and 3.47% with KLU (5f6939c; at tt 0.41% at full
+scale and 0.71% at (600, -400)). The same circuit moved by about a percent at tt and ff_hot
+with the solver alone, so the numerical error of the comparison is itself of the order of the
+row. The row stays open.
+
+doc/model_constellation.png and doc/residual_spectrum.png are plotted from the tt run of the
+clean-clone CI run at 5f6939c.
 
 Attempts on the complex error
 -----------------------------

@@ -1,6 +1,6 @@
 .. Written by tools/results_table.py from /tmp/ci/mondra/build/signoff/*/report.json; do not edit by hand.
 
-Run: clean-clone .ci/run (make test: signoff run on signoff/mondra.toml and signoff/dac_array.toml) at commit 2104455. ``signoff run signoff/mondra.toml`` ended SIGNOFF OPEN (report of 2026-12-20 21:55 UTC, signoff 1.6c). ``signoff run signoff/dac_array.toml`` ended SIGNOFF PASS (report of 2026-12-20 21:09 UTC, signoff 1.6c).
+Run: clean-clone .ci/run (make test: signoff run on signoff/mondra.toml and signoff/dac_array.toml) at commit 5f6939c. ``signoff run signoff/mondra.toml`` ended SIGNOFF OPEN (report of 2026-12-21 01:39 UTC, signoff 1.6c). ``signoff run signoff/dac_array.toml`` ended SIGNOFF PASS (report of 2026-12-21 01:05 UTC, signoff 1.6c).
 
 A corner marked n/a is not one at which the row is judged, and none marks a judged corner without a figure. Open rows are on the pending list.
 
@@ -21,7 +21,7 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``fullscale_fundamental``
      - Full-scale I-only fundamental (mA)
      - at least 6
-     - 7.631
+     - 7.543
      - 6.961
      - 7.405
      - met
@@ -29,9 +29,9 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``quadrature_skew``
      - Quadrature skew (deg)
      - within ±5
-     - -0.2962
+     - -0.1514
      - -0.2484
-     - -0.2883
+     - -0.2882
      - met
      - schematic with the extracted array
    * - ``unit_mismatch``
@@ -45,17 +45,17 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``output_resistance``
      - Parallel output resistance (Ohm)
      - at least 1000
-     - 7289
-     - 1.094e+04
-     - 6416
+     - 1.433e+04
+     - 1.095e+04
+     - 6462
      - met
      - schematic with the extracted array
    * - ``output_capacitance``
      - Parallel output capacitance (fF)
      - reported
-     - 286.2
+     - 294
      - 290.4
-     - 287.2
+     - 287.7
      - stretch, measured on the schematic
      - schematic with the extracted array
    * - ``output_noise``
@@ -69,7 +69,7 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``power``
      - Power, full scale (mW)
      - at most 28
-     - 25.92
+     - 25.83
      - n/a
      - n/a
      - met
@@ -77,16 +77,16 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``cancellation``
      - Ten-tone cancellation after predistortion (dB)
      - at least 45
-     - 67.92
-     - 66.62
+     - 68.15
+     - 66.33
      - 69.39
      - met
      - model
    * - ``cancellation_stretch``
      - Ten-tone cancellation, stretch (dB)
      - at least 50, stretch
-     - 67.92
-     - 66.62
+     - 68.15
+     - 66.33
      - 69.39
      - stretch, met on the schematic
      - model
@@ -101,7 +101,7 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``tone_cancellation_typical``
      - Single-tone cancellation at tt (dB)
      - at least 45
-     - 57.15
+     - 60.68
      - n/a
      - n/a
      - met
@@ -109,15 +109,15 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``tone_cancellation``
      - Single-tone cancellation (dB)
      - at least 40
-     - 57.15
-     - 61.41
-     - 55.91
+     - 60.68
+     - 61.46
+     - 56.34
      - met
      - schematic with the extracted array
    * - ``quadrature_skew_mismatch``
      - Quadrature skew over mismatch (deg)
      - within ±5
-     - -1.211 to 0.5328 (6 samples)
+     - -1.211 to 0.5367 (6 samples)
      - n/a
      - n/a
      - met
@@ -125,9 +125,9 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``model_agreement``
      - Model against transistors, full-scale fundamental (dB)
      - within ±0.5
-     - -0.14
-     - 0.2293
-     - 0.1765
+     - 0.03224
+     - 0.2288
+     - 0.2883
      - met
      - model against the schematic with the extracted array
    * - ``logic_bench``
@@ -197,9 +197,9 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``model_complex_error``
      - Model against transistors, complex error (%), own row
      - at most 0.3
-     - 1.739
-     - 3.214
-     - 2.131
+     - 0.7092
+     - 3.207
+     - 3.471
      - open, missed
      - model against the schematic with the extracted array
    * - ``select_power``
@@ -213,7 +213,7 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``power_with_select``
      - Power of the core and select, goal
      - at most 28
-     - 27.23
+     - 27.13
      - n/a
      - n/a
      - met

@@ -299,8 +299,22 @@ The second run passed in 49 min 16 s with 296 CPU-minutes: 2742 s for the spec c
 the three faults. cancel_tone's calibrations ran at a normal pace this time, but from the file
 times of their folders fullscale's nominal run at tt took 24 minutes of wall time, mismatch
 samples 3 and 4 took 20 and 23, and code_step at tt 15 against 4 at ss_cold, and these ended
-last. The node
-sets therefore do not remove every slow start. Making the sample clock's reset nodes driven in
-reset, so that no operating point has to be found by source stepping, is the next step, and the
-40 minutes of the issue are not met until then.
+last. The node sets therefore did not remove every slow start.
+
+The cause was the Sparse solver's pivot order, not the reset nodes (doc/failures.rst, slow
+whole-core transients), and the [spice] options now choose KLU. The third clean-clone run
+(7cc9a33) passed in 40 min 2 s: 2036 s for the spec check and 351 s for the faults. The slow
+starts were gone (fullscale's nominal runs took 7.1 to 9.5 minutes at the three corners, and
+code_step 3.1 to 3.7), but the noise bench's hold deck found its operating point slowly with KLU:
+noise took 17.1 minutes at ff_hot, and the faults' last 4.5 minutes (35.5 to 40.0) went to the
+noise fault, whose runs are at tt. The
+noise bench went back to Sparse for both its decks.
+
+The fourth clean-clone run (5f6939c) passed in 37 min 55 s: 2064 s for the spec check and 198 s
+for the faults, within the 40 minutes of the issue. The README gives each bench's start and
+length. cancel_tone's chains started 8.6 to 9.0 minutes in, when the benches of the earlier rows
+freed their jobs, took 22 to 26 minutes and ended last, at 30.9 to 34.6 minutes; the faults
+followed. A cut of cancel_tone's 6 ns runs was looked at and dropped: its two-period window starts
+at the first lo_tx0 edge after 3.2 ns, which came at 3.79, 3.93 and 3.73 ns at tt, ss_cold and
+ff_hot, so the window ends 0.07 to 0.27 ns before the stop.
 
