@@ -166,7 +166,7 @@ DR-20.
    * - R3-5
      - A clean-clone CI run took 67 minutes, and the drawn array, the model, the flow and more faults are still to come.
      - CI time
-     - As DR-14, and with the drawn array: unit_match and binary_weights as one DC sweep, the noise bench's hold transient at a loose tolerance, and the measurement tests beside the sign-off. The clean-clone run took 41 min 43 s at 703f8b3, 38 min 55 s at 7b8adc8 and 35 min 55 s at ccf2e77 against 40 minutes (doc/run_time.rst).
+     - As DR-14, and with the drawn array: unit_match and binary_weights as one DC sweep, the noise bench's hold transient at a loose tolerance, and the measurement tests beside the sign-off. The clean-clone run took 41 min 43 s at 703f8b3, 38 min 55 s at 7b8adc8 and 35 min 55 s at ccf2e77 against 40 minutes (doc/run_time.rst). With the model, the sample clock and select it took 49 min 16 s at 2104455, where Sparse's pivot order slowed some whole-core transients three to four times, and 37 min 55 s at 5f6939c with KLU for every deck but the noise bench's.
      - The clean-clone CI time and the bench times in the README.
    * - R3-6
      - The calibrated nearest code alone gave 34.0, 30.9 and 38.8 dB, which the corrective step lifted to 53 to 62 dB.
