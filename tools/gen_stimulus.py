@@ -57,8 +57,8 @@ def pins(step=False):
     out.append("")
     out.append("* START")
     out.append("* The sample clock's registers sit between two off transistors in reset. Without their reset")
-    out.append("* state as node sets the operating point fell back to source stepping, and from that point")
-    out.append("* cancel_tone's Q-only transient at tt took three times as many steps for the same waveform.")
+    out.append("* state as node sets the operating point fell back to source stepping. Which operating point")
+    out.append("* is found also set how fast a transient ran with the Sparse solver (doc/failures.rst).")
     nodes = " ".join(f"v(xdut.xsample_clock.{node})=0" for node in ("run", "q1", "q2", "q3", "q4"))
     out.append(f".nodeset {nodes} v(xdut.xsample_clock.hold_b)={{vdd}} v(clk_fs)=0")
     return "\n".join(out) + "\n"
