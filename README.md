@@ -143,7 +143,9 @@ The clean-clone `.ci/run` at commit 5f6939c passed in 37 min 55 s (2275 s) on th
 with nothing else running: the bound of the issue is 40 minutes, and the specification aims at 30.
 The spec check of signoff/mondra.toml took 2064 s and its three planted faults 198 s;
 signoff/dac_array.toml and the 120 measurement tests ran beside it. CPU time was not recorded for
-this run.
+this run. A second clean-clone run at 09fa697, which changed only documents, plots and the
+pending row's reason, passed in 36 min 17 s (2177 s; spec check 1999 s, faults 164 s) with every
+figure of both configurations the same.
 
 Two earlier runs of this landing were over the bound: 2104455 took 49 min 16 s, and 7cc9a33
 40 min 2 s. In the first, some whole-core transients ran three to four times longer than their
