@@ -463,6 +463,6 @@ Fix: the [spice] options choose KLU, which orders the matrix from its structure 
 deck took 219 s with the node sets (7695 fill-in entries) and 244 s without. ngspice has no
 .noise with KLU, and the noise bench's hold deck found its operating point slowly with it (17
 minutes at ff_hot in the clean-clone run of 7cc9a33), so both noise decks set Sparse again; the
-figures were 22.3453 and 23.1835 pA/rtHz at tt and ff_hot, as before. The balanced sign latch lasts only until the first strobe_q after
-reset writes it, as the cell drivers' latches do until the first strobes; in silicon any of these
-power-up states settles to one side at once.
+figures were 22.3453 and 23.1835 pA/rtHz at tt and ff_hot, as before. The balanced sign latch
+lasts only until the first strobe_q after reset writes it, as the cell drivers' latches do until
+the first strobes; in silicon any of these power-up states settles to one side at once.

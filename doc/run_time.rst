@@ -28,8 +28,8 @@ Neither was faster at reltol 1e-3, and the power moved by 0.05 and 0.07 mW, so t
 KLU is the solver of every deck but the noise bench's two, which set Sparse again: ngspice has no
 .noise with KLU, and with KLU the hold deck's operating point took 4787 Newton iterations against
 362 (153 s against 60 s for the deck at tt alone, and 17 minutes at ff_hot in the clean-clone run
-of 7cc9a33). An earlier trial had found KLU 5% faster on one transient and left
-it out for .noise. It came back when Sparse turned out to order the matrix poorly from some
+of 7cc9a33). An earlier trial had found KLU 5% faster on one transient and left it out for
+.noise. It came back when Sparse turned out to order the matrix poorly from some
 operating points of the core (doc/failures.rst, slow whole-core transients): the code_step deck
 of the 2104455 run at tt took 940 s with Sparse, 350 s with Sparse from another operating point
 and 219 s with KLU. Single-bench runs at tt with KLU (``signoff sim signoff/mondra.toml BENCH
@@ -307,8 +307,7 @@ whole-core transients), and the [spice] options now choose KLU. The third clean-
 starts were gone (fullscale's nominal runs took 7.1 to 9.5 minutes at the three corners, and
 code_step 3.1 to 3.7), but the noise bench's hold deck found its operating point slowly with KLU:
 noise took 17.1 minutes at ff_hot, and the faults' last 4.5 minutes (35.5 to 40.0) went to the
-noise fault, whose runs are at tt. The
-noise bench went back to Sparse for both its decks.
+noise fault, whose runs are at tt. The noise bench went back to Sparse for both its decks.
 
 The fourth clean-clone run (5f6939c) passed in 37 min 55 s: 2064 s for the spec check and 198 s
 for the faults, within the 40 minutes of the issue. The README gives each bench's start and
@@ -316,7 +315,7 @@ length. cancel_tone's chains started 8.6 to 9.0 minutes in, when the benches of 
 freed their jobs, took 22 to 26 minutes and ended last, at 30.9 to 34.6 minutes; the faults
 followed. A second clean-clone run at 09fa697, with only documents, plots and the pending row's
 reason changed, passed in 36 min 17 s (1999 s for the spec check, 164 s for the faults) with every
-figure the same. A cut of cancel_tone's 6 ns runs was looked at and dropped: its two-period window starts
-at the first lo_tx0 edge after 3.2 ns, which came at 3.79, 3.93 and 3.73 ns at tt, ss_cold and
-ff_hot, so the window ends 0.07 to 0.27 ns before the stop.
+figure the same. A cut of cancel_tone's 6 ns runs was looked at and dropped: its two-period
+window starts at the first lo_tx0 edge after 3.2 ns, which came at 3.79, 3.93 and 3.73 ns at tt,
+ss_cold and ff_hot, so the window ends 0.07 to 0.27 ns before the stop.
 

@@ -147,10 +147,10 @@ this run. A second clean-clone run at 09fa697, which changed only documents, plo
 pending row's reason, passed in 36 min 17 s (2177 s; spec check 1999 s, faults 164 s) with every
 figure of both configurations the same.
 
-Two earlier runs of this landing were over the bound: 2104455 took 49 min 16 s, and 7cc9a33
-40 min 2 s. In the first, some whole-core transients ran three to four times longer than their
+Three earlier runs of this landing were over the bound: 8abb6ba was stopped after 40 minutes,
+2104455 took 49 min 16 s, and 7cc9a33 40 min 2 s. In the first two, some whole-core transients ran three to four times longer than their
 neighbours, because the Sparse solver took a poor pivot order from some operating points of the
-core; every deck but the noise bench's now runs on KLU. In the second, the noise bench's hold deck
+core; every deck but the noise bench's now runs on KLU. In the third, the noise bench's hold deck
 took 17 minutes at ff_hot, because its operating point converged slowly with KLU; the noise bench
 is back on Sparse. doc/failures.rst (slow whole-core transients) and doc/run_time.rst give the
 figures.
