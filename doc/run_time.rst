@@ -315,7 +315,8 @@ length. cancel_tone's chains started 8.6 to 9.0 minutes in, when the benches of 
 freed their jobs, took 22 to 26 minutes and ended last, at 30.9 to 34.6 minutes; the faults
 followed. A second clean-clone run at 09fa697, with only documents, plots and the pending row's
 reason changed, passed in 36 min 17 s (1999 s for the spec check, 164 s for the faults) with every
-figure the same. A cut of cancel_tone's 6 ns runs was looked at and dropped: its two-period
+figure the same, and a third at 386c9c6, after mends to comments and documents, in 33 min 26 s
+(1709 s and 288 s), again with every figure the same. A cut of cancel_tone's 6 ns runs was looked at and dropped: its two-period
 window starts at the first lo_tx0 edge after 3.2 ns, which came at 3.79, 3.93 and 3.73 ns at tt,
 ss_cold and ff_hot, so the window ends 0.07 to 0.27 ns before the stop.
 

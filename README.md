@@ -145,7 +145,9 @@ The spec check of signoff/mondra.toml took 2064 s and its three planted faults 1
 signoff/dac_array.toml and the 120 measurement tests ran beside it. CPU time was not recorded for
 this run. A second clean-clone run at 09fa697, which changed only documents, plots and the
 pending row's reason, passed in 36 min 17 s (2177 s; spec check 1999 s, faults 164 s) with every
-figure of both configurations the same.
+figure of both configurations the same, and the last one, at 386c9c6 after the review's mends to
+comments and documents, in 33 min 26 s (2006 s; spec check 1709 s, faults 288 s), again with every
+figure the same.
 
 Three earlier runs of this landing were over the bound: 8abb6ba was stopped after 40 minutes,
 2104455 took 49 min 16 s, and 7cc9a33 40 min 2 s. In the first two, some whole-core transients ran three to four times longer than their
