@@ -2,9 +2,9 @@ CONFIG := signoff/mondra.toml
 ARRAY_CONFIG := signoff/dac_array.toml
 CORNER ?= tt
 BENCHES := fullscale unit_match rout noise cancel_tone carrier_1g8
-BLOCKS := lo_divider lo_driver cell_driver lo_path sample_clock load_reg
+BLOCKS := lo_divider lo_driver cell_driver lo_path sample_clock load_reg strobe_write
 
-.PHONY: test unit sign-off cancel stimulus blocks unit-match-cold skew-mismatch noise-guard plots timing \
+.PHONY: test unit sign-off cancel stimulus blocks strobe-sweep unit-match-cold skew-mismatch noise-guard plots timing \
 	layout tail-rtn-drop layout-plot power logic flow $(BENCHES)
 
 # TESTS
@@ -72,6 +72,14 @@ skew-mismatch:
 # BLOCK TESTBENCHES
 blocks:
 	for block in $(BLOCKS); do tools/blockrun benches/blocks/$$block.sp $(CORNER) || exit 1; done
+
+# STROBE WRITES OVER THE CROSSINGS
+# strobe_write at the locked corners and the ten other crossings of process, supply and
+# temperature, with the toggle late in the load window, the clock duty from 45 to 55% and six
+# mismatch samples. It runs for about an hour on seven threads, so it is not part of CI, and its
+# results are recorded in doc/crossings.rst.
+strobe-sweep:
+	python3 tools/strobe_sweep.py -j 7
 
 # GENERATED STIMULUS
 stimulus:

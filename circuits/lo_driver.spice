@@ -10,7 +10,7 @@ XMp3 y stage2 vdd vdd sg13_lv_pmos w=47.6u l=0.13u ng=10 ad=9.044p as=10.472p pd
 .subckt lo_load_reg clock d reset_n q slave vdd vss
 * The clock pin drives the clocked inverters directly to keep clock to q short. reset_n sets
 * both latches to a low d, so the operating point has one solution whatever the clock level.
-* lo_tx270 keeps running in reset, so d must be low then, or the latches are written back on each
+* The LO phases keep running in reset, so d must be low then, or the latches are written back on each
 * clock pulse.
 XMnclock clock_b clock vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; same gate load as the strobe gates
 XMpclock clock_b clock vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; same gate load as the strobe gates
@@ -25,7 +25,7 @@ XMpmaster_keep_clock master clock_b master_keep_p vdd sg13_lv_pmos w=0.5u l=0.13
 XMnmaster_keep_clock master clock master_keep_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; keeper only
 XMnmaster_keep_data master_keep_n master_b master_keep_reset vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; keeper only
 XMnmaster_keep_reset master_keep_reset reset_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; opens the keeper while reset pulls up
-XMpmaster_reset master reset_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; sets the master to a low d while lo270 is high
+XMpmaster_reset master reset_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; sets the master to a low d while the clock is high
 XMpslave_data slave_p master_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; short clock to q
 XMpslave_clock slave clock_b slave_p vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; short clock to q
 XMnslave_clock slave clock slave_n vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; short clock to q
@@ -38,6 +38,25 @@ XMnslave_keep_clock slave clock_b slave_keep_n vss sg13_lv_nmos w=0.5u l=0.13u n
 XMnslave_keep_data slave_keep_n q slave_keep_reset vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; keeper only
 XMnslave_keep_reset slave_keep_reset reset_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; opens the keeper while reset pulls up
 XMpslave_reset slave reset_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; clear, with the keeper opened
+.ends
+
+.subckt lo_load_latch clock d reset_n q q_b vdd vss
+* Transparent while clock is high. reset_n sets it to a low d, as in lo_load_reg, and d must be
+* low in reset for the same reason. q_b is the storage node itself, one stage after the clock.
+XMnclock clock_b clock vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; as the register's clock inverter
+XMpclock clock_b clock vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; as the register's clock inverter
+XMpdata open_p d vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; setup from the slow 1 kohm input, as the register
+XMpopen q_b clock_b open_p vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; setup from the slow 1 kohm input, as the register
+XMnopen q_b clock open_n vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; setup from the slow 1 kohm input, as the register
+XMndata open_n d vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; setup from the slow 1 kohm input, as the register
+XMpkeep_data keep_p q vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; keeper only
+XMpkeep_clock q_b clock keep_p vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; keeper only
+XMnkeep_clock q_b clock_b keep_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; keeper only
+XMnkeep_data keep_n q keep_reset vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; keeper only
+XMnkeep_reset keep_reset reset_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; opens the keeper while reset pulls up
+XMpreset q_b reset_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; clear
+XMnq q q_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; the arming gate and the delay to the register
+XMpq q q_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; the arming gate and the delay to the register
 .ends
 
 .subckt lo_driver lo0 lo90 lo180 lo270 reset_n sign_i sign_q load lo_ip lo_qp lo_in lo_qn lo_ib lo_qb strobe_i strobe_q vdd vss
@@ -57,24 +76,26 @@ Cwire_lo180_b lo180_b vss 4f ; 20 um to the muxes and MID gate
 Cwire_lo270_b lo270_b vss 4f ; 20 um to the muxes and MID gate
 
 * LOAD BALANCE
-* Every phase sees one gate of the strobe gate size, and lo270 also drives the
-* clocks of the two load registers, so the other phases carry matching dummy gates.
-XMndummy_lo180_a dummy_b lo180 dummy_stack vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; copy of a strobe gate input
-XMndummy_lo180_b dummy_stack vss vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; copy of a strobe gate input
-XMpdummy_lo180_a dummy_b lo180 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; copy of a strobe gate input
-XMpdummy_lo180_b dummy_b vss vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; copy of a strobe gate input
-XMnbalance_lo0 vss lo0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; register clock gates on lo270
-XMpbalance_lo0 vdd lo0 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; register clock gates on lo270
-XMnbalance_lo90 vss lo90 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; register clock gates on lo270
-XMpbalance_lo90 vdd lo90 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; register clock gates on lo270
-XMnbalance_lo180 vss lo180 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; register clock gates on lo270
-XMpbalance_lo180 vdd lo180 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; register clock gates on lo270
-XMnbalance2_lo0 vss lo0 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=1 ad=1.87p as=1.87p pd=11.68u ps=11.68u ; second register clock on lo270
-XMpbalance2_lo0 vdd lo0 vdd vdd sg13_lv_pmos w=11u l=0.13u ng=1 ad=3.74p as=3.74p pd=22.68u ps=22.68u ; second register clock on lo270
-XMnbalance2_lo90 vss lo90 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=1 ad=1.87p as=1.87p pd=11.68u ps=11.68u ; second register clock on lo270
-XMpbalance2_lo90 vdd lo90 vdd vdd sg13_lv_pmos w=11u l=0.13u ng=1 ad=3.74p as=3.74p pd=22.68u ps=22.68u ; second register clock on lo270
-XMnbalance2_lo180 vss lo180 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=1 ad=1.87p as=1.87p pd=11.68u ps=11.68u ; second register clock on lo270
-XMpbalance2_lo180 vdd lo180 vdd vdd sg13_lv_pmos w=11u l=0.13u ng=1 ad=3.74p as=3.74p pd=22.68u ps=22.68u ; second register clock on lo270
+* lo0 and lo90 drive the strobe gates and lo180 the clocks of the load latch and register, so
+* the other phases carry dummy gates, sized in the lo_path testbench at tt, ss_cold and ff_hot.
+XMndummy_lo270_a dummy_b lo270 dummy_stack vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; copy of a strobe gate input
+XMndummy_lo270_b dummy_stack vss vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; copy of a strobe gate input
+XMpdummy_lo270_a dummy_b lo270 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; copy of a strobe gate input
+XMpdummy_lo270_b dummy_b vss vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; copy of a strobe gate input
+XMnbalance_lo0 vss lo0 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; with the strobe gate, as the latch and register clocks on lo180
+XMpbalance_lo0 vdd lo0 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; with the strobe gate, as the latch and register clocks on lo180
+XMnbalance_lo90 vss lo90 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; with the strobe gate, as the latch and register clocks on lo180
+XMpbalance_lo90 vdd lo90 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; with the strobe gate, as the latch and register clocks on lo180
+XMnbalance_lo270 vss lo270 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; with the strobe gate, as the latch and register clocks on lo180
+XMpbalance_lo270 vdd lo270 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; with the strobe gate, as the latch and register clocks on lo180
+XMnbalance2_lo0 vss lo0 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=1 ad=1.87p as=1.87p pd=11.68u ps=11.68u ; with the strobe gate, as the latch and register clocks on lo180
+XMpbalance2_lo0 vdd lo0 vdd vdd sg13_lv_pmos w=11u l=0.13u ng=1 ad=3.74p as=3.74p pd=22.68u ps=22.68u ; with the strobe gate, as the latch and register clocks on lo180
+XMnbalance2_lo90 vss lo90 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=1 ad=1.87p as=1.87p pd=11.68u ps=11.68u ; with the strobe gate, as the latch and register clocks on lo180
+XMpbalance2_lo90 vdd lo90 vdd vdd sg13_lv_pmos w=11u l=0.13u ng=1 ad=3.74p as=3.74p pd=22.68u ps=22.68u ; with the strobe gate, as the latch and register clocks on lo180
+XMnbalance2_lo270 vss lo270 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; smaller, lo_qn's width at ss_cold
+XMpbalance2_lo270 vdd lo270 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; smaller, lo_qn's width at ss_cold
+XMnbalance_latch vss lo180 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; makes the latch's clock input up to a register's
+XMpbalance_latch vdd lo180 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; makes the latch's clock input up to a register's
 
 * SIGN MUXES
 XMnip0_pass ip_b sel_i_b lo0_b vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; passes the falling edge
@@ -119,68 +140,79 @@ Xlast_ib ib_b lo_ib vdd vss lo_last
 Xlast_qb qb_b lo_qb vdd vss lo_last
 
 * LOAD TOGGLE
-* load is a level that changes once a sample. The second register holds the value of the cycle
-* before, so the two differ for exactly one LO cycle after each change, from lo270 to lo270, and
-* that opens strobe_q and then strobe_i once. Both registers are cleared in reset.
-Xload_reg lo270 load reset_n load_reg load_reg_b vdd vss lo_load_reg
-Xload_prev lo270 load_reg reset_n load_prev load_prev_b vdd vss lo_load_reg
-Cwire_load_reg load_reg vss 4f ; 20 um to the second register and the strobe gates
+* load is a level that changes once a sample, anywhere from ph0 to early ph180. The latch passes
+* it only while lo180 is high and holds it from the falling edge, which comes with the lo270
+* rising edge, so a change reaches the strobe gates inside ph180 or ph270 and never while lo0
+* or lo90 is high. The register takes the latch's value on the next lo180 rising edge, one cycle
+* later, so the two differ from the change until just after strobe_i closes, and that opens
+* strobe_q and then strobe_i once. Both are cleared in reset.
+Xload_reg lo180 load reset_n load_reg load_reg_b vdd vss lo_load_latch
+XMnload_late_b load_late_b load_reg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; two stages of hold margin, since the latch opens as the register samples
+XMpload_late_b load_late_b load_reg vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; two stages of hold margin, since the latch opens as the register samples
+XMnload_late load_late load_late_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; two stages of hold margin, since the latch opens as the register samples
+XMpload_late load_late load_late_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; two stages of hold margin, since the latch opens as the register samples
+Xload_prev lo180 load_late reset_n load_prev load_prev_slave vdd vss lo_load_reg
+XMnload_prev_b load_prev_b load_prev vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; static, where the register's slave node would be held by its keeper alone through ph0 and ph90
+XMpload_prev_b load_prev_b load_prev vdd vdd sg13_lv_pmos w=3.3u l=0.13u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u ; static, where the register's slave node would be held by its keeper alone through ph0 and ph90
+Cwire_load_reg load_reg vss 4f ; 20 um to the arming gate
+Cwire_load_reg_b load_reg_b vss 4f ; 20 um to the arming gate
+
+* ARMING
+* armed is the XOR of the latch and the register. It changes only in ph180 and ph270, so each
+* strobe gate is a NAND of its phase and armed, with the phase next to the output.
+XMnarm_rise arm_b load_reg arm_rise vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; timing is relaxed, armed settles in ph180 or ph270
+XMnarm_rise_prev arm_rise load_prev_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; timing is relaxed, armed settles in ph180 or ph270
+XMnarm_fall arm_b load_reg_b arm_fall vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; timing is relaxed, armed settles in ph180 or ph270
+XMnarm_fall_prev arm_fall load_prev vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; timing is relaxed, armed settles in ph180 or ph270
+XMparm_reg arm_top load_reg vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; timing is relaxed, armed settles in ph180 or ph270
+XMparm_prev_b arm_top load_prev_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; timing is relaxed, armed settles in ph180 or ph270
+XMparm_reg_b arm_b load_reg_b arm_top vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; timing is relaxed, armed settles in ph180 or ph270
+XMparm_prev arm_b load_prev arm_top vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; timing is relaxed, armed settles in ph180 or ph270
+XMnarmed armed arm_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives both strobe gates
+XMparmed armed arm_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; drives both strobe gates
 
 * STROBES
-* Each strobe gate is the phase AND the XOR of the two registers in one stage, so the new
-* register value only has to reach the lower transistors inside the lo270 pulse.
-XMnstrobe_qa strobe_q_b lo0 strobe_q_stack vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; also opens the sign latch
-XMnstrobe_q_rise strobe_q_stack load_reg strobe_q_rise vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; three in series, as fast as the old pair
-XMnstrobe_q_rise_prev strobe_q_rise load_prev_b vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; three in series, as fast as the old pair
-XMnstrobe_q_fall strobe_q_stack load_reg_b strobe_q_fall vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; three in series, as fast as the old pair
-XMnstrobe_q_fall_prev strobe_q_fall load_prev vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; three in series, as fast as the old pair
-XMpstrobe_qa strobe_q_b lo0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; also opens the sign latch
-XMpstrobe_q_reg strobe_q_top load_reg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds strobe_q_b high while lo0 is high without a change
-XMpstrobe_q_prev_b strobe_q_top load_prev_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds strobe_q_b high while lo0 is high without a change
-XMpstrobe_q_reg_b strobe_q_b load_reg_b strobe_q_top vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds strobe_q_b high while lo0 is high without a change
-XMpstrobe_q_prev strobe_q_b load_prev strobe_q_top vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds strobe_q_b high while lo0 is high without a change
-XMnstrobe_q_early strobe_q_early strobe_q_b vss vss sg13_lv_nmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u ; fan-out 3
-XMpstrobe_q_early strobe_q_early strobe_q_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; fan-out 3
-XMnstrobe_q_drive strobe_q_drive strobe_q_early vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; fan-out 3
-XMpstrobe_q_drive strobe_q_drive strobe_q_early vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u ; sized for a 250 ps strobe
-XMnstrobe_q strobe_q strobe_q_drive vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u ; drives 36 latch clocks, about 300 fF, to full swing inside its window at ss_cold
-XMpstrobe_q strobe_q strobe_q_drive vdd vdd sg13_lv_pmos w=42u l=0.13u ng=6 ad=7.98p as=10.08p pd=44.28u ps=58.88u ; drives 36 latch clocks, about 300 fF, to full swing inside its window at ss_cold
+XMnstrobe_q_phase strobe_q_b lo0 strobe_q_stack vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; a falling edge as fast as the rising one, so the strobe keeps the phase width
+XMnstrobe_q_armed strobe_q_stack armed vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; a falling edge as fast as the rising one, so the strobe keeps the phase width
+XMpstrobe_q_phase strobe_q_b lo0 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; a rising edge as fast as the falling one, so the strobe keeps the phase width
+XMpstrobe_q_armed strobe_q_b armed vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds strobe_q_b high while lo0 is high without a change
+XMnstrobe_q_early strobe_q_early strobe_q_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; fan-out 3
+XMpstrobe_q_early strobe_q_early strobe_q_b vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; fan-out 3
+XMnstrobe_q_drive strobe_q_drive strobe_q_early vss vss sg13_lv_nmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; fan-out 3
+XMpstrobe_q_drive strobe_q_drive strobe_q_early vdd vdd sg13_lv_pmos w=17u l=0.13u ng=1 ad=5.78p as=5.78p pd=34.68u ps=34.68u ; fan-out 3
+XMnstrobe_q strobe_q strobe_q_drive vss vss sg13_lv_nmos w=28u l=0.13u ng=4 ad=5.32p as=7.42p pd=30.13u ps=44.97u ; 36 latch clocks and the wire, about 400 fF, to full swing at slow transistors, 1.08 V and 125 C
+XMpstrobe_q strobe_q strobe_q_drive vdd vdd sg13_lv_pmos w=60u l=0.13u ng=8 ad=11.4p as=13.2p pd=63.04u ps=76.4u ; 36 latch clocks and the wire, about 400 fF, to full swing at slow transistors, 1.08 V and 125 C
 XMnstrobe_q_clock strobe_q_clock strobe_q_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives the sign latch only
 XMpstrobe_q_clock strobe_q_clock strobe_q_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; drives the sign latch only
-XMnstrobe_ia strobe_i_b lo90 strobe_i_stack vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; also opens the sign latch
-XMnstrobe_i_rise strobe_i_stack load_reg strobe_i_rise vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; three in series, as fast as the old pair
-XMnstrobe_i_rise_prev strobe_i_rise load_prev_b vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; three in series, as fast as the old pair
-XMnstrobe_i_fall strobe_i_stack load_reg_b strobe_i_fall vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; three in series, as fast as the old pair
-XMnstrobe_i_fall_prev strobe_i_fall load_prev vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; three in series, as fast as the old pair
-XMpstrobe_ia strobe_i_b lo90 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; also opens the sign latch
-XMpstrobe_i_reg strobe_i_top load_reg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds strobe_i_b high while lo90 is high without a change
-XMpstrobe_i_prev_b strobe_i_top load_prev_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds strobe_i_b high while lo90 is high without a change
-XMpstrobe_i_reg_b strobe_i_b load_reg_b strobe_i_top vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds strobe_i_b high while lo90 is high without a change
-XMpstrobe_i_prev strobe_i_b load_prev strobe_i_top vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds strobe_i_b high while lo90 is high without a change
-XMnstrobe_i_early strobe_i_early strobe_i_b vss vss sg13_lv_nmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u ; fan-out 3
-XMpstrobe_i_early strobe_i_early strobe_i_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; fan-out 3
-XMnstrobe_i_drive strobe_i_drive strobe_i_early vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; fan-out 3
-XMpstrobe_i_drive strobe_i_drive strobe_i_early vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u ; sized for a 250 ps strobe
-XMnstrobe_i strobe_i strobe_i_drive vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u ; drives 36 latch clocks, about 300 fF, to full swing inside its window at ss_cold
-XMpstrobe_i strobe_i strobe_i_drive vdd vdd sg13_lv_pmos w=42u l=0.13u ng=6 ad=7.98p as=10.08p pd=44.28u ps=58.88u ; drives 36 latch clocks, about 300 fF, to full swing inside its window at ss_cold
+XMnstrobe_i_phase strobe_i_b lo90 strobe_i_stack vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; as strobe_q
+XMnstrobe_i_armed strobe_i_stack armed vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; as strobe_q
+XMpstrobe_i_phase strobe_i_b lo90 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; as strobe_q
+XMpstrobe_i_armed strobe_i_b armed vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as strobe_q
+XMnstrobe_i_early strobe_i_early strobe_i_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; fan-out 3
+XMpstrobe_i_early strobe_i_early strobe_i_b vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; fan-out 3
+XMnstrobe_i_drive strobe_i_drive strobe_i_early vss vss sg13_lv_nmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; fan-out 3
+XMpstrobe_i_drive strobe_i_drive strobe_i_early vdd vdd sg13_lv_pmos w=17u l=0.13u ng=1 ad=5.78p as=5.78p pd=34.68u ps=34.68u ; fan-out 3
+XMnstrobe_i strobe_i strobe_i_drive vss vss sg13_lv_nmos w=28u l=0.13u ng=4 ad=5.32p as=7.42p pd=30.13u ps=44.97u ; 36 latch clocks and the wire, about 400 fF, to full swing at slow transistors, 1.08 V and 125 C
+XMpstrobe_i strobe_i strobe_i_drive vdd vdd sg13_lv_pmos w=60u l=0.13u ng=8 ad=11.4p as=13.2p pd=63.04u ps=76.4u ; 36 latch clocks and the wire, about 400 fF, to full swing at slow transistors, 1.08 V and 125 C
 XMnstrobe_i_clock strobe_i_clock strobe_i_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives the sign latch only
 XMpstrobe_i_clock strobe_i_clock strobe_i_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; drives the sign latch only
 
 * SIGN LATCHES
-* Both rails are written at once so sel and sel_b switch together. They must settle
-* while both lines of the pair are low, within about 250 ps of the strobe phase edge.
-XMnsign_i_b sign_i_b sign_i vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; supplies the write current
-XMpsign_i_b sign_i_b sign_i vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; supplies the write current
-XMnsign_i_buf sign_i_buf sign_i_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; supplies the write current
-XMpsign_i_buf sign_i_buf sign_i_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; supplies the write current
-XMnwrite_i_pass latch_i strobe_i_clock sign_i_b vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; fast write
-XMpwrite_i_pass latch_i strobe_i_b sign_i_b vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; fast write
-XMnwrite_i_b_pass latch_i_b strobe_i_clock sign_i_buf vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; fast write
-XMpwrite_i_b_pass latch_i_b strobe_i_b sign_i_buf vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; fast write
-XMnsel_i sel_i latch_i vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives four TG gates
-XMpsel_i sel_i latch_i vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; drives four TG gates
-XMnsel_i_b sel_i_b latch_i_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives four TG gates
-XMpsel_i_b sel_i_b latch_i_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; drives four TG gates
+* Both rails are written at once. The rising rail is written through the wide pmos, so the sel
+* that falls leads the one that rises, and both pmos of each mux stay on through the swap while
+* the lines of the pair are low. Both must settle before the next phase edge reaches the mux.
+XMnsign_i_b sign_i_b sign_i vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; supplies the write current
+XMpsign_i_b sign_i_b sign_i vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; supplies the write current
+XMnsign_i_buf sign_i_buf sign_i_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; supplies the write current
+XMpsign_i_buf sign_i_buf sign_i_b vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; supplies the write current
+XMnwrite_i_pass latch_i strobe_i_clock sign_i_b vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; narrow, the falling rail follows
+XMpwrite_i_pass latch_i strobe_i_b sign_i_b vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; wide, the rising rail leads
+XMnwrite_i_b_pass latch_i_b strobe_i_clock sign_i_buf vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; narrow, the falling rail follows
+XMpwrite_i_b_pass latch_i_b strobe_i_b sign_i_buf vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; wide, the rising rail leads
+XMnsel_i sel_i latch_i vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; drives four TG gates
+XMpsel_i sel_i latch_i vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; drives four TG gates
+XMnsel_i_b sel_i_b latch_i_b vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; drives four TG gates
+XMpsel_i_b sel_i_b latch_i_b vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; drives four TG gates
 XMnhold_i_pass latch_i strobe_i_b sel_i_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; hold path only
 XMphold_i_pass latch_i strobe_i_clock sel_i_b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; hold path only
 XMnhold_i_b_pass latch_i_b strobe_i_b sel_i vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; hold path only
@@ -188,18 +220,18 @@ XMphold_i_b_pass latch_i_b strobe_i_clock sel_i vdd sg13_lv_pmos w=0.5u l=0.13u 
 Cwire_sel_i sel_i vss 4f ; 20 um to both muxes
 Cwire_sel_i_b sel_i_b vss 4f ; 20 um to both muxes
 
-XMnsign_q_b sign_q_b sign_q vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; supplies the write current
-XMpsign_q_b sign_q_b sign_q vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; supplies the write current
-XMnsign_q_buf sign_q_buf sign_q_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; supplies the write current
-XMpsign_q_buf sign_q_buf sign_q_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; supplies the write current
-XMnwrite_q_pass latch_q strobe_q_clock sign_q_b vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; fast write
-XMpwrite_q_pass latch_q strobe_q_b sign_q_b vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; fast write
-XMnwrite_q_b_pass latch_q_b strobe_q_clock sign_q_buf vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; fast write
-XMpwrite_q_b_pass latch_q_b strobe_q_b sign_q_buf vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; fast write
-XMnsel_q sel_q latch_q vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives four TG gates
-XMpsel_q sel_q latch_q vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; drives four TG gates
-XMnsel_q_b sel_q_b latch_q_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives four TG gates
-XMpsel_q_b sel_q_b latch_q_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; drives four TG gates
+XMnsign_q_b sign_q_b sign_q vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; supplies the write current
+XMpsign_q_b sign_q_b sign_q vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; supplies the write current
+XMnsign_q_buf sign_q_buf sign_q_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; supplies the write current
+XMpsign_q_buf sign_q_buf sign_q_b vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; supplies the write current
+XMnwrite_q_pass latch_q strobe_q_clock sign_q_b vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; narrow, the falling rail follows
+XMpwrite_q_pass latch_q strobe_q_b sign_q_b vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; wide, the rising rail leads
+XMnwrite_q_b_pass latch_q_b strobe_q_clock sign_q_buf vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; narrow, the falling rail follows
+XMpwrite_q_b_pass latch_q_b strobe_q_b sign_q_buf vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; wide, the rising rail leads
+XMnsel_q sel_q latch_q vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; drives four TG gates
+XMpsel_q sel_q latch_q vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; drives four TG gates
+XMnsel_q_b sel_q_b latch_q_b vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; drives four TG gates
+XMpsel_q_b sel_q_b latch_q_b vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; drives four TG gates
 XMnhold_q_pass latch_q strobe_q_b sel_q_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; hold path only
 XMphold_q_pass latch_q strobe_q_clock sel_q_b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; hold path only
 XMnhold_q_b_pass latch_q_b strobe_q_b sel_q vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; hold path only

@@ -27,7 +27,7 @@ The core contains these blocks, all hand-written SPICE on sg13_lv devices except
    * - lo_buffer
      - shared LO buffers up to the split between the transmit LO (lo_tx) and the DAC
    * - lo_driver
-     - the DAC's last buffer with the sign swap, the two load registers and the strobes
+     - the DAC's last buffer with the sign swap, the load latch and register and the strobes
    * - sample_clock
      - lo_tx270 divided by 8 in custom logic, which gives clk_fs
    * - cell_driver
@@ -59,7 +59,7 @@ Pins
      - 2 GHz differential clock, rail to rail
    * - reset_n
      - in
-     - low holds the divider, the sample clock and lo_driver's load registers in reset, and
+     - low holds the divider, the sample clock and lo_driver's load latch and register in reset, and
        resets select too
    * - iref
      - in
@@ -73,8 +73,8 @@ Pins
      - signs of the I and Q words, high for negative
    * - load
      - in
-     - level that select toggles once a sample, sampled by lo_driver on the rising edge of
-       lo_tx270, which opens the strobes once after each change
+     - level that select toggles once a sample, taken by lo_driver in a latch that closes as
+       lo_tx270 rises, which opens the strobes once after each change
    * - clk_fs
      - out
      - 125 MHz sample clock of 50% duty, lo_tx270 divided by 8, still while reset_n is low
@@ -125,8 +125,8 @@ select sits between the baseband and the core and has these ports:
 Operation
 ---------
 
-**Reset.** While reset_n is low the divider holds its reset state, both load registers in
-lo_driver are cleared, the sample clock is still, and select drives every sel bit, both signs
+**Reset.** While reset_n is low the divider holds its reset state, lo_driver's load latch and
+register are cleared, the sample clock is still, and select drives every sel bit, both signs
 and load low. Every cell then sends its current to ct through MID. The divider starts with ph0
 when reset_n rises, so every run has the same LO phase. The sample clock arms at the first
 lo_tx90 pulse after the release, which lies 500 ps away from any lo_tx270 edge, and clk_fs then
@@ -137,15 +137,17 @@ words, decodes each magnitude m into units k < m/32 and binary cell 31 + j from 
 sets the signs and toggles load. Every output leaves straight from a register. The same cell may
 be set in sel_i and sel_q at once and then carries both.
 
-**Load and strobes.** lo_driver samples load on lo_tx270 and keeps the previous sample in a
-second register. The two differ for exactly one LO cycle after each toggle, and in that cycle
-strobe_q opens during ph0 and strobe_i during ph90. The Q bits and sign act from the next ph90,
+**Load and strobes.** lo_driver takes load in a latch that is open while lo_tx180 is high and
+closes as lo_tx270 rises, and a register takes the latch's value one LO cycle later. The two
+differ from a toggle until strobe_i has closed, and in that time strobe_q opens during ph0 and
+strobe_i during ph90. The Q bits and sign act from the next ph90,
 the I bits and sign from the next ph180, so I trails Q by 250 ps. A line may change its phase,
 and a data bit may reach its NAND, only while that line is low, so a selection word can change
 at any time away from a strobe's closing edge and no pulse is ever cut. Between toggles the
 strobes stay quiet, and the latches cost power once a sample. The code_step bench changes both
 words and both signs through a toggle and checks every LO slot of two cells (rows
-code_step_slots and code_step_pulses).
+code_step_slots and code_step_pulses, and code_step_slots_hot and code_step_pulses_hot at slow
+transistors, 1.08 V and 125 C).
 
 **Baseband.** The baseband drives Mondra with codes chosen by nearest-constellation-point
 predistortion on the constellation of the real-number model. The model gives the output phasor

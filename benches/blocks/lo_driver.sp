@@ -40,17 +40,18 @@ rsign_i sign_i_src sign_i 1k
 rsign_q sign_q_src sign_q 1k
 
 * LOAD SETUP AND HOLD
-* Two spare registers on a copy of lo270 see load edges 150 ps before (setup)
-* and exactly at (hold) the rising clock edges at 1.96, 2.96 and 3.96 ns. The
-* source edges lead by about 7 ps to make up for the delay of the 1 kohm input.
-vcheck_clock check_clock_src 0 pulse(0 {vdd} 0.95n 25p 25p 225p 1n)
+* Two spare latches on a copy of lo180 see load edges 150 ps before (setup)
+* and exactly at (hold) the closing edges at 1.96, 2.96 and 3.96 ns, where lo270
+* rises. The source edges lead by about 7 ps to make up for the delay of the
+* 1 kohm input.
+vcheck_clock check_clock_src 0 pulse(0 {vdd} 0.7n 25p 25p 225p 1n)
 rcheck_clock check_clock_src check_clock 50
 vsetup setup_src 0 pwl(0 0 1.7795n 0 1.8295n {vdd} 2.7795n {vdd} 2.8295n 0)
 rsetup setup_src setup_d 1k
-Xsetup check_clock setup_d reset_n setup_q setup_slave vdd_tx 0 lo_load_reg
+Xsetup check_clock setup_d reset_n setup_q setup_q_b vdd_tx 0 lo_load_latch
 vhold hold_src 0 pwl(0 0 1.9315n 0 1.9815n {vdd} 2.9315n {vdd} 2.9815n 0)
 rhold hold_src hold_d 1k
-Xhold check_clock hold_d reset_n hold_q hold_slave vdd_tx 0 lo_load_reg
+Xhold check_clock hold_d reset_n hold_q hold_q_b vdd_tx 0 lo_load_latch
 csetup_q setup_q 0 8f
 chold_q hold_q 0 8f
 
@@ -66,14 +67,14 @@ cstrobe_i strobe_i 0 250f
 cstrobe_q strobe_q 0 250f
 
 * INITIAL STATE
-* Both sign latches start low, as the first strobes will load them. The load registers start
-* from reset.
+* Both sign latches start low, as the first strobes will load them. The load latch and register
+* start from reset.
 .ic v(xdut.sel_i)=0 v(xdut.sel_q)=0
 
 .control
 set num_threads=1
 save v(lo0) v(lo90) v(lo180) v(lo270) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(lo_ib) v(lo_qb)
-+ v(strobe_i) v(strobe_q) v(load) v(vdd) i(vdut) v(xdut.load_reg) v(xdut.load_reg_b) v(xdut.load_prev)
++ v(strobe_i) v(strobe_q) v(load) v(vdd) i(vdut) v(xdut.load_reg) v(xdut.load_reg_b) v(xdut.load_prev) v(xdut.armed)
 + v(check_clock) v(setup_d) v(setup_q) v(hold_d) v(hold_q)
 tran 2p 9n 0 5p
 
@@ -167,16 +168,19 @@ meas tran si_quiet_2 integ v(strobe_i) from=3.2n to=6.3n
 meas tran si_quiet_3 integ v(strobe_i) from=7.2n to=9n
 
 * LOAD CHANGE
-* The register that takes the change must settle inside the lo270 pulse, before lo0 opens
-* strobe_q: its output when load rises, its slave when load falls. The second register ends the
-* change one cycle later, before the next lo0.
-meas tran event_lo270 when v(lo270)=$&vh rise=1 td=1.9n
-meas tran event_rise when v(xdut.load_reg)=$&vh rise=1 td=1.9n
+* The latch passes each change while lo180 is high, and armed must settle before lo0 opens
+* strobe_q. The register clears armed one cycle later, after lo90 closes strobe_i and before
+* the next lo0.
+meas tran event_lo180 when v(lo180)=$&vh rise=1 td=1.6n
+meas tran event_rise when v(xdut.load_reg)=$&vh rise=1 td=1.6n
+meas tran event_armed when v(xdut.armed)=$&vh rise=1 td=1.6n
 meas tran event_lo0_open when v(lo0)=$&vh rise=1 td=2.1n
-meas tran event_fall when v(xdut.load_prev)=$&vh rise=1 td=2.9n
+meas tran event_lo90_close when v(lo90)=$&vh fall=1 td=2.6n
+meas tran event_fall when v(xdut.armed)=$&vh fall=1 td=2.6n
 meas tran event_lo0_next when v(lo0)=$&vh rise=1 td=3.1n
-meas tran event_lo270_2 when v(lo270)=$&vh rise=1 td=5.9n
-meas tran event_rise_2 when v(xdut.load_reg_b)=$&vh rise=1 td=5.9n
+meas tran event_lo180_2 when v(lo180)=$&vh rise=1 td=5.6n
+meas tran event_rise_2 when v(xdut.load_reg_b)=$&vh rise=1 td=5.6n
+meas tran event_armed_2 when v(xdut.armed)=$&vh rise=1 td=5.6n
 meas tran event_lo0_open_2 when v(lo0)=$&vh rise=1 td=6.1n
 
 * PULSE COUNTS AROUND THE SWAP
@@ -372,10 +376,11 @@ let strobe_quiet = (sq_quiet_1 + sq_quiet_2 + sq_quiet_3 + si_quiet_1 + si_quiet
 let strobe_ok = abs(strobe_q_count - 2) lt tol and abs(strobe_i_count - 2) lt tol and strobe_quiet lt tol
 print strobe_quiet sign_swap_ok_i sign_swap_ok_q strobe_ok
 
-let event_delay = max(event_rise - event_lo270, event_rise_2 - event_lo270_2) * ps
-let event_margin = min(event_lo0_open - event_rise, event_lo0_open_2 - event_rise_2) * ps
+let event_delay = max(event_rise - event_lo180, event_rise_2 - event_lo180_2) * ps
+let event_margin = min(event_lo0_open - event_armed, event_lo0_open_2 - event_armed_2) * ps
+let event_fall_lag = (event_fall - event_lo90_close) * ps
 let event_fall_margin = (event_lo0_next - event_fall) * ps
-print event_delay event_margin event_fall_margin
+print event_delay event_margin event_fall_lag event_fall_margin
 
 let load_setup_rise = (clock_1 - setup_rise) * ps
 let load_setup_fall = (clock_2 - setup_fall) * ps

@@ -1,18 +1,20 @@
-load_reg: setup and hold of the load register at the load pin against lo270
+load_reg: setup and hold of the load latch at the load pin against lo270
 .include circuits/lo_driver.spice
 
-* The setup time is the shortest lead of a load edge on the lo270 edge, and the hold time the
-* shortest lag of the next load edge, at which the register still takes the value with its
-* clock to q no more than 10% over the figure with the edges far away. Both are found by
-* bisection, each for a load that rises and one that falls.
+* The latch is open while lo180 is high and closes as lo180 falls, where lo270 rises. The setup
+* time is the shortest lead of a load edge on that edge at which the latch takes the new value
+* with its output at half swing within 100 ps of the edge, which leaves the arming gate 150 ps
+* before lo0 rises. The hold time is the shortest lag of the next load edge at which the latch
+* keeps the value. Both are found by bisection, each for a load that rises and one that falls.
 .param t_setup_rise=0.5n t_setup_fall=0.5n t_hold_rise=0.5n t_hold_fall=0.5n
 
 * SUPPLIES
 vdut vdd 0 {vdd}
 
 * CLOCK
-* A copy of lo270: 250 ps high at half swing, rising at 0.2125 ns and 1.2125 ns, through 50 ohm.
-vclock clock_src 0 pulse(0 {vdd} 0.2n 25p 25p 225p 1n)
+* A copy of lo180 through 50 ohm: open at the start, so the latches take the pins' first levels,
+* then 250 ps high at half swing, falling at 1.2125 ns.
+vclock clock_src 0 pwl(0 {vdd} 0.2n {vdd} 0.225n 0 0.95n 0 0.975n {vdd} 1.2n {vdd} 1.225n 0)
 rclock clock_src clock 50
 vreset reset_src 0 pwl(0 0 0.05n 0 0.1n {vdd})
 rreset reset_src reset_n 1k
@@ -30,12 +32,11 @@ rsetup_fall setup_fall_src setup_fall_d 1k
 rhold_rise hold_rise_src hold_rise_d 1k
 rhold_fall hold_fall_src hold_fall_d 1k
 
-* REGISTERS
-* The one on each pin sees the other register's clock load, as in lo_driver.
-Xsetup_rise clock setup_rise_d reset_n setup_rise_q setup_rise_slave vdd 0 lo_load_reg
-Xsetup_fall clock setup_fall_d reset_n setup_fall_q setup_fall_slave vdd 0 lo_load_reg
-Xhold_rise clock hold_rise_d reset_n hold_rise_q hold_rise_slave vdd 0 lo_load_reg
-Xhold_fall clock hold_fall_d reset_n hold_fall_q hold_fall_slave vdd 0 lo_load_reg
+* LATCHES
+Xsetup_rise clock setup_rise_d reset_n setup_rise_q setup_rise_q_b vdd 0 lo_load_latch
+Xsetup_fall clock setup_fall_d reset_n setup_fall_q setup_fall_q_b vdd 0 lo_load_latch
+Xhold_rise clock hold_rise_d reset_n hold_rise_q hold_rise_q_b vdd 0 lo_load_latch
+Xhold_fall clock hold_fall_d reset_n hold_fall_q hold_fall_q_b vdd 0 lo_load_latch
 csetup_rise_q setup_rise_q 0 15f
 csetup_fall_q setup_fall_q 0 15f
 chold_rise_q hold_rise_q 0 15f
@@ -46,26 +47,20 @@ set num_threads=1
 save v(clock) v(setup_rise_d) v(setup_fall_d) v(hold_rise_d) v(hold_fall_d) v(setup_rise_q) v(setup_fall_q) v(hold_rise_q) v(hold_fall_q)
 
 * NOMINAL CLOCK TO Q
-* Each run is a new plot, so the state of the search is kept in variables.
+* With the load edges 500 ps ahead, the output follows the opening edge. Each run is a new plot,
+* so the state of the search is kept in variables.
 tran 1p 1.8n 0 2p
-meas tran vsup find v(clock) at=0.4n
+meas tran vsup find v(clock) at=1.1n
 let vh = 0.5 * vsup
-meas tran edge when v(clock)=$&vh rise=2
-meas tran q_setup_rise when v(setup_rise_q)=$&vh rise=1 td=1n
-meas tran q_setup_fall when v(setup_fall_q)=$&vh fall=1 td=1n
-meas tran q_hold_rise when v(hold_rise_q)=$&vh rise=1 td=1n
-meas tran q_hold_fall when v(hold_fall_q)=$&vh fall=1 td=1n
-let limit0 = 1.1 * (q_setup_rise - edge)
-let limit1 = 1.1 * (q_setup_fall - edge)
-let limit2 = 1.1 * (q_hold_rise - edge)
-let limit3 = 1.1 * (q_hold_fall - edge)
-let nominal = max(q_setup_rise, q_setup_fall) - edge
+meas tran opening when v(clock)=$&vh rise=1
+meas tran edge when v(clock)=$&vh fall=2
+meas tran q_setup_rise when v(setup_rise_q)=$&vh rise=1 td=0.5n
+meas tran q_setup_fall when v(setup_fall_q)=$&vh fall=1 td=0.5n
+let limit = edge + 100p
+let nominal = max(q_setup_rise, q_setup_fall) - opening
 set half = "$&vh"
 set edge = "$&edge"
-set limit0 = "$&limit0"
-set limit1 = "$&limit1"
-set limit2 = "$&limit2"
-set limit3 = "$&limit3"
+set limit = "$&limit"
 set nominal = "$&nominal"
 
 * BISECTION
@@ -101,28 +96,26 @@ while $steps < 12
   * A failed measure keeps its old value, so each starts from one that fails the test.
   let cross0 = 1
   let cross1 = 1
-  let cross2 = 1
-  let cross3 = 1
-  meas tran cross0 when v(setup_rise_q)=$half rise=1 td=1n
-  meas tran cross1 when v(setup_fall_q)=$half fall=1 td=1n
-  meas tran cross2 when v(hold_rise_q)=$half rise=1 td=1n
-  meas tran cross3 when v(hold_fall_q)=$half fall=1 td=1n
-  if late0 gt $half and cross0 - $edge le $limit0
+  meas tran cross0 when v(setup_rise_q)=$half rise=1 td=0.5n
+  meas tran cross1 when v(setup_fall_q)=$half fall=1 td=0.5n
+  meas tran dip2 min v(hold_rise_q) from=$edge to=1.7n
+  meas tran peak3 max v(hold_fall_q) from=$edge to=1.7n
+  if late0 gt $half and cross0 le $limit
     set good0 = "$try0"
   else
     set bad0 = "$try0"
   end
-  if late1 lt $half and cross1 - $edge le $limit1
+  if late1 lt $half and cross1 le $limit
     set good1 = "$try1"
   else
     set bad1 = "$try1"
   end
-  if late2 gt $half and cross2 - $edge le $limit2
+  if late2 gt $half and dip2 gt $half
     set good2 = "$try2"
   else
     set bad2 = "$try2"
   end
-  if late3 lt $half and cross3 - $edge le $limit3
+  if late3 lt $half and peak3 lt $half
     set good3 = "$try3"
   else
     set bad3 = "$try3"

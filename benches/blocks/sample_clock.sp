@@ -46,7 +46,9 @@ Csq strobe_q 0 330f
 Xdut lo_tx0 lo_tx90 lo_tx180 lo_tx270 reset_n clk_fs sample_supply 0 sample_clock
 Cclk_fs clk_fs 0 10f
 
-.options method=gear reltol=1e-4
+* Register and gate stacks float between off transistors in reset, and without 1 Tohm from every
+* node to ground the operating point failed at ss_cold after lo_driver's load latch was added.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save v(supply) v(reset_n) v(lo_tx90) v(lo_tx270) v(clk_fs) i(vsample)

@@ -1,0 +1,89 @@
+"""Runs benches/blocks/strobe_write.sp over the crossings, the clock duty and mismatch.
+
+Every run must write all twelve latch states (bad_writes = 0). The late runs move the toggles to
+0.80 ns after lo_tx270 rises, 30 ps inside the load window at ss_cold, using the offset that the
+default run of the same corner measured. The table goes to stdout and build/strobe_sweep.csv.
+"""
+
+import argparse
+import csv
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches/blocks/strobe_write.sp"
+T_LOAD = 2.95e-9
+LATE_OFFSET = 0.80e-9
+
+CORNERS = ["tt", "ss_cold", "ff_hot", "tt_cold_low", "tt_cold_high", "tt_hot_low", "tt_hot_high",
+           "ss_cold_high", "ss_hot", "ss_hot_high", "ff_cold_low", "ff_cold_high", "ff_hot_low"]
+DUTY_CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot"]
+DUTIES = [0.45, 0.47, 0.53, 0.55]
+SEED_CORNERS = ["ss_cold", "ss_hot"]
+SEEDS = range(1, 7)
+FIGURES = ["ck_duty", "load_offset_1", "strobe_q_width_ps", "strobe_i_width_ps", "strobe_q_peak",
+           "strobe_i_peak", "bad_writes"]
+
+
+def run(corner, overrides):
+    """Figures of one run, or None where the run printed none of them."""
+    args = [str(ROOT / "tools/blockrun"), str(DECK), corner] + [f"{k}={v}" for k, v in overrides.items()]
+    log = subprocess.run(args, capture_output=True, text=True).stdout
+    figures = {}
+    for name in FIGURES:
+        found = re.findall(rf"^{name} = (\S+)$", log, re.M)
+        if found:
+            figures[name] = float(found[-1])
+    return figures if len(figures) == len(FIGURES) else None
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("-j", type=int, default=4, help="runs at a time, one thread each")
+    jobs = parser.parse_args().j
+
+    cases = [(corner, {}) for corner in CORNERS]
+    cases += [(corner, {"duty": duty}) for corner in DUTY_CORNERS for duty in DUTIES]
+    cases += [(corner, {"seed": seed}) for corner in SEED_CORNERS for seed in SEEDS]
+    with ThreadPoolExecutor(jobs) as pool:
+        results = dict(zip(range(len(cases)), pool.map(lambda case: run(*case), cases)))
+        late = []
+        for index, (corner, overrides) in enumerate(cases[:len(CORNERS)]):
+            figures = results[index]
+            if figures:
+                t_load = T_LOAD + LATE_OFFSET - figures["load_offset_1"] * 1e-12
+                late.append((corner, {"t_load": f"{t_load * 1e9:.3f}n"}))
+        start = len(cases)
+        cases += late
+        for offset, figures in enumerate(pool.map(lambda case: run(*case), late)):
+            results[start + offset] = figures
+
+    failed = 0
+    rows = []
+    for index, (corner, overrides) in enumerate(cases):
+        figures = results[index]
+        case = " ".join(f"{k}={v}" for k, v in overrides.items()) or "default"
+        if figures is None:
+            failed += 1
+            rows.append([corner, case] + ["no figure"] * len(FIGURES))
+            continue
+        failed += figures["bad_writes"] != 0
+        rows.append([corner, case] + [f"{figures[name]:.4g}" for name in FIGURES])
+
+    (ROOT / "build").mkdir(exist_ok=True)
+    with open(ROOT / "build/strobe_sweep.csv", "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(["corner", "case"] + FIGURES)
+        writer.writerows(rows)
+    print(" ".join(["corner", "case"] + FIGURES))
+    for row in rows:
+        print(" ".join(row))
+    print(f"{len(rows)} runs, {failed} with a missed write or no figure")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
