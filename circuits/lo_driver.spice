@@ -140,9 +140,9 @@ Xlast_ib ib_b lo_ib vdd vss lo_last
 Xlast_qb qb_b lo_qb vdd vss lo_last
 
 * LOAD TOGGLE
-* load is a level that changes once a sample, anywhere from ph0 to early ph180. The latch passes
-* it only while lo180 is high and holds it from the falling edge, which comes with the lo270
-* rising edge, so a change reaches the strobe gates inside ph180 or ph270 and never while lo0
+* load is a level that changes once a sample, between a lo270 rising edge and early ph180. The
+* latch passes it only while lo180 is high and holds it from the falling edge, which comes with the
+* lo270 rising edge, so a change reaches the strobe gates inside ph180 or ph270 and never while lo0
 * or lo90 is high. The register takes the latch's value on the next lo180 rising edge, one cycle
 * later, so the two differ from the change until just after strobe_i closes, and that opens
 * strobe_q and then strobe_i once. Both are cleared in reset.

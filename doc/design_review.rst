@@ -6,7 +6,7 @@ finding below is a failing case that the reviewers could show, with the fix that
 the plan and the test or run that now covers it. A second review of the plan added the cases
 R2-1 to R2-4. The review of the first landing added R3-1 to R3-7, the review of the layout
 plan added DR-11 to DR-15, and the review of the model and the selection logic added DR-16 to
-DR-20.
+DR-20. DR-21 is a fault found after that landing.
 
 .. list-table::
    :header-rows: 1
@@ -99,9 +99,9 @@ DR-20.
      - load had no phase against the LO, so a strobe could be cut short or open while a line
        was high.
      - Breaks code updates
-     - lo_driver registers load on the rising edge of lo_tx270 and opens one full strobe_q in
-       the next ph0 and one full strobe_i in the next ph90. load needs 150 ps of setup and
-       0 ps of hold against that edge at the pin.
+     - lo_driver takes load in a latch that closes as lo_tx270 rises and opens one full
+       strobe_q in the next ph0 and one full strobe_i in the next ph90. load needs at most
+       122 ps of setup and no hold against that edge at the pin.
      - The lo_driver block testbench (strobe and setup checks) and the code_step bench. The
        flow's SDC times load against lo_tx270 at the core pin (logic_setup_slack and
        logic_hold_slack).
@@ -225,3 +225,8 @@ DR-20.
        blocks, doc/sample_clock.rst), code_step at every corner, the flow's slack rows, and
        the goal power_with_select. select's 1.30 mW misses the plan's 1 mW share, which the
        stretch row select_power prints.
+   * - DR-21
+     - At ss, 1.08 V, 125 C, strobe_q after a rising toggle was a runt and Q words were lost.
+     - Breaks code updates
+     - A latch open in ph180 takes load, and the strobe gates are NANDs.
+     - code_step_slots_hot, code_step_pulses_hot and make strobe-sweep.

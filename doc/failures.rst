@@ -466,3 +466,55 @@ minutes at ff_hot in the clean-clone run of 7cc9a33), so both noise decks set Sp
 figures were 22.3453 and 23.1835 pA/rtHz at tt and ff_hot, as before. The balanced sign latch
 lasts only until the first strobe_q after reset writes it, as the cell drivers' latches do until
 the first strobes; in silicon any of these power-up states settles to one side at once.
+
+strobe_q a runt at slow transistors, 1.08 V and 125 C
+-----------------------------------------------------
+
+lo_driver took load in a register clocked by lo_tx270, and each strobe gate was a stack of three
+transistors that ANDed its phase with the XOR of that register and a second one. At slow
+transistors, 1.08 V and 125 C the register's output reached half swing about 207 ps after its
+clock edge, some 50 ps before lo_tx0 rose, and strobe_q after every rising toggle was a runt. The
+strobe_write testbench at ss_hot on 7a65c71 gave strobe_q 130 and 129 ps wide at half swing with
+peaks of 0.79 and 0.78 V after the two rising toggles, against 197 ps and 0.98 V after the falling
+one, and the Q latch of the cell kept its old bit both times. code_step at ss_cold with
+``--at temp=125`` gave 13 wrong or missing slots on the same commit. The locked corners take slow
+transistors only at -40 C, where the register is faster and the strobe still wrote.
+
+Cause: the register's clock-to-output against the 250 ps from lo_tx270 to lo_tx0. A falling
+toggle reached the gate through the register's slave node, one inverter earlier, so only every
+other word was lost.
+
+Fix (4347abd): load is taken by a latch that is open while lo_tx180 is high. It closes as
+lo_tx270 rises, so it samples at the same instant as the register did and select's load window
+is unchanged, but a toggle passes as soon as the latch opens or, if it comes later, as soon as it
+arrives, inside ph180. A register on lo_tx180 rising takes the latch one cycle later, and their
+XOR (armed) settles in ph180 or ph270 and feeds both strobe gates, which are NANDs of the phase
+and armed with equal edges. The strobe drivers were widened for the 400 fF of each strobe line.
+strobe_write at ss_hot now gives strobes of 236 to 240 ps that reach 1.08 V, and every write
+takes; make strobe-sweep runs the same bench over the crossings (doc/crossings.rst).
+
+Sign swap cut by the faster strobe gate
+---------------------------------------
+
+The first NAND strobe gate opened the sign latches 34 ps earlier at ss_cold. The sel that rises,
+written through the nmos pass gates, led the one that falls by 30 ps, and for that time neither
+pmos of the multiplexer held its output, which stopped 120 mV short of vdd. The first pulse after
+a sign swap then came 5.5 ps early, and the lo_driver testbench read a swap width error of 6.7 ps
+against its 3 ps. The rising rail of each sign latch is now written through wide pmos and the
+falling rail through narrow nmos, with stronger sign buffers and sel inverters, so the falling sel
+leads by 20 ps and both pmos of each multiplexer conduct through the swap. The errors are at most
+0.8 ps at tt, ss_cold, ff_hot and ss_hot.
+
+Tail current kicked by a balanced operating point
+-------------------------------------------------
+
+With the new lo_driver, fullscale read 13.46 mA and 33.6 mW at tt. Its operating point had both
+sign latches balanced at 0.58 V and every cell's latch set, so every phase line was low through
+reset, no switch conducted and the tail drains fell to 0 V. When the LO started, the drains pulled
+vtail up through the tail gates' overlap capacitance, and the bias filter, near 1 MHz, holds such a
+step far longer than a run. Node sets on the latches did not move the operating point, and initial
+conditions on all 148 latch nodes made it fail at ss_cold. The whole-core decks now start the two
+sign latches low by initial conditions, the state that select's reset word loads, and fullscale at
+tt read 7.61 mA and 25.93 mW at 4347abd. The cells keep whatever state the operating point gives,
+and each of them conducts through MID or through the line that is high in reset. In silicon a latch
+does not stay balanced, and one of those paths is always on.

@@ -48,17 +48,19 @@ time. At ss_cold that is the tightest timing of the block.
 Load toggle
 -----------
 
-load is a level that select toggles once a sample. lo_driver registers it on lo_tx270 (load_reg)
-and registers that again on the next lo_tx270 edge (load_prev). The two differ for exactly one LO
-cycle after every toggle, and that cycle opens strobe_q during the next ph0 and strobe_i during
-the ph90 after it. Each strobe gate is the phase ANDed with the XOR of the two registers in a
-single stage, so only the first register has to settle inside the lo_tx270 pulse before lo_tx0
-rises. Both registers are cleared by reset_n, and a cycle without a toggle opens no strobe.
+load is a level that select toggles once a sample. lo_driver takes it in a latch (load_reg) that
+is open while lo_tx180 is high and closes as lo_tx270 rises, and a register (load_prev) takes the
+latch's value on the next rising edge of lo_tx180. A toggle that reaches the pin before ph180
+passes the latch as it opens, and a later one passes as it arrives, so the latch's output changes
+only in ph180 or ph270. The XOR of the two, armed, is then high until just after strobe_i closes
+in the next cycle, and in that time strobe_q opens during ph0 and strobe_i during ph90. Each strobe
+gate is a NAND of its phase and armed. The latch and the register are cleared by reset_n, and a
+cycle without a toggle opens no strobe.
 
 Timing per corner
 -----------------
 
-Sample clock, from ``tools/blockrun benches/blocks/sample_clock.sp CORNER`` at commit 29ea37c
+Sample clock, from ``tools/blockrun benches/blocks/sample_clock.sp CORNER`` at commit 4347abd
 (divider, shared buffer and lo_driver as in the core, 10 fF on clk_fs). d1 is taken at half swing
 at the core's lo_tx270 and clk_fs nodes, E9 onwards, and the first-edge figure after E1.
 
@@ -70,33 +72,34 @@ at the core's lo_tx270 and clk_fs nodes, E9 onwards, and the first-edge figure a
      - tt
      - ff_hot
    * - d1, lo_tx270 rising to clk_fs rising (ps)
-     - 336
-     - 210
-     - 153
+     - 333
+     - 209
+     - 151
    * - lo_tx270 rising to clk_fs falling (ps)
-     - 424
-     - 264
-     - 189
+     - 421
+     - 262
+     - 187
    * - First clk_fs rise after E1 (ps)
-     - 336
-     - 211
-     - 153
+     - 333
+     - 209
+     - 152
    * - Duty cycle
      - 0.511
      - 0.507
-     - 0.504
+     - 0.505
    * - Power of the sample clock (mW)
      - 0.120
      - 0.152
      - 0.195
 
 The late release (reset_n 150 ps later, 30 ps before ck_p rises) gave the same first rise at
-every corner.
+every corner. At slow transistors, 1.08 V and 125 C (tools/blockrun's ss_hot), d1 was 330 ps.
 
-Load register at the load pin, from ``tools/blockrun benches/blocks/load_reg.sp CORNER`` on
-circuits/lo_driver.spice as committed in 709084a and unchanged since. The pin is driven through 1 kohm with 50 ps edges.
-Setup and hold are the shortest lead and lag of a load edge on the lo_tx270 edge at which the
-register still takes the new value with a clock-to-output within 10% of its nominal figure.
+Load latch at the load pin, from ``tools/blockrun benches/blocks/load_reg.sp CORNER`` at commit
+4347abd. The pin is driven through 1 kohm with 50 ps edges. Setup is the shortest lead of a load
+edge on the lo_tx270 edge, where lo_tx180 falls, at which the latch takes the new value with its
+output at half swing within 100 ps of that edge, which leaves the arming gate 150 ps before lo_tx0
+rises. Hold is the shortest lag of the next load edge at which the latch keeps the value.
 
 .. list-table::
    :header-rows: 1
@@ -106,21 +109,24 @@ register still takes the new value with a clock-to-output within 10% of its nomi
      - tt
      - ff_hot
    * - Setup, rising and falling load (ps)
-     - 167, 142
-     - 111, 97
-     - 88, 71
+     - 122, 97
+     - 83, 59
+     - 67, 39
    * - Hold, rising and falling load (ps)
-     - -95, -68
-     - -67, -47
-     - -49, -39
-   * - Clock to output (ps)
-     - 153
-     - 100
+     - -74, -94
+     - -53, -79
+     - -37, -65
+   * - lo_tx180 rising to output, load already at the pin (ps)
+     - 157
+     - 102
      - 74
 
-lo_driver, from ``tools/blockrun benches/blocks/lo_driver.sp CORNER`` on the same lo_driver. Every run gave exactly one
-strobe_q and one strobe_i for each of the two toggles, none in the cycles between, and the sign
-swaps with every slot right.
+At ss_hot the setup was 122 and 94 ps, the hold -72 and -95 ps and the delay 157 ps.
+
+lo_driver, from ``tools/blockrun benches/blocks/lo_driver.sp CORNER`` at commit 4347abd, with
+ideal phases of 25 ps edges. Every run gave exactly one strobe_q and one strobe_i for each of the
+two toggles, none in the cycles between, and the sign swaps with every slot right and every swap
+width error under 0.8 ps.
 
 .. list-table::
    :header-rows: 1
@@ -129,27 +135,32 @@ swaps with every slot right.
      - ss_cold
      - tt
      - ff_hot
-   * - lo_tx270 rising to load_reg at half swing (ps)
-     - 158
-     - 106
-     - 83
-   * - load_reg settled ahead of lo_tx0 rising (ps)
-     - 93
-     - 144
+   * - lo_tx180 rising to load_reg or load_reg_b at half swing (ps)
+     - 145
+     - 94
+     - 72
+   * - armed settled ahead of lo_tx0 rising (ps)
+     - 173
+     - 289
+     - 335
+   * - armed cleared after lo_tx90 falls (ps)
+     - 351
+     - 229
      - 168
-   * - load_prev settled ahead of the next lo_tx0 (ps)
-     - 101
-     - 151
-     - 171
+   * - armed cleared ahead of the next lo_tx0 (ps)
+     - 150
+     - 271
+     - 332
    * - lo_driver power, one toggle in eight cycles (mW)
-     - 6.24
-     - 7.84
-     - 9.82
+     - 6.27
+     - 7.87
+     - 9.86
 
-In the whole core the first strobe after a toggle is the narrowest, because the load register's
-output reaches the strobe gate shortly before lo_tx0 rises. code_step (``signoff sim
-signoff/mondra.toml code_step --corner CORNER`` at commit 52b3506, extracted array) gave these
-strobe widths at half swing, and every slot of cells 0 and 20 right:
+At ss_hot the same four timing figures were 147, 164, 356 and 144 ps.
+
+In the whole core, code_step (``signoff sim signoff/mondra.toml code_step --corner CORNER`` at
+commit 4347abd, extracted array, and ``--corner ss_cold --at temp=125`` for slow transistors at
+1.08 V and 125 C) gave these strobe widths at half swing, and every slot of cells 0 and 20 right:
 
 .. list-table::
    :header-rows: 1
@@ -158,29 +169,34 @@ strobe widths at half swing, and every slot of cells 0 and 20 right:
      - ss_cold
      - tt
      - ff_hot
+     - ss, 1.08 V, 125 C
    * - strobe_q, first and second toggle (ps)
-     - 210, 232
-     - 264, 264
-     - 252, 253
+     - 258, 259
+     - 270, 269
+     - 257, 257
+     - 241, 243
    * - strobe_i, first and second toggle (ps)
-     - 221, 234
-     - 264, 264
-     - 251, 253
+     - 260, 260
+     - 270, 270
+     - 257, 257
+     - 245, 244
    * - Peak of the first strobe_q (V)
-     - 1.01
+     - 1.11
      - 1.23
      - 1.34
+     - 1.09
 
-The load window that select's SDC uses follows from these figures. With d1 between 150 and 340 ps
-and 170 ps of setup, a toggle launched by clk_fs must reach the load pin within 0.49 ns at every
-corner, and the hold side is met by any arrival after the clk_fs edge.
+The load window that select's SDC uses follows from these figures. The latch needs at most 122 ps
+of setup and the SDC takes 170 ps. With d1 between 150 and 340 ps, a toggle launched by clk_fs
+must reach the load pin within 0.49 ns at every corner, and the hold side is met by any arrival
+after the clk_fs edge.
 
 Effect on the core
 ------------------
 
-The sample clock and the second load register load the shared LO nodes, and the second register
-toggles every LO cycle. fullscale (``signoff sim signoff/mondra.toml fullscale --corner CORNER
---samples 0`` at commit 52b3506, extracted array) gave:
+The sample clock, the load latch and the register load the shared LO nodes, and lo_driver's dummy
+gates balance that load over the four phases. fullscale (``signoff sim signoff/mondra.toml
+fullscale --corner CORNER --samples 0`` at commit 4347abd, extracted array) gave:
 
 .. list-table::
    :header-rows: 1
@@ -190,26 +206,14 @@ toggles every LO cycle. fullscale (``signoff sim signoff/mondra.toml fullscale -
      - tt
      - ff_hot
    * - Full-scale I-only fundamental (mA)
-     - 6.96
-     - 7.63
-     - 7.41
+     - 6.94
+     - 7.61
+     - 7.48
    * - Quadrature skew (deg)
-     - -0.25
-     - -0.27
-     - -0.36
+     - 0.03
+     - 0.03
+     - -0.04
    * - Power (mW), row at tt
-     - 21.32
-     - 25.92
-     - 31.62
-
-Before the load toggle and the sample clock, the clean-clone CI run at 7b8adc8 gave 7.57 mA,
--0.20 degrees and 25.45 mW at tt, and 7.30 mA at ss_cold. At ss_cold the same transient without
-the sample clock instance gave 7.09 mA and a drain-current pulse of 240 ps, against 6.96 mA and
-236 ps with it. The sample clock's LO loading therefore costs about 2% of the fundamental there.
-The other 3% came with the load toggle in lo_driver (709084a), which was not separated further.
-
-
-cancel_tone at tt (``signoff sim signoff/mondra.toml cancel_tone --corner tt`` at commit 408d6e2,
-three simulations at a time) gave 50.4 dB after the corrective step and 40.5 dB on the first
-pass, against 62.8 dB and 43.5 dB in the clean-clone CI run at 7b8adc8. The row (45 dB) is met,
-but the cause of the lost 12 dB has not been found yet.
+     - 21.35
+     - 25.93
+     - 31.74

@@ -4,8 +4,8 @@ Selection logic
 select takes the baseband's I and Q words at the sample rate and drives the core's selection
 pins, signs and load. It is one SystemVerilog module (rtl/select.sv) with a single register stage.
 On each rising edge of clk_fs it registers the decoded words and toggles load, so every output
-leaves straight from a register. The core samples load on lo_tx270, sees the toggle, and opens
-strobe_q and then strobe_i once, which latch the new cells and signs.
+leaves straight from a register. The core takes load in a latch that closes as lo_tx270 rises,
+sees the toggle, and opens strobe_q and then strobe_i once, which latch the new cells and signs.
 
 Each word is two's complement. Its sign goes to sign_i or sign_q (high for a negative word, low for
 zero), and its magnitude m (0 to 1023, with -1024 taken as -1023) sets units k < m / 32 and binary
@@ -49,13 +49,13 @@ Timing
 
 The constraints are in flow/select.sdc. All of them count from clk_fs at select's pin, taken
 as the core's pin. d1 is the delay from lo_tx270 rising to clk_fs rising at the core's pins. The
-sample clock's block bench gives 153 ps at ff_hot, 210 ps at tt and 336 ps at ss_cold
+sample clock's block bench gives 151 ps at ff_hot, 209 ps at tt and 333 ps at ss_cold
 (doc/sample_clock.rst), and the SDC takes 150 to 340 ps. lo_tx270 is described to the timer as a
 virtual 1 GHz clock whose rising edges come d1 before each clk_fs edge.
 
-**load.** lo_driver takes load on lo_tx270 rising. Its register's bench gives at most 167 ps of
-setup (ss_cold) and a negative hold at every corner (-39 ps at worst, ff_hot), and the SDC takes
-170 ps and 0 ps. A toggle must land inside one LO cycle's safe window, (k - d1 + hold,
+**load.** lo_driver takes load in a latch that is open while lo_tx180 is high and closes as
+lo_tx270 rises. Its bench gives at most 122 ps of setup (ss_cold) and a negative hold at every
+corner (-37 ps at worst, ff_hot) against that edge, and the SDC takes 170 ps and 0 ps. A toggle must land inside one LO cycle's safe window, (k - d1 + hold,
 k + 1 - d1 - setup) ns after clk_fs, for the same k at both corners, or the strobes move by a whole
 LO cycle between corners. k = 0 here, so load must reach the pin within 0.49 ns at d1 = 340 ps
 and can never be early.
@@ -171,5 +171,5 @@ Open
   clk_fs is high, with a multicycle exception to the strobes) or a lower word activity would be
   needed, and neither has been tried.
 - The 150 ps latch setup for sel and the signs is an assumption, not a figure of the cell driver.
-- The sel paths have 70 ps of slack at the slow corner, since d1 at ss_cold (336 ps) leaves them
-  1.01 ns after clk_fs.
+- The sel paths have 70 ps of slack at the slow corner, since the SDC's d1 of 340 ps (333 ps at
+  ss_cold) leaves them 1.01 ns after clk_fs.

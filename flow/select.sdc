@@ -6,9 +6,10 @@ create_clock -name clk_fs -period $clk_period [get_ports clk_fs]
 
 # CORE PINS
 # d1 is the delay from lo_tx270 rising to clk_fs rising, both at the core's pins. The sample
-# clock's block bench gives 153 ps at ff_hot and 336 ps at ss_cold, and the load register's bench
-# gives at most 167 ps of setup (ss_cold) and -39 ps of hold (ff_hot) at the load pin. Each is
-# rounded outwards, and the hold is kept at 0 because the negative figure is a margin we don't take.
+# clock's block bench gives 151 ps at ff_hot and 333 ps at ss_cold, and the load latch's bench
+# gives at most 122 ps of setup (ss_cold) and -37 ps of hold (ff_hot) at the load pin, against the
+# lo_tx270 edge at which the latch closes. Each is rounded outwards, and the hold is kept at 0
+# because the negative figure is a margin the constraints don't take.
 set d1_min 0.15
 set d1_max 0.34
 set load_setup 0.17

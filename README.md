@@ -132,7 +132,9 @@ pending list):
 One bench at one corner is `make fullscale CORNER=ss_cold` and likewise for unit_match, rout,
 noise, cancel_tone and carrier_1g8. `make layout` draws the array, `make power` gives the power
 by block on the extracted array, `make skew-mismatch` runs the six skew samples at ss_cold and
-ff_hot, `make blocks` runs the block testbenches in `benches/blocks/`, `make logic` and
+ff_hot, `make blocks` runs the block testbenches in `benches/blocks/`, `make strobe-sweep` writes
+one cell through the LO path at every crossing of process, supply and temperature, at clock duties
+of 45 to 55% and over six mismatch samples (doc/crossings.rst), `make logic` and
 `make flow` run select's testbench and its flow, and `make stimulus` rewrites the selection-pin
 stimulus and the unit_match and binary_weights decks from `tools/gen_stimulus.py`. After a whole
 run, `python3 tools/results_table.py` rewrites the results table here and in doc/results.rst.
