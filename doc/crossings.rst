@@ -4,9 +4,10 @@ Crossed corners
 The locked corners move process, supply, temperature and passives together, and they hold the
 centre tap vct at vdd. The specification lets vdd and vct each lie anywhere from 1.08 to 1.32 V
 and the temperature anywhere from -40 to 125 C, so other combinations can occur in use. Every
-block testbench ran at eight such crossings and the whole core at the two split supplies. All
-runs are on the schematic of ba7a5c9. The branch head, 554f62a, adds only the crossing corners to
-tools/blockrun, and no circuit was changed for this note.
+block testbench ran at eight such crossings and the whole core at the two split supplies, on the
+schematic of ba7a5c9. The load toggle was added to lo_driver after those runs, and its load
+latch after that, so the strobe writes, the strobe figures at ss_hot and code_step at ss_hot are
+from the circuit of 4347abd, which has the latch, and each names that commit.
 
 Corners
 -------
@@ -87,7 +88,10 @@ Corners
      - 1.32
      - 27
 
-The first three rows are the locked corners, run again as the reference.
+The first three rows are the locked corners, run again as the reference. The strobe writes also
+ran at ss_hot_high (ss, 1.32 V, 125 C), ff_cold_low (ff, 1.08 V, -40 C) and tt_cold_low,
+tt_cold_high, tt_hot_low and tt_hot_high (tt at 1.08 or 1.32 V and -40 or 125 C), with vct at
+vdd, so that every crossing of process, supply and temperature is covered.
 
 Block runs
 ----------
@@ -359,12 +363,144 @@ the block runs pointed at ss_hot, code_step and rout also ran at ss_cold and at 
      - 0.328
      - 0.263
 
-code_step checked 42 slots at tt_vdd_high and 41 at ss_cold and ss_hot. The low centre tap of
-tt_vdd_high leaves the unit switches the least drain headroom of all corners, 265 mV above vdss
+code_step checked 42 slots at tt_vdd_high and 41 at ss_cold on ba7a5c9. Its ss_hot figures are from
+4347abd (``signoff sim signoff/mondra.toml code_step --corner ss_cold --at temp=125``), which
+checked 25 slots, as the rows code_step_slots_hot and code_step_pulses_hot do. The low centre tap
+of tt_vdd_high leaves the unit switches the least drain headroom of all corners, 265 mV above vdss
 (array_op), and rout still rises there, from 9983 to 10765 ohm.
 
 signoff reports the power row as missed at tt_vdd_high, because the run keeps the corner name
 tt. The row is set at 1.2 V, and power at 1.32 V is no violation of it.
+
+Strobe writes
+-------------
+
+``make strobe-sweep`` (tools/strobe_sweep.py) runs benches/blocks/strobe_write.sp, the LO path as
+the core wires it with one cell driver, 12 fF on each of its switch gates and 35 more cell drivers
+on the lines and strobes, the clock from kit inverters and every pin through 1 kohm. Three load
+toggles write 0, 1 and 0 into the cell's two latches and into both sign latches, and a write is
+missed if a latch holds the wrong level 2.5 ns after its toggle. It ran at commit 4347abd at the
+thirteen corners below, with the toggles where the default source time puts them, 0.26 to
+0.52 ns after lo_tx270 rises, and again 0.80 ns after it, 30 ps inside the load window at
+ss_cold. It also ran with the duty of the clock sources at 45, 47, 53 and 55% at tt, ss_cold,
+ff_hot and ss_hot, and with six fixed-seed mismatch samples at ss_cold and ss_hot. The sweep
+(54 runs, five at a time) wrote build/strobe_sweep.csv and exited 1 for the four runs with missed
+writes listed below.
+
+.. list-table:: Narrowest strobe (ps at half swing) and lowest peak (of vdd), 50% clock
+   :header-rows: 1
+
+   * - Corner
+     - Process, vdd, temperature
+     - Toggle early
+     - Toggle at 0.80 ns
+     - Writes missed
+   * - tt
+     - tt, 1.20 V, 27 C
+     - 269, 1.03
+     - 269, 1.03
+     - 0
+   * - tt_cold_low
+     - tt, 1.08 V, -40 C
+     - 265, 1.03
+     - 265, 1.03
+     - 0
+   * - tt_cold_high
+     - tt, 1.32 V, -40 C
+     - 267, 1.03
+     - 267, 1.03
+     - 0
+   * - tt_hot_low
+     - tt, 1.08 V, 125 C
+     - 259, 1.02
+     - 259, 1.02
+     - 0
+   * - tt_hot_high
+     - tt, 1.32 V, 125 C
+     - 265, 1.02
+     - 265, 1.02
+     - 0
+   * - ss_cold
+     - ss, 1.08 V, -40 C
+     - 256, 1.03
+     - 256, 1.03
+     - 0
+   * - ss_cold_high
+     - ss, 1.32 V, -40 C
+     - 272, 1.03
+     - 272, 1.03
+     - 0
+   * - ss_hot
+     - ss, 1.08 V, 125 C
+     - 240, 1.00
+     - 198, 0.96
+     - 0
+   * - ss_hot_high
+     - ss, 1.32 V, 125 C
+     - 270, 1.02
+     - 270, 1.02
+     - 0
+   * - ff_cold_low
+     - ff, 1.08 V, -40 C
+     - 260, 1.03
+     - 260, 1.03
+     - 0
+   * - ff_cold_high
+     - ff, 1.32 V, -40 C
+     - 259, 1.02
+     - 259, 1.02
+     - 0
+   * - ff_hot_low
+     - ff, 1.08 V, 125 C
+     - 256, 1.02
+     - 255, 1.02
+     - 0
+   * - ff_hot
+     - ff, 1.32 V, 125 C
+     - 257, 1.02
+     - 257, 1.02
+     - 0
+
+Every write took at every corner with a 50% clock. The late toggle leaves armed the least time
+ahead of lo_tx0 at ss_hot, where strobe_q narrows to 198 ps and still writes. Over the six
+mismatch samples the narrowest strobe was 245 ps at ss_cold and 224 ps at ss_hot, every peak
+reached 0.998 vdd or more, and every write took.
+
+.. list-table:: Narrower strobe (ps, of vdd) and writes missed against the duty at the sources
+   :header-rows: 1
+
+   * - Corner
+     - 45%
+     - 47%
+     - 53%
+     - 55%
+   * - tt
+     - 242, 1.03, 0
+     - 253, 1.03, 0
+     - 253, 1.03, 0
+     - 243, 1.03, 0
+   * - ss_cold
+     - 0, 0.48, 2
+     - 216, 1.01, 0
+     - 220, 1.01, 0
+     - 143, 0.84, 2
+   * - ff_hot
+     - 231, 1.02, 0
+     - 241, 1.02, 0
+     - 241, 1.02, 0
+     - 231, 1.02, 0
+   * - ss_hot
+     - 0, 0.01, 2
+     - 186, 0.92, 0
+     - 192, 0.94, 0
+     - 10, 0.50, 2
+
+The kit inverters in front of the pins take 0.1 to 0.5% off the duty, so 47% and 53% at the sources
+are 46.5 to 46.9% and 52.5 to 52.9% at the pins. Every write took from 47 to 53% at all four
+corners, so the datasheet gives the clock as 50% within 2.5% at the pins. At ss_cold and ss_hot a
+45% duty narrows ph0 until strobe_q no longer reaches half swing, and 55% does the same to strobe_i
+through ph90, and each of those four runs missed two writes. At tt and ff_hot every write took from
+45 to 55%.
 
 What failed or came close
 -------------------------
@@ -400,26 +536,26 @@ What failed or came close
   half of the locked worst case but still four times the 1000 ohm row. tt_vdd_low (108 mV) and
   ff_hot_low (103 mV) are the next tightest, and both keep more than ss_cold.
 * The LO path is narrowest at ss_hot. The lines are 234 to 241 ps against at least 241 ps at the
-  locked corners, their edges are 60 ps (lo_driver testbench, ip_tr_ps), and strobe_q is 203 ps
-  and strobe_i 211 ps against 227 and 233 ps at ss_cold (lo_path_probe). strobe_q is 35 ps
-  narrower than the 238 ps of lo_tx0 at ss_hot and 16 ps narrower at ss_cold, so the strobe path
-  delays its rising edge more than its falling edge, and most at ss_hot. In the lo_driver
-  testbench, with 25 ps phase edges and 250 fF on the strobes, they are still 248 ps at ss_hot, so
-  the loss comes with the buffer's slower phase edges and the 330 fF strobe lines of lo_path. Both
-  strobes reach full swing, and code_step at ss_hot found no bad slot and no odd pulse, so no
-  check fails.
-* The swap width error of lo_driver is 2.98 ps at ss_cold, against the 3 ps that sign_swap_ok
-  allows. This is a locked corner. The crossings stay below it (2.37 ps at tt_vdd_low, 2.27 ps at
-  ss_hot).
+  locked corners and their edges are 60 ps (lo_driver testbench, ip_tr_ps). On 4347abd the
+  strobes are narrowest there too: in the whole core they are 241 to 245 ps wide at half swing
+  and reach 1.09 V (code_step at ss_hot), and strobe_write gives 240 ps with the toggle early in
+  the load window and 198 ps with a peak of 0.96 vdd with the toggle 0.80 ns after lo_tx270
+  rises (Strobe writes, below). code_step at ss_hot finds no wrong slot and no cut pulse.
+* The swap width error of lo_driver, which sign_swap_ok allows up to 3 ps, is at most 0.8 ps at
+  tt, ss_cold, ff_hot and ss_hot on 4347abd (lo_driver testbench).
+* A clock duty away from 50% narrows one pair of phases and one strobe. At ss_cold and ss_hot a
+  duty of 45 or 55% at the sources loses two writes (Strobe writes, below).
 
-No crossing made a block stop working, and no whole-core row failed at the crossings that were
-run. The pending list still holds code_step_slots and code_step_pulses as open at ss_cold, while
-code_step at ss_cold gives 0 and 0 on this circuit.
+On 4347abd every write took at every crossing of process, supply and temperature and in every
+mismatch sample with a 50% clock, and no whole-core row failed at the crossings that were run.
 
 Not run
 -------
 
 The noise, cancel_tone and carrier_1g8 benches were not run at any crossing, and fullscale,
-rout and code_step ran only at the crossings named above. The split-supply crossings were run at
-tt only. No mismatch samples were run for the skew row at the crossings. There is no layout in
-this worktree, so every figure is from the schematic with junction areas and wire estimates.
+rout and code_step ran only at the crossings named above. The strobe writes ran on the LO path
+with one cell driver and 35 more on its lines, not on the whole core, and with mismatch only at
+ss_cold and ss_hot. The split-supply crossings were run at
+tt only. No mismatch samples were run for the skew row at the crossings. The ba7a5c9 runs had no
+layout, so their figures are from the schematic with junction areas and wire estimates, and the
+4347abd whole-core runs have the extracted array.
