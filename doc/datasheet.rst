@@ -56,7 +56,9 @@ Pins
      - Description
    * - ck_p, ck_n
      - in
-     - 2 GHz differential clock, rail to rail
+     - 2 GHz differential clock, rail to rail, duty 50 ± 2.5%. The benches drive 50%, and
+       every strobe wrote with 46.5 to 52.9% at the pins at tt, ss_cold, ff_hot and slow
+       transistors at 1.08 V and 125 C (make strobe-sweep, crossed-corner note)
    * - reset_n
      - in
      - low holds the divider, the sample clock and lo_driver's load latch and register in reset, and
@@ -108,7 +110,7 @@ select sits between the baseband and the core and has these ports:
      - sample clock from the core
    * - reset_n
      - in
-     - asynchronous reset, low puts every cell in MID
+     - asynchronous reset, low drives every sel bit, both signs and load low
    * - word_i[10:0], word_q[10:0]
      - in
      - baseband words in two's complement, launched on clk_fs (-1024 is taken as -1023)
@@ -127,7 +129,10 @@ Operation
 
 **Reset.** While reset_n is low the divider holds its reset state, lo_driver's load latch and
 register are cleared, the sample clock is still, and select drives every sel bit, both signs
-and load low. Every cell then sends its current to ct through MID. The divider starts with ph0
+and load low. No strobe opens while reset_n is low, so every cell keeps the word last loaded
+into its latches (at power-up, an unknown one) and keeps switching on the LO phases that still
+run, and lo_driver keeps the signs last loaded. The first strobe after the release loads
+select's word. The divider starts with ph0
 when reset_n rises, so every run has the same LO phase. The sample clock arms at the first
 lo_tx90 pulse after the release, which lies 500 ps away from any lo_tx270 edge, and clk_fs then
 runs at fLO/8.

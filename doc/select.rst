@@ -12,9 +12,10 @@ zero), and its magnitude m (0 to 1023, with -1024 taken as -1023) sets units k <
 cell 31 + j from bit 4 - j of m, as benches/core.inc does. The same cell can be set in sel_i and
 sel_q at once, and it then carries both.
 
-reset_n is asynchronous. While it is low every sel bit, both signs and load are low, so every cell
-sits in MID. The core's sample clock is held by the same reset, so clk_fs is still when reset_n
-rises.
+reset_n is asynchronous. While it is low every sel bit, both signs and load are low. The core opens
+no strobe in reset, so its cells keep the word last loaded until the first strobe after the
+release loads select's word. The core's sample clock is held by the same reset, so clk_fs is still
+when reset_n rises.
 
 Ports
 -----
@@ -30,7 +31,7 @@ Ports
      - 125 MHz sample clock from the core, lo_tx270 divided by 8
    * - reset_n
      - in
-     - asynchronous reset, low puts every cell in MID
+     - asynchronous reset, low drives every sel bit, both signs and load low
    * - word_i[10:0], word_q[10:0]
      - in
      - baseband words, two's complement, launched by the baseband on clk_fs
