@@ -201,6 +201,12 @@ XMpstrobe_i_clock strobe_i_clock strobe_i_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u 
 * Both rails are written at once. The rising rail is written through the wide pmos, so the sel
 * that falls leads the one that rises, and both pmos of each mux stay on through the swap while
 * the lines of the pair are low. Both must settle before the next phase edge reaches the mux.
+* reset_n clears both signs, as select's reset word does. A latch left balanced holds both lines
+* of its pair low, and a cell whose bit is set then has no switch on and no MID.
+XMnreset_b reset_b reset_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; two gates, not timed
+XMpreset_b reset_b reset_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; two gates, not timed
+XMnsign_i_reset latch_i_b reset_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; three times the hold pass that fights it
+XMnsign_q_reset latch_q_b reset_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; three times the hold pass that fights it
 XMnsign_i_b sign_i_b sign_i vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; supplies the write current
 XMpsign_i_b sign_i_b sign_i vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; supplies the write current
 XMnsign_i_buf sign_i_buf sign_i_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; supplies the write current

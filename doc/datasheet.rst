@@ -61,8 +61,8 @@ Pins
        transistors at 1.08 V and 125 C (make strobe-sweep, crossed-corner note)
    * - reset_n
      - in
-     - low holds the divider, the sample clock and lo_driver's load latch and register in reset, and
-       resets select too
+     - low holds the divider, the sample clock and lo_driver's load latch and register in reset,
+       clears lo_driver's two sign latches, and resets select too
    * - iref
      - in
      - 100 uA reference into the tail mirror
@@ -128,10 +128,10 @@ Operation
 ---------
 
 **Reset.** While reset_n is low the divider holds its reset state, lo_driver's load latch and
-register are cleared, the sample clock is still, and select drives every sel bit, both signs
-and load low. No strobe opens while reset_n is low, so every cell keeps the word last loaded
-into its latches (at power-up, an unknown one) and keeps switching on the LO phases that still
-run, and lo_driver keeps the signs last loaded. The first strobe after the release loads
+register and its two sign latches are cleared, the sample clock is still, and select drives
+every sel bit, both signs and load low. No strobe opens while reset_n is low, so every cell
+keeps the word last loaded into its latches (at power-up, an unknown one) and keeps switching on
+the LO phases that still run, with both signs positive. The first strobe after the release loads
 select's word. The divider starts with ph0
 when reset_n rises, so every run has the same LO phase. The sample clock arms at the first
 lo_tx90 pulse after the release, which lies 500 ps away from any lo_tx270 edge, and clk_fs then

@@ -466,6 +466,8 @@ minutes at ff_hot in the clean-clone run of 7cc9a33), so both noise decks set Sp
 figures were 22.3453 and 23.1835 pA/rtHz at tt and ff_hot, as before. The balanced sign latch
 lasts only until the first strobe_q after reset writes it, as the cell drivers' latches do until
 the first strobes; in silicon any of these power-up states settles to one side at once.
+Sparse came back once reset cleared the sign latches (whole-core operating point with KLU,
+below).
 
 strobe_q a runt at slow transistors, 1.08 V and 125 C
 -----------------------------------------------------
@@ -508,13 +510,45 @@ leads by 20 ps and both pmos of each multiplexer conduct through the swap. The e
 Tail current kicked by a balanced operating point
 -------------------------------------------------
 
-With the new lo_driver, fullscale read 13.46 mA and 33.6 mW at tt. Its operating point had both
-sign latches balanced at 0.58 V and every cell's latch set, so every phase line was low through
-reset, no switch conducted and the tail drains fell to 0 V. When the LO started, the drains pulled
-vtail up through the tail gates' overlap capacitance, and the bias filter, near 1 MHz, holds such a
-step far longer than a run. Node sets on the latches did not move the operating point, and initial
-conditions on all 148 latch nodes made it fail at ss_cold. The whole-core decks now start the two
-sign latches low by initial conditions, the state that select's reset word loads, and fullscale at
-tt read 7.61 mA and 25.93 mW at 4347abd. The cells keep whatever state the operating point gives,
-and each of them conducts through MID or through the line that is high in reset. In silicon a latch
-does not stay balanced, and one of those paths is always on.
+With the NAND strobe gates, fullscale read 13.46 mA and 33.6 mW at tt. Its operating point had
+both sign latches balanced at 0.58 V and every cell's latch set, so every phase line was low
+through reset, no switch conducted and the tail drains fell to 0 V. When the LO started, the
+drains pulled vtail up through the tail gates' overlap capacitance, and the bias filter, near
+1 MHz, holds such a step far longer than a run. Node sets on the latches did not move the
+operating point. Initial conditions on the two sign latches in the whole-core decks (4347abd)
+mended that run, but ngspice's op, which takes no initial conditions, still balanced them: at tt
+with 1 Gohm shunts both latches sat at 0.58 V and vct gave 0.04 uA, and in mismatch sample 2 the
+Q latch alone balanced and vct gave 2.78 mA in place of 7.97.
+
+Cause: nothing set the sign latches, and a latch that nothing sets can rest balanced wherever the
+solver finds it. A balanced latch holds both lines of its pair low, and a cell whose bit is set
+then has no switch on and no MID.
+
+Fix: reset_n clears both sign latches through an nmos on each latch_b node, three times as wide
+as the hold pass it overrides, and the decks carry no initial conditions. The lo_driver testbench
+loads both signs high and asserts reset again; the latches clear in 71 to 139 ps at ff_hot, tt,
+ss_cold and ss_hot. The cells' latches keep their state in reset, and with both signs set each
+cell conducts through MID or through the line that is high.
+
+Whole-core operating point with KLU
+-----------------------------------
+
+The clean-clone run of 902f723 failed after 58 minutes: cancel_tone at tt stopped with
+"Transient op failed", model at tt ran past its 20 minutes and fullscale's mismatch sample 2 past
+its 40. In those decks KLU's operating point failed dynamic gmin, true gmin and source stepping,
+and ngspice fell back to a transient from zero, 10 us by default, that ran for minutes or failed.
+With the sign latches reset it still did. In ``signoff sim signoff/mondra.toml fullscale --corner
+tt`` (nominal and six samples, two transients each), the first operating point fell back in two
+decks and needed source stepping in two, and in the other five the second one fell back and
+failed.
+
+Cause: the solver. During the gmin steps KLU reported singular matrices at nodes that changed
+from one try to the next (a tail drain, a gate line, a latch node, the noise node of a switch
+driver). The same seven decks with Sparse found every operating point at the first, dynamic gmin
+stepping; the op alone took 15 to 46 s. 1 Gohm shunts in place of 1 Tohm helped KLU in some decks
+but not in mismatch sample 6, whose fallback ran past 400 s.
+
+Fix: the [spice] options choose Sparse again. code_step at tt, with its 125 C rows, took 434 s
+with Sparse against 406 s with KLU beside it. KLU had been chosen for Sparse's poor pivot order
+from an operating point with a balanced sign latch (slow whole-core transients, above), which the
+reset now rules out.

@@ -25,15 +25,16 @@ A larger largest step on the fullscale deck at tt (10 ps and 20 ps in place of 5
 Neither was faster at reltol 1e-3, and the power moved by 0.05 and 0.07 mW, so the step stays at
 5 ps.
 
-KLU is the solver of every deck but the noise bench's two, which set Sparse again: ngspice has no
-.noise with KLU, and with KLU the hold deck's operating point took 4787 Newton iterations against
-362 (153 s against 60 s for the deck at tt alone, and 17 minutes at ff_hot in the clean-clone run
-of 7cc9a33). An earlier trial had found KLU 5% faster on one transient and left it out for
-.noise. It came back when Sparse turned out to order the matrix poorly from some
-operating points of the core (doc/failures.rst, slow whole-core transients): the code_step deck
-of the 2104455 run at tt took 940 s with Sparse, 350 s with Sparse from another operating point
-and 219 s with KLU. Single-bench runs at tt with KLU (``signoff sim signoff/mondra.toml BENCH
---corner tt``, two at a time) against the 2104455 CI run:
+Sparse is the solver of every deck, set in the [spice] options. KLU was the solver of every deck
+but the noise bench's two from 7cc9a33 until its operating points of the whole core failed in the
+clean-clone run of 902f723 (doc/failures.rst, whole-core operating point with KLU). It had come
+in when Sparse ordered the matrix poorly from some operating points of the core (doc/failures.rst,
+slow whole-core transients): the code_step deck of the 2104455 run at tt took 940 s with Sparse,
+350 s with Sparse from another operating point and 219 s with KLU. ngspice has no .noise with
+KLU, and with KLU the noise bench's hold deck took 4787 Newton iterations for its operating point
+against 362 (17 minutes at ff_hot in the clean-clone run of 7cc9a33). Single-bench runs at tt
+with KLU (``signoff sim signoff/mondra.toml BENCH --corner tt``, two at a time) against the
+2104455 CI run, with Sparse:
 
 =========== =============================== ================= =================
 Bench       Figure                          2104455, Sparse   KLU

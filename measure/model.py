@@ -188,12 +188,6 @@ def sample_clock_nodeset(prefix):
     return f".nodeset {values} v({prefix}xsample_clock.hold_b)={{vdd}} v(clk_fs)=0"
 
 
-def sign_start(prefix):
-    """Both signs low, as in the core include, for the transient's start."""
-    signs = " ".join(f"v({prefix}xdriver.latch_{rail})={{vdd}} v({prefix}xdriver.latch_{rail}_b)=0" for rail in "iq")
-    return f".ic {signs}"
-
-
 def lines_deck():
     """The LO path with 36 real cell drivers on its lines, taking the line states one by one."""
     drivers = []
@@ -235,7 +229,6 @@ Xsample_clock lo_tx0 lo_tx90 lo_tx180 lo_tx270 reset_n clk_fs vdd_pin 0 sample_c
 Cclk_fs clk_fs 0 10f
 * Without the sample clock's reset state the operating point failed at ss_cold.
 {sample_clock_nodeset("")}
-{sign_start("")}
 
 * TRANSMIT BRANCH
 {transmit}

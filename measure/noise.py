@@ -32,11 +32,6 @@ HOLD = """.include {root}/benches/frontend.inc
 * gave the same figure to five digits at all three corners.
 .options reltol=1e-2
 
-* Sparse in place of the KLU of the [spice] options. With KLU this deck's operating point took
-* 4787 Newton iterations against 362, and the deck 153 s against 60 s at tt alone; at ff_hot it
-* ran 17 minutes in the CI run of 7cc9a33.
-.options sparse
-
 .control
 set num_threads=1
 set filetype=ascii
@@ -52,9 +47,8 @@ NOISE = """.include {root}/benches/frontend.inc
 .param fc=1e9 r_load=50 r_step=0 t_step=1 tone_amp=0 tone_phase=0
 .param code_i=1023 code_q=0 negative_i=0 negative_q=0
 
-* ngspice has no .noise with the KLU solver, which the [spice] options of signoff/mondra.toml
-* choose for the other benches, so this deck goes back to Sparse as the hold deck does.
-.options sparse
+* ngspice has no .noise with the KLU solver; the [spice] options of signoff/mondra.toml choose
+* Sparse for every deck.
 
 * STATIC PINS
 * The clock is held where the transient stopped it and reset is released. load stays at the level

@@ -61,12 +61,6 @@ def pins(step=False):
     out.append("* is found also set how fast a transient ran with the Sparse solver (doc/failures.rst).")
     nodes = " ".join(f"v(xdut.xsample_clock.{node})=0" for node in ("run", "q1", "q2", "q3", "q4"))
     out.append(f".nodeset {nodes} v(xdut.xsample_clock.hold_b)={{vdd}} v(clk_fs)=0")
-    out.append("* No strobe opens in reset, so lo_driver's sign latches take whatever the operating point")
-    out.append("* gives. At tt it balanced both at 0.58 V, which held every line low and every switch off")
-    out.append("* through reset and kicked vtail, and node sets did not move it (doc/failures.rst). The")
-    out.append("* transient starts both signs low, as select's reset word loads them.")
-    out.append(".ic v(xdut.xdriver.latch_i)={vdd} v(xdut.xdriver.latch_i_b)=0 v(xdut.xdriver.latch_q)={vdd}"
-               " v(xdut.xdriver.latch_q_b)=0")
     return "\n".join(out) + "\n"
 
 

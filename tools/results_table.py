@@ -38,6 +38,8 @@ LABELS = {
     "logic_route_violations": "Selection logic routing violations",
     "code_step_slots": "Word and sign change, wrong or missing slots",
     "code_step_pulses": "Word and sign change, cut or merged pulses",
+    "code_step_slots_hot": "Word and sign change at ss, 1.08 V, 125 C, wrong or missing slots",
+    "code_step_pulses_hot": "Word and sign change at ss, 1.08 V, 125 C, cut or merged pulses",
     "cell_pulse_release_dip": "Release dip of unit 0's tail drain",
     "tail_rtn_drop": "Worst tail_rtn drop between units",
     "binary_weights": "Binary weight error",

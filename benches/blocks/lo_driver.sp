@@ -30,7 +30,8 @@ ctx270 tx270 0 300f
 * RESET, LOAD AND SIGNS
 * load is a level that rises 0.33 ns ahead of a lo270 rising edge and falls 0.53 ns ahead of
 * another, four cycles later. Each change must give one strobe pair, and the cycles between none.
-vreset reset_src 0 pwl(0 0 0.5n 0 0.55n {vdd})
+* reset_n falls again at 8.8 ns, with both signs loaded high, and must clear them.
+vreset reset_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 8.8n {vdd} 8.85n 0)
 rreset reset_src reset_n 1k
 vload load_src 0 pwl(0 0 1.605n 0 1.655n {vdd} 5.405n {vdd} 5.455n 0)
 rload load_src load 1k
@@ -67,16 +68,14 @@ cstrobe_i strobe_i 0 250f
 cstrobe_q strobe_q 0 250f
 
 * INITIAL STATE
-* Both sign latches start low, as the first strobes will load them. The load latch and register
-* start from reset.
-.ic v(xdut.sel_i)=0 v(xdut.sel_q)=0
+* Every latch of lo_driver starts from reset.
 
 .control
 set num_threads=1
 save v(lo0) v(lo90) v(lo180) v(lo270) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(lo_ib) v(lo_qb)
 + v(strobe_i) v(strobe_q) v(load) v(vdd) i(vdut) v(xdut.load_reg) v(xdut.load_reg_b) v(xdut.load_prev) v(xdut.armed)
-+ v(check_clock) v(setup_d) v(setup_q) v(hold_d) v(hold_q)
-tran 2p 9n 0 5p
++ v(check_clock) v(setup_d) v(setup_q) v(hold_d) v(hold_q) v(reset_n) v(xdut.latch_i_b) v(xdut.latch_q_b)
+tran 2p 9.6n 0 5p
 
 meas tran vsup find v(vdd) at=1n
 let vh = 0.5 * vsup
@@ -257,6 +256,13 @@ meas tran hold_q1 find v(hold_q) at=2.4n
 meas tran hold_q2 find v(hold_q) at=3.4n
 meas tran hold_q3 find v(hold_q) at=4.4n
 
+* RESET
+meas tran reset_at when v(reset_n)=$&vh fall=1 td=8n
+meas tran reset_sign_i when v(xdut.latch_i_b)=$&vh fall=1 td=8n
+meas tran reset_sign_q when v(xdut.latch_q_b)=$&vh fall=1 td=8n
+meas tran reset_i_end find v(xdut.latch_i_b) at=9.6n
+meas tran reset_q_end find v(xdut.latch_q_b) at=9.6n
+
 * POWER
 * The first four cycles hold one load event and the last two of them are idle, so
 * one event in eight cycles costs the four-cycle energy plus two more idle pairs.
@@ -393,6 +399,12 @@ print load_setup_rise load_setup_fall load_hold_rise load_hold_fall load_setup_o
 let power_mw = -(q_event + 2 * q_idle) * vsup / 8n * 1e3
 let power_idle_mw = -q_idle * vsup / 2n * 1e3
 print power_mw power_idle_mw
+
+* Reset must clear both signs loaded high: each latch_b falls and ends below 20% of vdd.
+let reset_clear_i_ps = (reset_sign_i - reset_at) * ps
+let reset_clear_q_ps = (reset_sign_q - reset_at) * ps
+let reset_clears_signs = reset_i_end lt v20 and reset_q_end lt v20
+print reset_clear_i_ps reset_clear_q_ps reset_clears_signs
 .endc
 
 .end
