@@ -6,8 +6,9 @@ centre tap vct at vdd. The specification lets vdd and vct each lie anywhere from
 and the temperature anywhere from -40 to 125 C, so other combinations can occur in use. Every
 block testbench ran at eight such crossings and the whole core at the two split supplies, on the
 schematic of ba7a5c9. The load toggle was added to lo_driver after those runs, and its load
-latch after that, so the strobe writes, the strobe figures at ss_hot and code_step at ss_hot are
-from the circuit of 4347abd, which has the latch, and each names that commit.
+latch after that, so the strobe figures at ss_hot and code_step at ss_hot are from the circuit of
+4347abd, which has the latch, the strobe writes and lo_driver's swap figures from 244ac12, which
+also resets the sign latches, and each names its commit.
 
 Corners
 -------
@@ -379,12 +380,12 @@ Strobe writes
 the core wires it with one cell driver, 12 fF on each of its switch gates and 35 more cell drivers
 on the lines and strobes, the clock from kit inverters and every pin through 1 kohm. Three load
 toggles write 0, 1 and 0 into the cell's two latches and into both sign latches, and a write is
-missed if a latch holds the wrong level 2.5 ns after its toggle. It ran at commit 4347abd at the
+missed if a latch holds the wrong level 2.5 ns after its toggle. It ran at commit 244ac12 at the
 thirteen corners below, with the toggles where the default source time puts them, 0.26 to
 0.52 ns after lo_tx270 rises, and again 0.80 ns after it, 30 ps inside the load window at
 ss_cold. It also ran with the duty of the clock sources at 45, 47, 53 and 55% at tt, ss_cold,
 ff_hot and ss_hot, and with six fixed-seed mismatch samples at ss_cold and ss_hot. The sweep
-(54 runs, five at a time) wrote build/strobe_sweep.csv and exited 1 for the four runs with missed
+(54 runs, seven at a time) wrote build/strobe_sweep.csv and exited 1 for the four runs with missed
 writes listed below.
 
 .. list-table:: Narrowest strobe (ps at half swing) and lowest peak (of vdd), 50% clock
@@ -433,7 +434,7 @@ writes listed below.
    * - ss_hot
      - ss, 1.08 V, 125 C
      - 240, 1.00
-     - 198, 0.96
+     - 196, 0.95
      - 0
    * - ss_hot_high
      - ss, 1.32 V, 125 C
@@ -462,8 +463,8 @@ writes listed below.
      - 0
 
 Every write took at every corner with a 50% clock. The late toggle leaves armed the least time
-ahead of lo_tx0 at ss_hot, where strobe_q narrows to 198 ps and still writes. Over the six
-mismatch samples the narrowest strobe was 245 ps at ss_cold and 224 ps at ss_hot, every peak
+ahead of lo_tx0 at ss_hot, where strobe_q narrows to 196 ps and still writes. Over the six
+mismatch samples the narrowest strobe was 245 ps at ss_cold and 225 ps at ss_hot, every peak
 reached 0.998 vdd or more, and every write took.
 
 .. list-table:: Narrower strobe (ps, of vdd) and writes missed against the duty at the sources
@@ -480,10 +481,10 @@ reached 0.998 vdd or more, and every write took.
      - 253, 1.03, 0
      - 243, 1.03, 0
    * - ss_cold
-     - 0, 0.48, 2
-     - 216, 1.01, 0
-     - 220, 1.01, 0
-     - 143, 0.84, 2
+     - 27, 0.45, 2
+     - 215, 1.00, 0
+     - 219, 1.01, 0
+     - 136, 0.82, 2
    * - ff_hot
      - 231, 1.02, 0
      - 241, 1.02, 0
@@ -491,15 +492,15 @@ reached 0.998 vdd or more, and every write took.
      - 231, 1.02, 0
    * - ss_hot
      - 0, 0.01, 2
-     - 186, 0.92, 0
-     - 192, 0.94, 0
-     - 10, 0.50, 2
+     - 183, 0.91, 0
+     - 190, 0.94, 0
+     - 0, 0.44, 2
 
 The kit inverters in front of the pins take 0.1 to 0.5% off the duty, so 47% and 53% at the sources
 are 46.5 to 46.9% and 52.5 to 52.9% at the pins. Every write took from 47 to 53% at all four
 corners, so the datasheet gives the clock as 50% within 2.5% at the pins. At ss_cold and ss_hot a
-45% duty narrows ph0 until strobe_q no longer reaches half swing, and 55% does the same to strobe_i
-through ph90, and each of those four runs missed two writes. At tt and ff_hot every write took from
+45% duty narrows ph0 and with it strobe_q, and 55% narrows strobe_i through ph90, to 136 ps or
+less with peaks of 0.82 vdd or less, and each of those four runs missed two writes. At tt and ff_hot every write took from
 45 to 55%.
 
 What failed or came close
@@ -538,15 +539,15 @@ What failed or came close
 * The LO path is narrowest at ss_hot. The lines are 234 to 241 ps against at least 241 ps at the
   locked corners and their edges are 60 ps (lo_driver testbench, ip_tr_ps). On 4347abd the
   strobes are narrowest there too: in the whole core they are 241 to 245 ps wide at half swing
-  and reach 1.09 V (code_step at ss_hot), and strobe_write gives 240 ps with the toggle early in
-  the load window and 198 ps with a peak of 0.96 vdd with the toggle 0.80 ns after lo_tx270
-  rises (Strobe writes, below). code_step at ss_hot finds no wrong slot and no cut pulse.
+  and reach 1.09 V, and code_step at ss_hot finds no wrong slot and no cut pulse. strobe_write on
+  244ac12 gives 240 ps with the toggle early in the load window and 196 ps with a peak of
+  0.95 vdd with the toggle 0.80 ns after lo_tx270 rises (Strobe writes, below).
 * The swap width error of lo_driver, which sign_swap_ok allows up to 3 ps, is at most 0.8 ps at
-  tt, ss_cold, ff_hot and ss_hot on 4347abd (lo_driver testbench).
+  tt, ss_cold, ff_hot and ss_hot on 244ac12 (lo_driver testbench).
 * A clock duty away from 50% narrows one pair of phases and one strobe. At ss_cold and ss_hot a
   duty of 45 or 55% at the sources loses two writes (Strobe writes, below).
 
-On 4347abd every write took at every crossing of process, supply and temperature and in every
+On 244ac12 every write took at every crossing of process, supply and temperature and in every
 mismatch sample with a 50% clock, and no whole-core row failed at the crossings that were run.
 
 Not run

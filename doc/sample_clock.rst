@@ -123,7 +123,7 @@ rises. Hold is the shortest lag of the next load edge at which the latch keeps t
 
 At ss_hot the setup was 122 and 94 ps, the hold -72 and -95 ps and the delay 157 ps.
 
-lo_driver, from ``tools/blockrun benches/blocks/lo_driver.sp CORNER`` at commit 4347abd, with
+lo_driver, from ``tools/blockrun benches/blocks/lo_driver.sp CORNER`` at commit 244ac12, with
 ideal phases of 25 ps edges. Every run gave exactly one strobe_q and one strobe_i for each of the
 two toggles, none in the cycles between, and the sign swaps with every slot right and every swap
 width error under 0.8 ps.
@@ -148,7 +148,7 @@ width error under 0.8 ps.
      - 229
      - 168
    * - armed cleared ahead of the next lo_tx0 (ps)
-     - 150
+     - 149
      - 271
      - 332
    * - lo_driver power, one toggle in eight cycles (mW)
@@ -156,7 +156,8 @@ width error under 0.8 ps.
      - 7.87
      - 9.86
 
-At ss_hot the same four timing figures were 147, 164, 356 and 144 ps.
+At ss_hot the same four timing figures were 147, 164, 356 and 145 ps. Reset, asserted again with
+both signs loaded high, cleared both sign latches in 71 to 139 ps at the four corners.
 
 In the whole core, code_step (``signoff sim signoff/mondra.toml code_step --corner CORNER`` at
 commit 4347abd, extracted array, and ``--corner ss_cold --at temp=125`` for slow transistors at

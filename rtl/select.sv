@@ -36,7 +36,8 @@ module select (
   endfunction
 
   // OUTPUT REGISTERS
-  // Every output leaves straight from a register. Reset puts every cell in MID.
+  // Every output leaves straight from a register. Reset drives every sel bit, both signs and
+  // load low; the core loads that word with the first strobe after the release.
   always_ff @(posedge clk_fs or negedge reset_n) begin
     if (!reset_n) begin
       sel_i  <= '0;
