@@ -173,6 +173,9 @@ The table is written by ``tools/results_table.py`` from signoff's reports of one
 its first line names the run. A figure marked "schematic with the extracted array" comes from
 transistors, with the drawn array extracted and every other block as a schematic. ngspice has no
 periodic noise analysis, so the noise figure is an estimate from .noise in the held I+ state.
+The single-tone rows are judged after one corrective step from the residual measured at the first
+code, with the calibrated constellation as the slope. The calibration alone gave 37.8, 33.1 and
+36.8 dB at tt, ss_cold and ff_hot in the same run (first_cancellation_db of cancel_tone).
 
 .. include:: results.rst
 
@@ -315,7 +318,8 @@ Rows that are open in the results table stand in the pending list, which CI prin
   holds that sum to 28 mW.
 - cancel_tone at tt read 62.8 dB before the sample clock and the load toggle, 50.4 dB with them
   (the sample clock note), 57.2 dB in the clean-clone run at 2104455, which added only node sets,
-  and 60.7 dB in the clean-clone run at 5f6939c with the KLU solver. The figure moves by several
+  60.7 dB in the clean-clone run at 5f6939c with the KLU solver, and 57.5 dB at 2b347f3 with
+  Sparse again. The figure moves by several
   dB with the numerics, and at reltol 1e-3 it read 43.9 dB, so the
   bench keeps 1e-4.
 - At ss_cold the first pulse of a line that a sign flip has just swapped can come out up to 15 ps

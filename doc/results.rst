@@ -1,6 +1,6 @@
-.. Written by tools/results_table.py from /tmp/ci/mondra/build/signoff/*/report.json; do not edit by hand.
+.. Written by tools/results_table.py from /tmp/ci/build/signoff/*/report.json; do not edit by hand.
 
-Run: clean-clone .ci/run (make test: signoff run on signoff/mondra.toml and signoff/dac_array.toml) at commit 5f6939c. ``signoff run signoff/mondra.toml`` ended SIGNOFF OPEN (report of 2026-12-21 01:39 UTC, signoff 1.6c). ``signoff run signoff/dac_array.toml`` ended SIGNOFF PASS (report of 2026-12-21 01:05 UTC, signoff 1.6c).
+Run: clean-clone .ci/run (make test: signoff run on signoff/mondra.toml and signoff/dac_array.toml) at commit 2b347f3. ``signoff run signoff/mondra.toml`` ended SIGNOFF OPEN (report of 2026-12-21 23:01 UTC, signoff 1.6c). ``signoff run signoff/dac_array.toml`` ended SIGNOFF PASS (report of 2026-12-21 22:26 UTC, signoff 1.6c).
 
 A corner marked n/a is not one at which the row is judged, and none marks a judged corner without a figure. Open rows are on the pending list.
 
@@ -21,17 +21,17 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``fullscale_fundamental``
      - Full-scale I-only fundamental (mA)
      - at least 6
-     - 7.543
-     - 6.961
-     - 7.405
+     - 7.604
+     - 6.939
+     - 7.479
      - met
      - schematic with the extracted array
    * - ``quadrature_skew``
      - Quadrature skew (deg)
      - within ±5
-     - -0.1514
-     - -0.2484
-     - -0.2882
+     - 0.0188
+     - 0.03252
+     - -0.04241
      - met
      - schematic with the extracted array
    * - ``unit_mismatch``
@@ -45,17 +45,17 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``output_resistance``
      - Parallel output resistance (Ohm)
      - at least 1000
-     - 1.433e+04
-     - 1.095e+04
-     - 6462
+     - 7728
+     - 1.374e+04
+     - 6289
      - met
      - schematic with the extracted array
    * - ``output_capacitance``
      - Parallel output capacitance (fF)
      - reported
-     - 294
-     - 290.4
-     - 287.7
+     - 286.1
+     - 292.2
+     - 287.2
      - stretch, measured on the schematic
      - schematic with the extracted array
    * - ``output_noise``
@@ -69,7 +69,7 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``power``
      - Power, full scale (mW)
      - at most 28
-     - 25.83
+     - 25.94
      - n/a
      - n/a
      - met
@@ -77,31 +77,31 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``cancellation``
      - Ten-tone cancellation after predistortion (dB)
      - at least 45
-     - 68.15
-     - 66.33
-     - 69.39
+     - 67.38
+     - 66.32
+     - 67.22
      - met
      - model
    * - ``cancellation_stretch``
      - Ten-tone cancellation, stretch (dB)
      - at least 50, stretch
-     - 68.15
-     - 66.33
-     - 69.39
+     - 67.38
+     - 66.32
+     - 67.22
      - stretch, met on the schematic
      - model
    * - ``carrier_1g8``
      - Fundamental at a 1.8 GHz carrier, stretch (mA)
      - at least 5, stretch
      - n/a
-     - 3.21e-06
+     - 5.78e-06
      - n/a
      - stretch, missed on the schematic
      - schematic with the extracted array
    * - ``tone_cancellation_typical``
      - Single-tone cancellation at tt (dB)
      - at least 45
-     - 60.68
+     - 57.47
      - n/a
      - n/a
      - met
@@ -109,15 +109,15 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``tone_cancellation``
      - Single-tone cancellation (dB)
      - at least 40
-     - 60.68
-     - 61.46
-     - 56.34
+     - 57.47
+     - 59.38
+     - 60.93
      - met
      - schematic with the extracted array
    * - ``quadrature_skew_mismatch``
      - Quadrature skew over mismatch (deg)
      - within ±5
-     - -1.211 to 0.5367 (6 samples)
+     - -0.6998 to 0.5807 (6 samples)
      - n/a
      - n/a
      - met
@@ -125,9 +125,9 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``model_agreement``
      - Model against transistors, full-scale fundamental (dB)
      - within ±0.5
-     - 0.03224
-     - 0.2288
-     - 0.2883
+     - 0.02592
+     - 0.138
+     - 0.1452
      - met
      - model against the schematic with the extracted array
    * - ``logic_bench``
@@ -186,6 +186,22 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
      - 0
      - met
      - schematic with the extracted array
+   * - ``code_step_slots_hot``
+     - Word and sign change at ss, 1.08 V, 125 C, wrong or missing slots, own row
+     - at most 0
+     - n/a
+     - 0
+     - n/a
+     - met
+     - schematic with the extracted array
+   * - ``code_step_pulses_hot``
+     - Word and sign change at ss, 1.08 V, 125 C, cut or merged pulses, own row
+     - at most 0
+     - n/a
+     - 0
+     - n/a
+     - met
+     - schematic with the extracted array
    * - ``cell_pulse_release_dip``
      - Release dip of unit 0's tail drain (mV), own row
      - at most 70
@@ -197,9 +213,9 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``model_complex_error``
      - Model against transistors, complex error (%), own row
      - at most 0.3
-     - 0.7092
-     - 3.207
-     - 3.471
+     - 0.5996
+     - 3.051
+     - 1.738
      - open, missed
      - model against the schematic with the extracted array
    * - ``select_power``
@@ -213,7 +229,7 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``power_with_select``
      - Power of the core and select, goal
      - at most 28
-     - 27.13
+     - 27.24
      - n/a
      - n/a
      - met

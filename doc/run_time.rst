@@ -303,7 +303,7 @@ samples 3 and 4 took 20 and 23, and code_step at tt 15 against 4 at ss_cold, and
 last. The node sets therefore did not remove every slow start.
 
 The cause was the Sparse solver's pivot order, not the reset nodes (doc/failures.rst, slow
-whole-core transients), and the [spice] options now choose KLU. The third clean-clone run
+whole-core transients), and the [spice] options then chose KLU. The third clean-clone run
 (7cc9a33) passed in 40 min 2 s: 2036 s for the spec check and 351 s for the faults. The slow
 starts were gone (fullscale's nominal runs took 7.1 to 9.5 minutes at the three corners, and
 code_step 3.1 to 3.7), but the noise bench's hold deck found its operating point slowly with KLU:
@@ -321,3 +321,18 @@ figure the same, and a third at 386c9c6, after mends to comments and documents, 
 window starts at the first lo_tx0 edge after 3.2 ns, which came at 3.79, 3.93 and 3.73 ns at tt,
 ss_cold and ff_hot, so the window ends 0.07 to 0.27 ns before the stop.
 
+
+Back to Sparse
+--------------
+
+The clean-clone run at 902f723, after lo_driver's load latch came in, failed after 58 minutes:
+with KLU the whole core's operating point failed every gmin and source step in several decks at
+tt, and ngspice's fallback transient ran past the benches' limits or failed (doc/failures.rst,
+whole-core operating point with KLU). With the sign latches reset and Sparse in the [spice]
+options, the clean-clone run at 2b347f3 passed in 37 min 19 s: 2075 s for the spec check and
+154 s for the faults. All 62 operating points in its spec folders converged at the first, dynamic
+gmin stepping. cancel_tone's chains took 16.0 to 16.9 minutes against 22 to 26 with KLU at
+5f6939c, and the nominal fullscale runs 5.8 to 8.3. fullscale's mismatch sample 6 took 17.9
+minutes, sample 2 15.3 and the other four 5.6 to 8.6, and sample 6 ended last, ten minutes after
+every other bench. That sample was not run again to find why; a poor Sparse pivot order, as in
+the slow whole-core transients above, is the first suspect.

@@ -196,8 +196,8 @@ Effect on the core
 ------------------
 
 The sample clock, the load latch and the register load the shared LO nodes, and lo_driver's dummy
-gates balance that load over the four phases. fullscale (``signoff sim signoff/mondra.toml
-fullscale --corner CORNER --samples 0`` at commit 4347abd, extracted array) gave:
+gates balance that load over the four phases. fullscale's nominal runs in the clean-clone CI run
+at commit 2b347f3 (extracted array) gave:
 
 .. list-table::
    :header-rows: 1
@@ -208,13 +208,13 @@ fullscale --corner CORNER --samples 0`` at commit 4347abd, extracted array) gave
      - ff_hot
    * - Full-scale I-only fundamental (mA)
      - 6.94
-     - 7.61
+     - 7.60
      - 7.48
    * - Quadrature skew (deg)
      - 0.03
-     - 0.03
+     - 0.02
      - -0.04
    * - Power (mW), row at tt
      - 21.35
-     - 25.93
+     - 25.94
      - 31.74

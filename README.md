@@ -37,10 +37,13 @@ The table is written by `tools/results_table.py` from signoff's reports of the r
 line names, and the same table is in the datasheet. Every whole-core bench simulates the drawn unit
 array, extracted by Magic with capacitance only (`parasitics = "c"`), inside the schematics of the
 LO path, the sample clock, the 36 cell drivers and the tail bias. ngspice has no periodic noise
-analysis, so the noise figure is an estimate from .noise.
+analysis, so the noise figure is an estimate from .noise. The single-tone rows are judged after
+one corrective step from the residual measured at the first code, with the calibrated
+constellation as the slope. The calibration alone gave 37.8, 33.1 and 36.8 dB at tt, ss_cold and
+ff_hot in the same run (first_cancellation_db of cancel_tone).
 
 <!-- results table: written by tools/results_table.py, do not edit by hand -->
-Run: clean-clone .ci/run (make test: signoff run on signoff/mondra.toml and signoff/dac_array.toml) at commit 5f6939c. `signoff run signoff/mondra.toml` ended SIGNOFF OPEN (report of 2026-12-21 01:39 UTC, signoff 1.6c). `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (report of 2026-12-21 01:05 UTC, signoff 1.6c).
+Run: clean-clone .ci/run (make test: signoff run on signoff/mondra.toml and signoff/dac_array.toml) at commit 2b347f3. `signoff run signoff/mondra.toml` ended SIGNOFF OPEN (report of 2026-12-21 23:01 UTC, signoff 1.6c). `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (report of 2026-12-21 22:26 UTC, signoff 1.6c).
 
 A corner marked n/a is not one at which the row is judged, and none marks a judged corner without a figure. Open rows are on the pending list.
 
@@ -48,20 +51,20 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status | Simulated |
 |---|---|---|---|---|---|---|---|
-| `fullscale_fundamental` | Full-scale I-only fundamental (mA) | at least 6 | 7.543 | 6.961 | 7.405 | met | schematic with the extracted array |
-| `quadrature_skew` | Quadrature skew (deg) | within ±5 | -0.1514 | -0.2484 | -0.2882 | met | schematic with the extracted array |
+| `fullscale_fundamental` | Full-scale I-only fundamental (mA) | at least 6 | 7.604 | 6.939 | 7.479 | met | schematic with the extracted array |
+| `quadrature_skew` | Quadrature skew (deg) | within ±5 | 0.0188 | 0.03252 | -0.04241 | met | schematic with the extracted array |
 | `unit_mismatch` | Unit current mismatch, sigma (%) | at most 0.5 | 0.262 (mean of 30 samples) | n/a | n/a | met | schematic with the extracted array |
-| `output_resistance` | Parallel output resistance (Ohm) | at least 1000 | 1.433e+04 | 1.095e+04 | 6462 | met | schematic with the extracted array |
-| `output_capacitance` | Parallel output capacitance (fF) | reported | 294 | 290.4 | 287.7 | stretch, measured on the schematic | schematic with the extracted array |
+| `output_resistance` | Parallel output resistance (Ohm) | at least 1000 | 7728 | 1.374e+04 | 6289 | met | schematic with the extracted array |
+| `output_capacitance` | Parallel output capacitance (fF) | reported | 286.1 | 292.2 | 287.2 | stretch, measured on the schematic | schematic with the extracted array |
 | `output_noise` | Output noise at 1.04 GHz, .noise estimate (pA/rtHz) | at most 30 | 22.35 | 21.22 | 23.18 | met | schematic with the extracted array |
-| `power` | Power, full scale (mW) | at most 28 | 25.83 | n/a | n/a | met | schematic with the extracted array |
-| `cancellation` | Ten-tone cancellation after predistortion (dB) | at least 45 | 68.15 | 66.33 | 69.39 | met | model |
-| `cancellation_stretch` | Ten-tone cancellation, stretch (dB) | at least 50, stretch | 68.15 | 66.33 | 69.39 | stretch, met on the schematic | model |
-| `carrier_1g8` | Fundamental at a 1.8 GHz carrier, stretch (mA) | at least 5, stretch | n/a | 3.21e-06 | n/a | stretch, missed on the schematic | schematic with the extracted array |
-| `tone_cancellation_typical` | Single-tone cancellation at tt (dB) | at least 45 | 60.68 | n/a | n/a | met | schematic with the extracted array |
-| `tone_cancellation` | Single-tone cancellation (dB) | at least 40 | 60.68 | 61.46 | 56.34 | met | schematic with the extracted array |
-| `quadrature_skew_mismatch` | Quadrature skew over mismatch (deg) | within ±5 | -1.211 to 0.5367 (6 samples) | n/a | n/a | met | schematic with the extracted array |
-| `model_agreement` | Model against transistors, full-scale fundamental (dB) | within ±0.5 | 0.03224 | 0.2288 | 0.2883 | met | model against the schematic with the extracted array |
+| `power` | Power, full scale (mW) | at most 28 | 25.94 | n/a | n/a | met | schematic with the extracted array |
+| `cancellation` | Ten-tone cancellation after predistortion (dB) | at least 45 | 67.38 | 66.32 | 67.22 | met | model |
+| `cancellation_stretch` | Ten-tone cancellation, stretch (dB) | at least 50, stretch | 67.38 | 66.32 | 67.22 | stretch, met on the schematic | model |
+| `carrier_1g8` | Fundamental at a 1.8 GHz carrier, stretch (mA) | at least 5, stretch | n/a | 5.78e-06 | n/a | stretch, missed on the schematic | schematic with the extracted array |
+| `tone_cancellation_typical` | Single-tone cancellation at tt (dB) | at least 45 | 57.47 | n/a | n/a | met | schematic with the extracted array |
+| `tone_cancellation` | Single-tone cancellation (dB) | at least 40 | 57.47 | 59.38 | 60.93 | met | schematic with the extracted array |
+| `quadrature_skew_mismatch` | Quadrature skew over mismatch (deg) | within ±5 | -0.6998 to 0.5807 (6 samples) | n/a | n/a | met | schematic with the extracted array |
+| `model_agreement` | Model against transistors, full-scale fundamental (dB) | within ±0.5 | 0.02592 | 0.138 | 0.1452 | met | model against the schematic with the extracted array |
 | `logic_bench` | Selection logic testbench, failed checks | at most 0 | 0 | n/a | n/a | met | RTL around the model (Icarus) |
 | `logic_reset` | Selection logic reset, unknown outputs | at most 0 | 0 | n/a | n/a | met | RTL around the model (Icarus) |
 | `logic_setup_slack` | Selection logic setup slack (ns) | at least 0 | 0.07044 | n/a | n/a | met | routed select (OpenROAD) |
@@ -69,10 +72,12 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
 | `logic_route_violations` | Selection logic routing violations | at most 0 | 0 | n/a | n/a | met | routed select (OpenROAD) |
 | `code_step_slots` | Word and sign change, wrong or missing slots, own row | at most 0 | 0 | 0 | 0 | met | schematic with the extracted array |
 | `code_step_pulses` | Word and sign change, cut or merged pulses, own row | at most 0 | 0 | 0 | 0 | met | schematic with the extracted array |
+| `code_step_slots_hot` | Word and sign change at ss, 1.08 V, 125 C, wrong or missing slots, own row | at most 0 | n/a | 0 | n/a | met | schematic with the extracted array |
+| `code_step_pulses_hot` | Word and sign change at ss, 1.08 V, 125 C, cut or merged pulses, own row | at most 0 | n/a | 0 | n/a | met | schematic with the extracted array |
 | `cell_pulse_release_dip` | Release dip of unit 0's tail drain (mV), own row | at most 70 | 25.44 | 23.32 | 23.83 | met | schematic with the extracted array |
-| `model_complex_error` | Model against transistors, complex error (%), own row | at most 0.3 | 0.7092 | 3.207 | 3.471 | open, missed | model against the schematic with the extracted array |
+| `model_complex_error` | Model against transistors, complex error (%), own row | at most 0.3 | 0.5996 | 3.051 | 1.738 | open, missed | model against the schematic with the extracted array |
 | `select_power` | Routed power of select at 125 MS/s (mW), own row | at most 1, stretch | 1.303 | n/a | n/a | stretch, missed | routed select (OpenROAD) |
-| `power_with_select` | Power of the core and select, goal | at most 28 | 27.13 | n/a | n/a | met | formula spec.power + spec.select_power |
+| `power_with_select` | Power of the core and select, goal | at most 28 | 27.24 | n/a | n/a | met | formula spec.power + spec.select_power |
 
 `signoff/dac_array.toml`:
 
@@ -141,42 +146,34 @@ run, `python3 tools/results_table.py` rewrites the results table here and in doc
 
 ## Run time
 
-The clean-clone `.ci/run` at commit 5f6939c passed in 37 min 55 s (2275 s) on this 8-core machine
-with nothing else running: the bound of the issue is 40 minutes, and the specification aims at 30.
-The spec check of signoff/mondra.toml took 2064 s and its three planted faults 198 s;
-signoff/dac_array.toml and the 120 measurement tests ran beside it. CPU time was not recorded for
-this run. A second clean-clone run at 09fa697, which changed only documents, plots and the
-pending row's reason, passed in 36 min 17 s (2177 s; spec check 1999 s, faults 164 s) with every
-figure of both configurations the same, and the last one, at 386c9c6 after the review's mends to
-comments and documents, in 33 min 26 s (2006 s; spec check 1709 s, faults 288 s), again with every
-figure the same.
+The clean-clone `.ci/run` at commit 2b347f3 passed in 37 min 19 s (2239 s) on this 8-core
+machine with nothing else running; the specification aims at 30 minutes. The spec check of
+signoff/mondra.toml took 2075 s and its three planted faults 154 s; signoff/dac_array.toml and
+the 120 measurement tests ran beside it. CPU time was not recorded. The run before it on record,
+at 902f723, failed after 58 minutes: with the KLU solver the whole core's operating point fell
+back to slow transients (doc/failures.rst, whole-core operating point with KLU). Every deck now
+runs on Sparse.
 
-Three earlier runs of this landing were over the bound: 8abb6ba was stopped after 40 minutes,
-2104455 took 49 min 16 s, and 7cc9a33 40 min 2 s. In the first two, some whole-core transients ran three to four times longer than their
-neighbours, because the Sparse solver took a poor pivot order from some operating points of the
-core; every deck but the noise bench's now runs on KLU. In the third, the noise bench's hold deck
-took 17 minutes at ff_hot, because its operating point converged slowly with KLU; the noise bench
-is back on Sparse. doc/failures.rst (slow whole-core transients) and doc/run_time.rst give the
-figures.
-
-Start and length of each bench in the run at 5f6939c, from the file times of its run folders:
+Start and length of each bench in the run at 2b347f3, from the file times of its run folders:
 
 | Bench | Netlist | tt (min) | ss_cold (min) | ff_hot (min) | Started at (min) |
 |---|---|---|---|---|---|
-| cancel_tone, 6 transients, longest chain | extracted array | 24.7 | 22.3 | 25.6 | 8.6 to 9.0 |
-| fullscale, nominal | extracted array | 9.1 | 9.2 | 7.5 | 0.3 |
-| fullscale, 6 mismatch samples at tt | extracted array | 6.4 to 13.4 | | | 9.4 to 21.8 |
-| rout | extracted array | 7.7 | 6.7 | 7.7 | 0.9 to 1.0 |
-| model | extracted array | 6.0 | 7.6 | 9.2 | 3.0 to 7.7 |
-| carrier_1g8 | extracted array | | 7.2 | | 7.8 |
-| noise | extracted array | 1.8 | 2.0 | 1.7 | 1.0 to 2.8 |
-| code_step | extracted array | 4.7 | 4.1 | 4.6 | 24.1 to 24.7 |
-| cell_pulse | extracted array | 0.8 | 0.9 | 1.1 | 25.2 to 26.9 |
-| logic and flow | RTL and routed select | 0.1 and 2.3 | | | 22.8 |
-| unit_match, 30 samples | extracted array | 0.8 in all | | | 0.3 |
-| Faults unit16_early, mid_one_gate_deeper and noise_stop_ph90 | extracted array | 3.3 in all | | | 34.6 |
-| signoff/dac_array.toml, DRC, LVS, extraction, rows and faults | drawn array | 3.5 in all | | | 0 |
+| cancel_tone, 6 transients, longest chain | extracted array | 16.9 | 16.0 | 16.3 | 6.0 to 6.8 |
+| fullscale, nominal | extracted array | 5.9 | 8.3 | 5.8 | 0.0 |
+| fullscale, 6 mismatch samples at tt | extracted array | 5.6 to 17.9 | | | 8.1 to 16.6 |
+| rout | extracted array | 5.6 | 7.6 | 5.9 | 0.5 |
+| model | extracted array | 4.0 | 5.6 | 7.4 | 2.7 to 5.8 |
+| carrier_1g8 | extracted array | | 5.0 | | 5.9 |
+| noise | extracted array | 1.6 | 2.2 | 1.2 | 0.5 to 2.2 |
+| code_step | extracted array | 3.3 | 3.5, and 3.1 at 125 C | 3.2 | 17.7 to 21.0 |
+| cell_pulse | extracted array | 0.6 | 0.6 | 0.6 | 22.1 to 22.4 |
+| logic and flow | RTL and routed select | 0.0 and 1.8 | | | 16.8 |
+| unit_match, 30 samples | extracted array | 0.1 each | | | 0.0 to 0.5 |
+| Faults unit16_early, mid_one_gate_deeper and noise_stop_ph90 | extracted array | 2.6 in all | | | 34.6 |
+| signoff/dac_array.toml, DRC, LVS, extraction, rows and faults | drawn array | 3.1 in all | | | 0 |
 
-cancel_tone's chain of three transients at reltol 1e-4 sets the length of the spec check: it
-starts when the benches of the earlier rows free their jobs and ends last. What else could be cut,
-and what it would cost, is in doc/run_time.rst.
+fullscale's mismatch sample 6 sets the length of the spec check: its two transients took 17.9
+minutes against 5.6 to 8.6 for samples 1, 3, 4 and 5 (15.3 for sample 2), and it ran alone for
+its last 10 minutes. Why it ran slow was not examined; Sparse's pivot order, which slowed single
+whole-core decks of earlier runs (doc/failures.rst, slow whole-core transients), is the first
+suspect.
