@@ -366,7 +366,8 @@ the block runs pointed at ss_hot, code_step and rout also ran at ss_cold and at 
 
 code_step checked 42 slots at tt_vdd_high and 41 at ss_cold on ba7a5c9. Its ss_hot figures are from
 4347abd (``signoff sim signoff/mondra.toml code_step --corner ss_cold --at temp=125``), which
-checked 25 slots, as the rows code_step_slots_hot and code_step_pulses_hot do. The low centre tap
+checked 25 slots, as the rows code_step_slots_hot and code_step_pulses_hot do; both rows read 0
+in the clean-clone run at 2b347f3. The low centre tap
 of tt_vdd_high leaves the unit switches the least drain headroom of all corners, 265 mV above vdss
 (array_op), and rout still rises there, from 9983 to 10765 ohm.
 
