@@ -536,7 +536,8 @@ Whole-core operating point with KLU
 The clean-clone run of 902f723 failed after 58 minutes: cancel_tone at tt stopped with
 "Transient op failed", model at tt ran past its 20 minutes and fullscale's mismatch sample 2 past
 its 40. In those decks KLU's operating point failed dynamic gmin, true gmin and source stepping,
-and ngspice fell back to a transient from zero, 10 us by default, that ran for minutes or failed.
+and ngspice fell back to its transient operating point (a transient of 10 us by default), which
+ran for minutes or failed.
 With the sign latches reset it still did. In ``signoff sim signoff/mondra.toml fullscale --corner
 tt`` (nominal and six samples, two transients each), the first operating point fell back in two
 decks and needed source stepping in two, and in the other five the second one fell back and
@@ -549,6 +550,8 @@ stepping; the op alone took 15 to 46 s. 1 Gohm shunts in place of 1 Tohm helped 
 but not in mismatch sample 6, whose fallback ran past 400 s.
 
 Fix: the [spice] options choose Sparse again. code_step at tt, with its 125 C rows, took 434 s
-with Sparse against 406 s with KLU beside it. KLU had been chosen for Sparse's poor pivot order
-from an operating point with a balanced sign latch (slow whole-core transients, above), which the
-reset now rules out.
+with Sparse against 406 s with KLU, both while the fourteen fullscale decks of the comparison
+shared the eight cores. KLU had been chosen for Sparse's poor pivot order from an operating point
+with a balanced sign latch (slow whole-core transients, above), which the reset now rules out.
+Other slow decks remain: in the clean-clone run at 2b347f3 fullscale's mismatch sample 6 took
+17.9 minutes against 5.6 to 8.6 for four of the other samples, and why was not examined.
