@@ -152,7 +152,10 @@ signoff/mondra.toml took 2075 s and its three planted faults 154 s; signoff/dac_
 the 120 measurement tests ran beside it. CPU time was not recorded. The run before it on record,
 at 902f723, failed after 58 minutes: with the KLU solver the whole core's operating point fell
 back to slow transients (doc/failures.rst, whole-core operating point with KLU). Every deck now
-runs on Sparse.
+runs on Sparse. A second clean-clone run at 29bc9e1, which changed only documents, comments and
+the pending row's reason, passed in 37 min 19 s again (2239 s; spec check 2088 s, faults 141 s)
+with every figure of the results table the same; fullscale's mismatch samples 6 and 2 again took
+18.3 and 15.1 minutes and ended last.
 
 Start and length of each bench in the run at 2b347f3, from the file times of its run folders:
 
