@@ -1,8 +1,11 @@
 """Runs benches/blocks/strobe_write.sp over the crossings, the clock duty and mismatch.
 
-Every run must write all twelve latch states (bad_writes = 0). The late runs move the toggles to
-0.80 ns after lo_tx270 rises, 30 ps inside the load window at ss_cold, using the offset that the
-default run of the same corner measured. The table goes to stdout and build/strobe_sweep.csv.
+Every toggle of load reaches the pin at the latest arrival that select's SDC allows, 0.49 ns after
+clk_fs (the deck's default), and at each corner once more as clk_fs rises (load_after_clk_fs=0).
+A run passes when it writes all twelve latch states (bad_writes = 0), opens no strobe outside its
+LO cycle (stray_strobes = 0) and arms both strobes at least 50 ps ahead of lo_tx0 (arm_lead_ps), as
+the strobe_write rows of signoff/mondra.toml ask. The table goes to stdout and
+build/strobe_sweep.csv.
 """
 
 import argparse
@@ -15,8 +18,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/blocks/strobe_write.sp"
-T_LOAD = 2.95e-9
-LATE_OFFSET = 0.80e-9
+ARM_LEAD_MIN_PS = 50
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "tt_cold_low", "tt_cold_high", "tt_hot_low", "tt_hot_high",
            "ss_cold_high", "ss_hot", "ss_hot_high", "ff_cold_low", "ff_cold_high", "ff_hot_low"]
@@ -24,8 +26,8 @@ DUTY_CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot"]
 DUTIES = [0.45, 0.47, 0.53, 0.55]
 SEED_CORNERS = ["ss_cold", "ss_hot"]
 SEEDS = range(1, 7)
-FIGURES = ["ck_duty", "load_offset_1", "strobe_q_width_ps", "strobe_i_width_ps", "strobe_q_peak",
-           "strobe_i_peak", "bad_writes"]
+FIGURES = ["ck_duty", "d1_ps", "load_offset_1", "arm_lead_ps", "strobe_q_width_ps", "strobe_i_width_ps",
+           "strobe_q_peak", "strobe_i_peak", "stray_strobes", "bad_writes"]
 
 
 def run(corner, overrides):
@@ -46,20 +48,11 @@ def main():
     jobs = parser.parse_args().j
 
     cases = [(corner, {}) for corner in CORNERS]
+    cases += [(corner, {"load_after_clk_fs": "0"}) for corner in CORNERS]
     cases += [(corner, {"duty": duty}) for corner in DUTY_CORNERS for duty in DUTIES]
     cases += [(corner, {"seed": seed}) for corner in SEED_CORNERS for seed in SEEDS]
     with ThreadPoolExecutor(jobs) as pool:
-        results = dict(zip(range(len(cases)), pool.map(lambda case: run(*case), cases)))
-        late = []
-        for index, (corner, overrides) in enumerate(cases[:len(CORNERS)]):
-            figures = results[index]
-            if figures:
-                t_load = T_LOAD + LATE_OFFSET - figures["load_offset_1"] * 1e-12
-                late.append((corner, {"t_load": f"{t_load * 1e9:.3f}n"}))
-        start = len(cases)
-        cases += late
-        for offset, figures in enumerate(pool.map(lambda case: run(*case), late)):
-            results[start + offset] = figures
+        results = list(pool.map(lambda case: run(*case), cases))
 
     failed = 0
     rows = []
@@ -70,7 +63,8 @@ def main():
             failed += 1
             rows.append([corner, case] + ["no figure"] * len(FIGURES))
             continue
-        failed += figures["bad_writes"] != 0
+        failed += (figures["bad_writes"] != 0 or figures["stray_strobes"] != 0
+                   or figures["arm_lead_ps"] < ARM_LEAD_MIN_PS)
         rows.append([corner, case] + [f"{figures[name]:.4g}" for name in FIGURES])
 
     (ROOT / "build").mkdir(exist_ok=True)
@@ -81,7 +75,7 @@ def main():
     print(" ".join(["corner", "case"] + FIGURES))
     for row in rows:
         print(" ".join(row))
-    print(f"{len(rows)} runs, {failed} with a missed write or no figure")
+    print(f"{len(rows)} runs, {failed} with a missed write, a stray strobe, a short lead or no figure")
     return 1 if failed else 0
 
 

@@ -7,10 +7,15 @@ strobe_write: three load toggles through the LO path as the core wires it, each 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * load changes at t_load, t_load + 3 ns and t_load + 6 ns, rising, falling and rising, and the
-* cell bits and both signs go 0, 1 and 0 with it. The cell latches and the sign latches start
-* at 1, so every strobe writes a change.
-.param fc=1e9 duty=0.5 t_load=2.95n
+* cell bits and both signs are 1, 0 and 1 at those toggles. The cell latches start at 0 and reset
+* clears the sign latches, so every strobe writes a change. A first short run finds d1, from the
+* lo_tx270 rising edge to the clk_fs rising edge, and the lag of the pin behind its source, and
+* moves t_load so that each toggle reaches the pin load_after_clk_fs after the point of the LO
+* cycle where clk_fs rises, d1 + load_after_clk_fs after a lo_tx270 rising edge. The default is
+* the latest arrival that select's SDC allows, 0.49 ns after clk_fs.
+.param fc=1e9 duty=0.5 t_load=2.95n load_after_clk_fs=0.49n
 .csparam t_load={t_load}
+.csparam load_after_clk_fs={load_after_clk_fs}
 
 * SUPPLIES
 Vsupply supply 0 {vdd}
@@ -30,7 +35,7 @@ Rreset reset_src reset_n 1k
 Vload load_src 0 pwl(0 0 {t_load} 0 {t_load + 50p} {vdd} {t_load + 3n} {vdd} {t_load + 3.05n} 0
 + {t_load + 6n} 0 {t_load + 6.05n} {vdd})
 Rload load_src load 1k
-Vdata data_src 0 pwl(0 0 {t_load + 3n} 0 {t_load + 3.05n} {vdd} {t_load + 6n} {vdd} {t_load + 6.05n} 0)
+Vdata data_src 0 pwl(0 {vdd} {t_load + 3n} {vdd} {t_load + 3.05n} 0 {t_load + 6n} 0 {t_load + 6.05n} {vdd})
 Rsign_i data_src sign_i 1k
 Rsign_q data_src sign_q 1k
 Rsel_i data_src sel_i 1k
@@ -112,18 +117,43 @@ Cg_qn g_qn0 0 12f
 Cg_mid g_mid0 0 12f
 
 * INITIAL STATE
-.ic v(xcd0.data_i)={vdd} v(xcd0.data_ib)=0 v(xcd0.data_q)={vdd} v(xcd0.data_qb)=0
-+ v(xdriver.sel_i)={vdd} v(xdriver.sel_q)={vdd}
+.ic v(xcd0.data_i)=0 v(xcd0.data_ib)={vdd} v(xcd0.data_q)=0 v(xcd0.data_qb)={vdd}
 
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-save v(supply) v(ck_p) v(lo_tx0) v(lo_tx90) v(lo_tx270) v(load) v(strobe_i) v(strobe_q)
+save v(supply) v(ck_p) v(clk_fs) v(lo_tx0) v(lo_tx90) v(lo_tx270) v(load) v(strobe_i) v(strobe_q)
 + v(xcd0.data_i) v(xcd0.data_q) v(xdriver.sel_i) v(xdriver.sel_q) v(xdriver.load_reg) v(xdriver.load_prev)
++ v(xdriver.armed)
 + v(g_ip0) v(g_qp0) v(g_in0) v(g_qn0) v(g_mid0)
-let t_stop = t_load + 8.6n
-tran 2p $&t_stop 0 5p
 
+* PLACEMENT
+* The short run ends 0.15 ns after the first toggle. clk_fs first rises 1.6 to 2.1 ns into the
+* run, d1 after a lo_tx270 rising edge, as every later rising edge does.
+let t_probe = t_load + 0.15n
+tran 2p $&t_probe 0 5p
+meas tran vsup find v(supply) at=1n
+let vh = 0.5 * vsup
+let ps = 1e12
+meas tran clk_fs_rise when v(clk_fs)=$&vh rise=1
+let t_edge_from_clk = clk_fs_rise - 0.6n
+meas tran clk_fs_edge when v(lo_tx270)=$&vh rise=1 td=$&t_edge_from_clk
+let d1_ps = (clk_fs_rise - clk_fs_edge) * ps
+set d1_ps = "$&d1_ps"
+meas tran probe_pin when v(load)=$&vh cross=1 td=$&t_load
+let t_probe_from = probe_pin - 1n
+meas tran probe_edge when v(lo_tx270)=$&vh rise=1 td=$&t_probe_from
+let t_load = t_load + (probe_edge + (clk_fs_rise - clk_fs_edge) + load_after_clk_fs - probe_pin)
+set t_load_new = "$&t_load"
+let t_stop = t_load + 8.8n
+alterparam t_load = $t_load_new
+reset
+
+* RUN
+tran 2p $&t_stop 0 5p
+* Each run is a new plot, so the figures of the short run are carried in variables.
+let t_load = $t_load_new
+let d1_ps = $d1_ps
 meas tran vsup find v(supply) at=1n
 let vh = 0.5 * vsup
 let ps = 1e12
@@ -135,94 +165,154 @@ meas tran ck_next when v(ck_p)=$&vh rise=1 td=$&ck_fall
 let ck_duty = (ck_fall - ck_rise) / (ck_next - ck_rise)
 
 * TOGGLES
-* Each toggle is placed against the lo_tx270 rising edge before it, at which the load window
-* opens, and each gives one strobe_q and one strobe_i, which are measured within 2 ns of it.
+* Each toggle is placed against the lo_tx270 rising edge before it (edge). It belongs to the LO
+* cycle of the next one, edge + 1 ns, so strobe_q must open with the lo_tx0 rising edge after that
+* (open_q) and strobe_i with the lo_tx90 edge 250 ps later. The strobes lag their phases by up to
+* about 330 ps, so strobe_q's window runs from 100 ps before open_q to 950 ps after it, and
+* strobe_i's 250 ps later; a strobe that rises more than 500 ps after its phase edge, or not at
+* all, counts as zero width. A strobe that reaches half swing outside its window, between the
+* toggle and 2.6 ns after it, is a stray, as is one that opens a whole LO cycle late. The latches
+* are read at the end of that time, before the next toggle. armed must reach half swing before
+* open_q; arm_lead is by how much.
 let t_toggle_1 = t_load
 meas tran pin_1 when v(load)=$&vh cross=1 td=$&t_toggle_1
 let t_edge_from_1 = pin_1 - 1n
 meas tran edge_1 when v(lo_tx270)=$&vh rise=1 td=$&t_edge_from_1
-let t_window_1 = pin_1 + 2n
-meas tran sq_peak_1 max v(strobe_q) from=$&pin_1 to=$&t_window_1
-meas tran si_peak_1 max v(strobe_i) from=$&pin_1 to=$&t_window_1
-let sq_rise_1 = t_window_1
-let sq_fall_1 = pin_1
-let si_rise_1 = t_window_1
-let si_fall_1 = pin_1
-meas tran sq_rise_1 when v(strobe_q)=$&vh rise=1 td=$&pin_1
-meas tran sq_fall_1 when v(strobe_q)=$&vh fall=1 td=$&pin_1
-meas tran si_rise_1 when v(strobe_i)=$&vh rise=1 td=$&pin_1
-meas tran si_fall_1 when v(strobe_i)=$&vh fall=1 td=$&pin_1
-let t_check_1 = pin_1 + 2.5n
-meas tran data_i_1 find v(xcd0.data_i) at=$&t_check_1
-meas tran data_q_1 find v(xcd0.data_q) at=$&t_check_1
-meas tran sign_i_1 find v(xdriver.sel_i) at=$&t_check_1
-meas tran sign_q_1 find v(xdriver.sel_q) at=$&t_check_1
+let t_close_1 = edge_1 + 1n - 50p
+meas tran open_q_1 when v(lo_tx0)=$&vh rise=1 td=$&t_close_1
+let arm_rise_1 = open_q_1 + 1n
+meas tran arm_rise_1 when v(xdriver.armed)=$&vh rise=1 td=$&pin_1
+let q_from_1 = open_q_1 - 100p
+let q_late_1 = open_q_1 + 500p
+let q_to_1 = open_q_1 + 950p
+let i_from_1 = open_q_1 + 150p
+let i_late_1 = open_q_1 + 750p
+let i_to_1 = open_q_1 + 1.2n
+let t_end_1 = pin_1 + 2.6n
+meas tran sq_peak_1 max v(strobe_q) from=$&q_from_1 to=$&q_to_1
+meas tran si_peak_1 max v(strobe_i) from=$&i_from_1 to=$&i_to_1
+let sq_rise_1 = q_to_1
+let sq_fall_1 = q_to_1
+let si_rise_1 = i_to_1
+let si_fall_1 = i_to_1
+meas tran sq_rise_1 when v(strobe_q)=$&vh rise=1 td=$&q_from_1
+meas tran sq_fall_1 when v(strobe_q)=$&vh fall=1 td=$&sq_rise_1
+meas tran si_rise_1 when v(strobe_i)=$&vh rise=1 td=$&i_from_1
+meas tran si_fall_1 when v(strobe_i)=$&vh fall=1 td=$&si_rise_1
+meas tran sq_before_1 max v(strobe_q) from=$&pin_1 to=$&q_from_1
+meas tran sq_after_1 max v(strobe_q) from=$&q_to_1 to=$&t_end_1
+meas tran si_before_1 max v(strobe_i) from=$&pin_1 to=$&i_from_1
+meas tran si_after_1 max v(strobe_i) from=$&i_to_1 to=$&t_end_1
+meas tran data_i_1 find v(xcd0.data_i) at=$&t_end_1
+meas tran data_q_1 find v(xcd0.data_q) at=$&t_end_1
+meas tran sign_i_1 find v(xdriver.sel_i) at=$&t_end_1
+meas tran sign_q_1 find v(xdriver.sel_q) at=$&t_end_1
 
 let t_toggle_2 = t_load + 3n
 meas tran pin_2 when v(load)=$&vh cross=1 td=$&t_toggle_2
 let t_edge_from_2 = pin_2 - 1n
 meas tran edge_2 when v(lo_tx270)=$&vh rise=1 td=$&t_edge_from_2
-let t_window_2 = pin_2 + 2n
-meas tran sq_peak_2 max v(strobe_q) from=$&pin_2 to=$&t_window_2
-meas tran si_peak_2 max v(strobe_i) from=$&pin_2 to=$&t_window_2
-let sq_rise_2 = t_window_2
-let sq_fall_2 = pin_2
-let si_rise_2 = t_window_2
-let si_fall_2 = pin_2
-meas tran sq_rise_2 when v(strobe_q)=$&vh rise=1 td=$&pin_2
-meas tran sq_fall_2 when v(strobe_q)=$&vh fall=1 td=$&pin_2
-meas tran si_rise_2 when v(strobe_i)=$&vh rise=1 td=$&pin_2
-meas tran si_fall_2 when v(strobe_i)=$&vh fall=1 td=$&pin_2
-let t_check_2 = pin_2 + 2.5n
-meas tran data_i_2 find v(xcd0.data_i) at=$&t_check_2
-meas tran data_q_2 find v(xcd0.data_q) at=$&t_check_2
-meas tran sign_i_2 find v(xdriver.sel_i) at=$&t_check_2
-meas tran sign_q_2 find v(xdriver.sel_q) at=$&t_check_2
+let t_close_2 = edge_2 + 1n - 50p
+meas tran open_q_2 when v(lo_tx0)=$&vh rise=1 td=$&t_close_2
+let arm_rise_2 = open_q_2 + 1n
+meas tran arm_rise_2 when v(xdriver.armed)=$&vh rise=1 td=$&pin_2
+let q_from_2 = open_q_2 - 100p
+let q_late_2 = open_q_2 + 500p
+let q_to_2 = open_q_2 + 950p
+let i_from_2 = open_q_2 + 150p
+let i_late_2 = open_q_2 + 750p
+let i_to_2 = open_q_2 + 1.2n
+let t_end_2 = pin_2 + 2.6n
+meas tran sq_peak_2 max v(strobe_q) from=$&q_from_2 to=$&q_to_2
+meas tran si_peak_2 max v(strobe_i) from=$&i_from_2 to=$&i_to_2
+let sq_rise_2 = q_to_2
+let sq_fall_2 = q_to_2
+let si_rise_2 = i_to_2
+let si_fall_2 = i_to_2
+meas tran sq_rise_2 when v(strobe_q)=$&vh rise=1 td=$&q_from_2
+meas tran sq_fall_2 when v(strobe_q)=$&vh fall=1 td=$&sq_rise_2
+meas tran si_rise_2 when v(strobe_i)=$&vh rise=1 td=$&i_from_2
+meas tran si_fall_2 when v(strobe_i)=$&vh fall=1 td=$&si_rise_2
+meas tran sq_before_2 max v(strobe_q) from=$&pin_2 to=$&q_from_2
+meas tran sq_after_2 max v(strobe_q) from=$&q_to_2 to=$&t_end_2
+meas tran si_before_2 max v(strobe_i) from=$&pin_2 to=$&i_from_2
+meas tran si_after_2 max v(strobe_i) from=$&i_to_2 to=$&t_end_2
+meas tran data_i_2 find v(xcd0.data_i) at=$&t_end_2
+meas tran data_q_2 find v(xcd0.data_q) at=$&t_end_2
+meas tran sign_i_2 find v(xdriver.sel_i) at=$&t_end_2
+meas tran sign_q_2 find v(xdriver.sel_q) at=$&t_end_2
 
 let t_toggle_3 = t_load + 6n
 meas tran pin_3 when v(load)=$&vh cross=1 td=$&t_toggle_3
 let t_edge_from_3 = pin_3 - 1n
 meas tran edge_3 when v(lo_tx270)=$&vh rise=1 td=$&t_edge_from_3
-let t_window_3 = pin_3 + 2n
-meas tran sq_peak_3 max v(strobe_q) from=$&pin_3 to=$&t_window_3
-meas tran si_peak_3 max v(strobe_i) from=$&pin_3 to=$&t_window_3
-let sq_rise_3 = t_window_3
-let sq_fall_3 = pin_3
-let si_rise_3 = t_window_3
-let si_fall_3 = pin_3
-meas tran sq_rise_3 when v(strobe_q)=$&vh rise=1 td=$&pin_3
-meas tran sq_fall_3 when v(strobe_q)=$&vh fall=1 td=$&pin_3
-meas tran si_rise_3 when v(strobe_i)=$&vh rise=1 td=$&pin_3
-meas tran si_fall_3 when v(strobe_i)=$&vh fall=1 td=$&pin_3
-let t_check_3 = pin_3 + 2.5n
-meas tran data_i_3 find v(xcd0.data_i) at=$&t_check_3
-meas tran data_q_3 find v(xcd0.data_q) at=$&t_check_3
-meas tran sign_i_3 find v(xdriver.sel_i) at=$&t_check_3
-meas tran sign_q_3 find v(xdriver.sel_q) at=$&t_check_3
+let t_close_3 = edge_3 + 1n - 50p
+meas tran open_q_3 when v(lo_tx0)=$&vh rise=1 td=$&t_close_3
+let arm_rise_3 = open_q_3 + 1n
+meas tran arm_rise_3 when v(xdriver.armed)=$&vh rise=1 td=$&pin_3
+let q_from_3 = open_q_3 - 100p
+let q_late_3 = open_q_3 + 500p
+let q_to_3 = open_q_3 + 950p
+let i_from_3 = open_q_3 + 150p
+let i_late_3 = open_q_3 + 750p
+let i_to_3 = open_q_3 + 1.2n
+let t_end_3 = pin_3 + 2.6n
+meas tran sq_peak_3 max v(strobe_q) from=$&q_from_3 to=$&q_to_3
+meas tran si_peak_3 max v(strobe_i) from=$&i_from_3 to=$&i_to_3
+let sq_rise_3 = q_to_3
+let sq_fall_3 = q_to_3
+let si_rise_3 = i_to_3
+let si_fall_3 = i_to_3
+meas tran sq_rise_3 when v(strobe_q)=$&vh rise=1 td=$&q_from_3
+meas tran sq_fall_3 when v(strobe_q)=$&vh fall=1 td=$&sq_rise_3
+meas tran si_rise_3 when v(strobe_i)=$&vh rise=1 td=$&i_from_3
+meas tran si_fall_3 when v(strobe_i)=$&vh fall=1 td=$&si_rise_3
+meas tran sq_before_3 max v(strobe_q) from=$&pin_3 to=$&q_from_3
+meas tran sq_after_3 max v(strobe_q) from=$&q_to_3 to=$&t_end_3
+meas tran si_before_3 max v(strobe_i) from=$&pin_3 to=$&i_from_3
+meas tran si_after_3 max v(strobe_i) from=$&i_to_3 to=$&t_end_3
+meas tran data_i_3 find v(xcd0.data_i) at=$&t_end_3
+meas tran data_q_3 find v(xcd0.data_q) at=$&t_end_3
+meas tran sign_i_3 find v(xdriver.sel_i) at=$&t_end_3
+meas tran sign_q_3 find v(xdriver.sel_q) at=$&t_end_3
 
 * RESULTS
-* A strobe that never reaches half swing counts as zero width. Widths and peaks are the smallest
-* of the three toggles.
+* Widths and peaks are the smallest of the three toggles, and the lead of armed the shortest.
+
 let load_offset_1 = (pin_1 - edge_1) * ps
+let sq_width_1 = (sq_rise_1 lt q_late_1) * max(sq_fall_1 - sq_rise_1, 0) * ps
+let si_width_1 = (si_rise_1 lt i_late_1) * max(si_fall_1 - si_rise_1, 0) * ps
+let arm_lead_1 = (open_q_1 - arm_rise_1) * ps
+let strays_1 = (sq_before_1 gt vh) + (sq_after_1 gt vh) + (si_before_1 gt vh) + (si_after_1 gt vh)
+
 let load_offset_2 = (pin_2 - edge_2) * ps
+let sq_width_2 = (sq_rise_2 lt q_late_2) * max(sq_fall_2 - sq_rise_2, 0) * ps
+let si_width_2 = (si_rise_2 lt i_late_2) * max(si_fall_2 - si_rise_2, 0) * ps
+let arm_lead_2 = (open_q_2 - arm_rise_2) * ps
+let strays_2 = (sq_before_2 gt vh) + (sq_after_2 gt vh) + (si_before_2 gt vh) + (si_after_2 gt vh)
+
 let load_offset_3 = (pin_3 - edge_3) * ps
-let sq_width_1 = max(sq_fall_1 - sq_rise_1, 0) * ps
-let sq_width_2 = max(sq_fall_2 - sq_rise_2, 0) * ps
-let sq_width_3 = max(sq_fall_3 - sq_rise_3, 0) * ps
-let si_width_1 = max(si_fall_1 - si_rise_1, 0) * ps
-let si_width_2 = max(si_fall_2 - si_rise_2, 0) * ps
-let si_width_3 = max(si_fall_3 - si_rise_3, 0) * ps
+let sq_width_3 = (sq_rise_3 lt q_late_3) * max(sq_fall_3 - sq_rise_3, 0) * ps
+let si_width_3 = (si_rise_3 lt i_late_3) * max(si_fall_3 - si_rise_3, 0) * ps
+let arm_lead_3 = (open_q_3 - arm_rise_3) * ps
+let strays_3 = (sq_before_3 gt vh) + (sq_after_3 gt vh) + (si_before_3 gt vh) + (si_after_3 gt vh)
+
+let load_after_clk_fs_ps = load_offset_1 - d1_ps
 let strobe_q_width_ps = min(min(sq_width_1, sq_width_2), sq_width_3)
 let strobe_i_width_ps = min(min(si_width_1, si_width_2), si_width_3)
 let strobe_q_peak = min(min(sq_peak_1, sq_peak_2), sq_peak_3) / vsup
 let strobe_i_peak = min(min(si_peak_1, si_peak_2), si_peak_3) / vsup
-let wrong_1 = (data_i_1 gt vh) + (data_q_1 gt vh) + (sign_i_1 gt vh) + (sign_q_1 gt vh)
-let wrong_2 = (data_i_2 lt vh) + (data_q_2 lt vh) + (sign_i_2 lt vh) + (sign_q_2 lt vh)
-let wrong_3 = (data_i_3 gt vh) + (data_q_3 gt vh) + (sign_i_3 gt vh) + (sign_q_3 gt vh)
+let arm_lead_ps = min(min(arm_lead_1, arm_lead_2), arm_lead_3)
+let stray_strobes = strays_1 + strays_2 + strays_3
+let wrong_1 = (data_i_1 lt vh) + (data_q_1 lt vh) + (sign_i_1 lt vh) + (sign_q_1 lt vh)
+let wrong_2 = (data_i_2 gt vh) + (data_q_2 gt vh) + (sign_i_2 gt vh) + (sign_q_2 gt vh)
+let wrong_3 = (data_i_3 lt vh) + (data_q_3 lt vh) + (sign_i_3 lt vh) + (sign_q_3 lt vh)
 let bad_writes = wrong_1 + wrong_2 + wrong_3
-print ck_duty load_offset_1 load_offset_2 load_offset_3
+print ck_duty d1_ps load_offset_1 load_offset_2 load_offset_3 load_after_clk_fs_ps
+print arm_lead_1 arm_lead_2 arm_lead_3
 print sq_width_1 sq_width_2 sq_width_3 si_width_1 si_width_2 si_width_3
 print sq_peak_1 sq_peak_2 sq_peak_3 si_peak_1 si_peak_2 si_peak_3
-print strobe_q_width_ps strobe_i_width_ps strobe_q_peak strobe_i_peak bad_writes
+print strays_1 strays_2 strays_3
+print strobe_q_width_ps strobe_i_width_ps strobe_q_peak strobe_i_peak arm_lead_ps stray_strobes bad_writes
 .endc
 .end
