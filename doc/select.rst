@@ -4,7 +4,7 @@ Selection logic
 select takes the baseband's I and Q words at the sample rate and drives the core's selection
 pins, signs and load. It is one SystemVerilog module (rtl/select.sv) with a single register stage.
 On each rising edge of clk_fs it registers the decoded words and toggles load, so every output
-leaves straight from a register. The core takes load in a latch that closes as lo_tx270 rises,
+leaves straight from a register. The core takes load in a latch that closes early in ph270,
 sees the toggle, and opens strobe_q and then strobe_i once, which latch the new cells and signs.
 
 Each word is two's complement. Its sign goes to sign_i or sign_q (high for a negative word, low for

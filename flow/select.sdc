@@ -6,14 +6,16 @@ create_clock -name clk_fs -period $clk_period [get_ports clk_fs]
 
 # CORE PINS
 # d1 is the delay from lo_tx270 rising to clk_fs rising, both at the core's pins. The sample
-# clock's block bench gives 151 ps at ff_hot and 333 ps at ss_cold, and the load latch's bench
-# gives at most 122 ps of setup (ss_cold) and -37 ps of hold (ff_hot) at the load pin, against the
-# lo_tx270 edge at which the latch closes. Each is rounded outwards, and the hold is kept at 0
-# because the negative figure is a margin the constraints don't take.
+# clock's block bench gives 151 ps at ff_hot and 333 ps at ss_cold. lo_driver's load latch closes
+# two inverters after lo_tx270 rises, 55 to 115 ps after it, and whether a toggle arms both strobes
+# before lo_tx0 rises is judged in the LO path: strobe_write's rows put load at the latest arrival
+# these constraints allow, 0.49 ns after clk_fs, and 50 ps later. The setup stays at 170 ps, and
+# the hold is the latch's closing, rounded outwards to 120 ps; with d1 at 150 ps or more, any
+# arrival after the clk_fs edge meets it.
 set d1_min 0.15
 set d1_max 0.34
 set load_setup 0.17
-set load_hold 0.0
+set load_hold 0.12
 set latch_setup 0.15
 set strobe_q_close 0.50
 
