@@ -41,29 +41,22 @@ XMpslave_reset slave reset_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=
 .ends
 
 .subckt lo_load_latch clock d reset_n q q_b vdd vss
-* Transparent while clock is high, two inverters late. The delay moves the closing instant past
-* the lo_tx270 rising edge that comes with the falling clock, by 55 ps at ff_hot to 115 ps at
-* ss_cold, so a toggle at the latest arrival that select's SDC allows has turned the storage node
-* long before the keeper takes over, and the arming gate still settles before lo0 rises. reset_n sets the latch to a low d, as in
-* lo_load_reg, and d must be low in reset for the same reason. q_b is the storage node itself.
-XMnclock clock_b clock vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; the only gate on the LO phase, as the register's clock inverter
-XMpclock clock_b clock vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; the only gate on the LO phase, as the register's clock inverter
-XMndelay clock_d clock_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; delays the latch's clock, fan-out 2
-XMpdelay clock_d clock_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; delays the latch's clock, fan-out 2
-XMndelay_b clock_d_b clock_d vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; the pmos side's clock, fan-out 1
-XMpdelay_b clock_d_b clock_d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; the pmos side's clock, fan-out 1
-XMpdata open_p d vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; a falling load arms 120 ps ahead of lo_tx0 at the SDC's latest arrival, slow transistors and 1.08 V
-XMpopen q_b clock_d_b open_p vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; a falling load arms 120 ps ahead of lo_tx0 at the SDC's latest arrival, slow transistors and 1.08 V
-XMnopen q_b clock_d open_n vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; a rising load turns the storage node well before the latch closes
-XMndata open_n d vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; a rising load turns the storage node well before the latch closes
+* Transparent while clock is high. reset_n sets it to a low d, as in lo_load_reg, and d must be
+* low in reset for the same reason. q_b is the storage node itself, one stage after the clock.
+XMnclock clock_b clock vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; as the register's clock inverter
+XMpclock clock_b clock vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; as the register's clock inverter
+XMpdata open_p d vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; setup from the slow 1 kohm input, as the register
+XMpopen q_b clock_b open_p vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; setup from the slow 1 kohm input, as the register
+XMnopen q_b clock open_n vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; setup from the slow 1 kohm input, as the register
+XMndata open_n d vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; setup from the slow 1 kohm input, as the register
 XMpkeep_data keep_p q vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; keeper only
-XMpkeep_clock q_b clock_d keep_p vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; keeper only
-XMnkeep_clock q_b clock_d_b keep_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; keeper only
+XMpkeep_clock q_b clock keep_p vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; keeper only
+XMnkeep_clock q_b clock_b keep_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; keeper only
 XMnkeep_data keep_n q keep_reset vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; keeper only
 XMnkeep_reset keep_reset reset_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; opens the keeper while reset pulls up
 XMpreset q_b reset_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; clear
-XMnq q q_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; a falling load arms through q, into the arming gate's 7 um pmos
-XMpq q q_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; the keeper, the arming gate and the delay to the register
+XMnq q q_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; the arming gate and the delay to the register
+XMpq q q_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; the arming gate and the delay to the register
 .ends
 
 .subckt lo_driver lo0 lo90 lo180 lo270 reset_n sign_i sign_q load lo_ip lo_qp lo_in lo_qn lo_ib lo_qb strobe_i strobe_q vdd vss
@@ -101,8 +94,8 @@ XMnbalance2_lo90 vss lo90 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=1 ad=1.87p as=1
 XMpbalance2_lo90 vdd lo90 vdd vdd sg13_lv_pmos w=11u l=0.13u ng=1 ad=3.74p as=3.74p pd=22.68u ps=22.68u ; with the strobe gate, as the latch and register clocks on lo180
 XMnbalance2_lo270 vss lo270 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; smaller, lo_qn's width at ss_cold
 XMpbalance2_lo270 vdd lo270 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; smaller, lo_qn's width at ss_cold
-XMnbalance_latch vss lo180 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; the latch's clock inverter and these make a register's 5.5 um nmos and 8 um pmos
-XMpbalance_latch vdd lo180 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; the latch's clock inverter and these make a register's 5.5 um nmos and 8 um pmos
+XMnbalance_latch vss lo180 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; makes the latch's clock input up to a register's
+XMpbalance_latch vdd lo180 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; makes the latch's clock input up to a register's
 
 * SIGN MUXES
 XMnip0_pass ip_b sel_i_b lo0_b vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; passes the falling edge
@@ -148,11 +141,11 @@ Xlast_qb qb_b lo_qb vdd vss lo_last
 
 * LOAD TOGGLE
 * load is a level that changes once a sample, between a lo270 rising edge and early ph180. The
-* latch passes it while lo180 is high, two inverters late, and holds it from early ph270, so a
-* change reaches the strobe gates inside ph180 or ph270 and never while lo0 or lo90 is high. The
-* register takes the latch's value on the next lo180 rising edge, one cycle later, so the two
-* differ from the change until just after strobe_i closes, and that opens strobe_q and then
-* strobe_i once. Both are cleared in reset.
+* latch passes it only while lo180 is high and holds it from the falling edge, which comes with the
+* lo270 rising edge, so a change reaches the strobe gates inside ph180 or ph270 and never while lo0
+* or lo90 is high. The register takes the latch's value on the next lo180 rising edge, one cycle
+* later, so the two differ from the change until just after strobe_i closes, and that opens
+* strobe_q and then strobe_i once. Both are cleared in reset.
 Xload_reg lo180 load reset_n load_reg load_reg_b vdd vss lo_load_latch
 XMnload_late_b load_late_b load_reg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; two stages of hold margin, since the latch opens as the register samples
 XMpload_late_b load_late_b load_reg vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; two stages of hold margin, since the latch opens as the register samples
@@ -165,19 +158,18 @@ Cwire_load_reg load_reg vss 4f ; 20 um to the arming gate
 Cwire_load_reg_b load_reg_b vss 4f ; 20 um to the arming gate
 
 * ARMING
-* armed is the XOR of the latch and the register, made in one OAI22 gate from both rails of
-* each. A rising toggle arms through the latch's storage node, one stage after the pin, and a
-* falling one through the latch's output, two stages after it. The register's rails sit next to
-* the supply, since they settle a cycle earlier. armed changes only in ph180 and ph270, so each
+* armed is the XOR of the latch and the register. It changes only in ph180 and ph270, so each
 * strobe gate is a NAND of its phase and armed, with the phase next to the output.
-XMparm_rise_prev arm_rise_p load_prev vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; light on the storage node, the rising toggle has 250 ps to spare
-XMparm_rise armed load_reg_b arm_rise_p vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; light on the storage node, the rising toggle has 250 ps to spare
-XMparm_fall_prev arm_fall_p load_prev_b vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; drives both strobe gates for the slower falling toggle
-XMparm_fall armed load_reg arm_fall_p vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; drives both strobe gates for the slower falling toggle
-XMnarm_reg_b armed load_reg_b arm_n vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; disarms a cycle after the toggle, timing relaxed
-XMnarm_prev armed load_prev arm_n vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; disarms a cycle after the toggle, timing relaxed
-XMnarm_reg arm_n load_reg vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; disarms a cycle after the toggle, timing relaxed
-XMnarm_prev_b arm_n load_prev_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; disarms a cycle after the toggle, timing relaxed
+XMnarm_rise arm_b load_reg arm_rise vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; timing is relaxed, armed settles in ph180 or ph270
+XMnarm_rise_prev arm_rise load_prev_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; timing is relaxed, armed settles in ph180 or ph270
+XMnarm_fall arm_b load_reg_b arm_fall vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; timing is relaxed, armed settles in ph180 or ph270
+XMnarm_fall_prev arm_fall load_prev vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; timing is relaxed, armed settles in ph180 or ph270
+XMparm_reg arm_top load_reg vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; timing is relaxed, armed settles in ph180 or ph270
+XMparm_prev_b arm_top load_prev_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; timing is relaxed, armed settles in ph180 or ph270
+XMparm_reg_b arm_b load_reg_b arm_top vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; timing is relaxed, armed settles in ph180 or ph270
+XMparm_prev arm_b load_prev arm_top vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; timing is relaxed, armed settles in ph180 or ph270
+XMnarmed armed arm_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives both strobe gates
+XMparmed armed arm_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; drives both strobe gates
 
 * STROBES
 XMnstrobe_q_phase strobe_q_b lo0 strobe_q_stack vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u ; a falling edge as fast as the rising one, so the strobe keeps the phase width

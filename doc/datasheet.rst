@@ -75,8 +75,8 @@ Pins
      - signs of the I and Q words, high for negative
    * - load
      - in
-     - level that select toggles once a sample, taken by lo_driver in a latch that closes early
-       in ph270, which opens the strobes once after each change
+     - level that select toggles once a sample, taken by lo_driver in a latch that closes as
+       lo_tx270 rises, which opens the strobes once after each change
    * - clk_fs
      - out
      - 125 MHz sample clock of 50% duty, lo_tx270 divided by 8, still while reset_n is low
@@ -142,16 +142,19 @@ words, decodes each magnitude m into units k < m/32 and binary cell 31 + j from 
 sets the signs and toggles load. Every output leaves straight from a register. The same cell may
 be set in sel_i and sel_q at once and then carries both.
 
-**Load and strobes.** lo_driver takes load in a latch that is open while lo_tx180 is high, two
-inverters late, so it closes 55 to 115 ps after lo_tx270 rises, and a register takes the latch's
-value one LO cycle later. The two differ from a toggle until strobe_i has closed, and in that time
-strobe_q opens during ph0 and strobe_i during ph90. The Q bits and sign act from the next ph90, the
-I bits and sign from the next ph180, so I trails Q by 250 ps. A line may change its phase, and a
-data bit may reach its NAND, only while that line is low, so a selection word can change at any time
-away from a strobe's closing edge and no pulse is ever cut. Between toggles the strobes stay quiet,
-and the latches cost power once a sample. The code_step bench changes both words and both signs
-through a toggle and checks every LO slot of two cells (rows code_step_slots and code_step_pulses,
-and code_step_slots_hot and code_step_pulses_hot at slow transistors, 1.08 V and 125 C).
+**Load and strobes.** lo_driver takes load in a latch that is open while lo_tx180 is high and closes
+as lo_tx270 rises, and a register takes the latch's value one LO cycle later. The two differ from a
+toggle until strobe_i has closed, and in that time strobe_q opens during ph0 and strobe_i during
+ph90. The Q bits and sign act from the next ph90, the I bits and sign from the next ph180, so I
+trails Q by 250 ps. A line may change its phase, and a data bit may reach its NAND, only while that
+line is low, so a selection word can change at any time away from a strobe's closing edge and no
+pulse is ever cut. Between toggles the strobes stay quiet, and the latches cost power once a sample.
+The code_step bench changes both words and both signs through a toggle and checks every LO slot of
+two cells (rows code_step_slots and code_step_pulses, and code_step_slots_hot and
+code_step_pulses_hot at slow transistors, 1.08 V and 125 C). A toggle of load must reach the pin
+after the clk_fs edge that launches it and within 0.41 ns of it, as select's SDC asks; the
+strobe_write rows check the writes, stray strobes and the lead of armed on lo_tx0 with load at that
+arrival, and 50 ps later, at slow transistors and 1.08 V, -40 and 125 C.
 
 **Baseband.** The baseband drives Mondra with codes chosen by nearest-constellation-point
 predistortion on the constellation of the real-number model. The model gives the output phasor

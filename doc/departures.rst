@@ -17,7 +17,7 @@ The phase paths are a NAND2 and an inverter, so all five gates are two stages fr
 Order of the strobes
 --------------------
 
-lo_driver takes load in a latch that closes early in ph270 and then opens strobe_q in the next
+lo_driver takes load in a latch that closes as lo_tx270 rises and then opens strobe_q in the next
 ph0 and strobe_i in the next ph90. The plan opens strobe_i first. With this order both strobes
 fall inside the one LO cycle for which the latch and the register that follows it differ, and
 the Q bits and sign act from ph90, the I bits and sign from ph180 of the same cycle, so I trails

@@ -6,7 +6,7 @@ finding below is a failing case that the reviewers could show, with the fix that
 the plan and the test or run that now covers it. A second review of the plan added the cases
 R2-1 to R2-4. The review of the first landing added R3-1 to R3-7, the review of the layout
 plan added DR-11 to DR-15, and the review of the model and the selection logic added DR-16 to
-DR-20. DR-21 is a fault found after that landing.
+DR-20. DR-21 and DR-22 are faults found after that landing.
 
 .. list-table::
    :header-rows: 1
@@ -100,11 +100,12 @@ DR-20. DR-21 is a fault found after that landing.
        was high.
      - Breaks code updates
      - lo_driver takes load in a latch that closes as lo_tx270 rises and opens one full
-       strobe_q in the next ph0 and one full strobe_i in the next ph90. load needs at most
-       122 ps of setup and no hold against that edge at the pin.
-     - The lo_driver block testbench (strobe and setup checks) and the code_step bench. The
-       flow's SDC times load against lo_tx270 at the core pin (logic_setup_slack and
-       logic_hold_slack).
+       strobe_q in the next ph0 and one full strobe_i in the next ph90. In the LO path load
+       needs about 215 ps of setup against that edge and no hold; the SDC takes 250 ps and
+       0 ps, so load reaches the pin within 0.41 ns of clk_fs.
+     - The strobe_write rows at 0.41 and 0.46 ns after clk_fs, the lo_driver block testbench
+       and the code_step bench. The flow's SDC times load against lo_tx270 at the core pin
+       (logic_setup_slack and logic_hold_slack).
    * - R2-3
      - No transistor bench changed a code or a sign while the LO ran, so a late bit or a sign
        multiplexer that never swaps passed every row.
@@ -230,3 +231,9 @@ DR-20. DR-21 is a fault found after that landing.
      - Breaks code updates
      - A latch open in ph180 takes load, and the strobe gates are NANDs.
      - code_step_slots_hot, code_step_pulses_hot and make strobe-sweep.
+   * - DR-22
+     - At ss, 1.08 V, a rising load at the SDC's latest arrival, 0.49 ns, missed the latch;
+       both strobes opened a cycle late.
+     - Breaks code updates
+     - The SDC takes the setup of the LO path: 0.41 ns.
+     - strobe_write rows, the flow's slack rows.

@@ -559,41 +559,50 @@ Other slow decks remain: in the clean-clone run at 2b347f3 fullscale's mismatch 
 A late load toggle lost at slow transistors
 -------------------------------------------
 
-select's SDC lets load reach the core's pin up to 0.49 ns after clk_fs, 0.82 ns after lo_tx270
+select's SDC let load reach the core's pin up to 0.49 ns after clk_fs, 0.82 ns after lo_tx270
 rises at ss_cold. strobe_write with its toggles at that arrival (``signoff sim
-signoff/mondra.toml strobe_write`` on 745c0e8) gave at ss_cold and at slow transistors, 1.08 V
+signoff/mondra.toml strobe_write`` on 745c0e8) gave, at ss_cold and at slow transistors, 1.08 V
 and 125 C, strobes one LO cycle late after both rising toggles (armed 677 and 848 ps after lo_tx0
-rose) and 4 stray strobes; the falling toggle led by 124 and 129 ps, and tt and ff_hot passed.
-The chip as routed takes load 0.37 ns after clk_fs and was not affected.
+rose) and 4 stray strobes; the falling toggle led by 124 and 129 ps, and tt and ff_hot passed
+(265 and 322 ps). The chip as routed takes load 0.37 ns after clk_fs and was not affected.
 
-Cause: the load latch's setup in the LO path. Its storage node was pulled down through two 2 um
-nmos from a pin behind 1 kohm, and its output inverter drove the arming XOR, the register's delay
+Cause: the load latch's setup in the LO path. Its storage node is pulled down through two 2 um
+nmos from a pin behind 1 kohm, and its output inverter drives the arming XOR, the register's delay
 stage and the keeper. In a trial run at ss_cold the node reached half swing 96 ps after the pin,
 but the output had not risen when lo_tx180 fell, and the keeper, driven from that output, pulled
-the node back; the latch settled only when it opened again a cycle later. The rising toggle then
-took two more gates to reach armed. The latch's own bench had clocked it with a 25 ps edge, where
+the node back; the latch settled only when it opened again a cycle later. A rising toggle then
+takes two more gates to reach armed. The latch's own bench clocks it with a 25 ps edge, where
 lo_tx180 falls in 121 ps (10 to 90%, same trial run), and allowed 150 ps for an arming gate that
-took about 240 ps.
+took about 240 ps, so the SDC's 170 ps of setup came from a figure that the LO path does not give.
 
-Attempts, in trial runs of strobe_write with the other 35 cell drivers as capacitors at ss_cold
-and at 125 C:
+Attempts on the circuit, in trial runs of strobe_write with the other 35 cell drivers as
+capacitors at ss_cold and at 125 C:
 
 1. armed as one OAI22 gate of both rails of the latch and the register, so that a rising toggle
    arms through the storage node: the rising toggles still opened their strobes a cycle late.
    The storage node, with the gate's load, reached half swing 10 ps later, and the keeper
    restored it.
-2. With that gate, 4 um nmos in the latch's input stack, 6 um pmos and a 3 um nmos in its output
-   inverter: both toggles armed 163 to 262 ps ahead at the SDC's arrival, but 30 ps later the
-   rising toggle slipped again. At 0.52 ns after clk_fs the storage node fell to 0.31 V as the
-   clock fell, came back to 0.5 V and sat there until the latch opened again 600 ps later, so the
-   capture still ended within 30 ps of the arrival the SDC allows.
+2. With that gate, 4 um nmos and 6 um pmos in the latch's input stack and a 3 um nmos in its
+   output inverter: both toggles armed 163 to 262 ps ahead at 0.49 ns, but 30 ps later the rising
+   toggle slipped again. At 0.52 ns the storage node fell to 0.31 V as the clock fell, came back
+   to 0.5 V and sat there until the latch opened again 600 ps later.
+3. The same, with the latch's clock through two small inverters, so that it closed 55 to 115 ps
+   after lo_tx270 rose (442bc85). In the LO path this held: make strobe-sweep on 442bc85, stopped
+   after 37 of its 67 runs, gave leads of 120 to 345 ps at 0.49 ns at the thirteen crossings and
+   58 ps at 0.59 ns at ss_cold. But ``signoff sim signoff/mondra.toml model --corner tt`` gave a
+   model_complex_error of 0.600% on 745c0e8 and 0.663% on 442bc85, and 0.579% and 0.638% with the
+   operating point started by gmin steps (noopiter) on both, a tenth or more worse on a listed
+   miss, so the change was left out. The clean-clone run of 442bc85 also failed for two other
+   reasons:
+   Sparse's pivot order from the new operating point made the whole-core decks at ss_cold two to
+   three times slower (fill-in 237882 against 58326 entries for fullscale's first transient), so
+   the model bench ran past its 20 minutes, and the noise bench's operating point at ff_hot needed
+   110 Newton iterations, past ngspice's default of 100, and the gmin steps that followed flipped
+   cell 0's I latch and the I sign latch.
 
-Fix: the same sizes and gate, and the latch's clock passes two small inverters, so the latch
-closes 55 to 115 ps after lo_tx270 rises (ff_hot to ss_cold) while lo180 still carries one
-clock inverter, made up to a register's gate load by the balance devices. The capture no longer
-ends near the SDC's arrival: in the same trial runs at ss_cold the leads of armed were 120, 109
-and 58 ps for the falling toggle and 240, 215 and 165 ps for the rising ones with load 0.49,
-0.54 and 0.59 ns after clk_fs. The latch's hold grows by the delay, and the earliest toggle,
-launched by clk_fs, comes at least 150 ps after the edge. strobe_write is now a signoff bench,
-with rows at the SDC's arrival at the locked corners and at 125 C, and one with load 50 ps later
-at ss_cold, -40 and 125 C.
+Fix: the circuit is as it was, and select's SDC takes the setup that the LO path gives. At slow
+transistors, 1.08 V and 125 C, the slowest crossing, a rising toggle 0.41, 0.44 and 0.46 ns after
+clk_fs armed 116, 93 and 48 ps ahead of lo_tx0 (128, 112 and 81 ps at ss_cold), so the circuit
+keeps 50 ps of lead up to about 215 ps before the lo_tx270 edge. The SDC takes 250 ps, and load
+must now reach the pin within 0.41 ns of clk_fs. strobe_write is a signoff bench, with rows at
+that arrival and 50 ps later, at ss_cold, -40 and 125 C.

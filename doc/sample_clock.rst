@@ -187,10 +187,37 @@ commit 4347abd, extracted array, and ``--corner ss_cold --at temp=125`` for slow
      - 1.34
      - 1.09
 
-The load window that select's SDC uses follows from these figures. The latch needs at most 122 ps
-of setup and the SDC takes 170 ps. With d1 between 150 and 340 ps, a toggle launched by clk_fs
-must reach the load pin within 0.49 ns at every corner, and the hold side is met by any arrival
-after the clk_fs edge.
+The latch's own bench leaves out the LO path: lo_tx180 falls more slowly there, and a rising
+toggle reaches armed two gates after the latch's output. The load window that select's SDC uses
+therefore comes from strobe_write (``tools/blockrun benches/blocks/strobe_write.sp CORNER
+load_after_clk_fs=T`` on 745c0e8, the circuit of this note, and the 0.49 ns row from ``signoff
+sim signoff/mondra.toml strobe_write`` on the same commit), judged by armed settling 50 ps ahead of
+lo_tx0 rising:
+
+.. list-table:: Lead of armed on lo_tx0 (ps), rising and falling toggle
+   :header-rows: 1
+
+   * - load after clk_fs (ns)
+     - ss_cold
+     - ss, 1.08 V, 125 C
+   * - 0.41
+     - 128, 171
+     - 116, 177
+   * - 0.44
+     - 112, 168
+     - 93, 173
+   * - 0.46
+     - 81, 158
+     - 48, 161
+   * - 0.49
+     - one LO cycle late, 124
+     - one LO cycle late, 129
+
+The rising toggle keeps 50 ps of lead up to about 215 ps before the lo_tx270 edge at which the
+latch closes, and the SDC takes 250 ps. With d1 between 150 and 340 ps, a toggle launched by
+clk_fs must reach the load pin within 0.41 ns at every corner, and the hold side is met by any
+arrival after the clk_fs edge. The strobe_write rows of signoff/mondra.toml hold 0.41 ns, and
+0.46 ns with any lead, at ss_cold, -40 and 125 C.
 
 Effect on the core
 ------------------

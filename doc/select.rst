@@ -4,7 +4,7 @@ Selection logic
 select takes the baseband's I and Q words at the sample rate and drives the core's selection
 pins, signs and load. It is one SystemVerilog module (rtl/select.sv) with a single register stage.
 On each rising edge of clk_fs it registers the decoded words and toggles load, so every output
-leaves straight from a register. The core takes load in a latch that closes early in ph270,
+leaves straight from a register. The core takes load in a latch that closes as lo_tx270 rises,
 sees the toggle, and opens strobe_q and then strobe_i once, which latch the new cells and signs.
 
 Each word is two's complement. Its sign goes to sign_i or sign_q (high for a negative word, low for
@@ -55,14 +55,20 @@ sample clock's block bench gives 151 ps at ff_hot, 209 ps at tt and 333 ps at ss
 virtual 1 GHz clock whose rising edges come d1 before each clk_fs edge.
 
 **load.** lo_driver takes load in a latch that is open while lo_tx180 is high and closes as
-lo_tx270 rises. Its bench gives at most 122 ps of setup (ss_cold) and a negative hold at every
-corner (-37 ps at worst, ff_hot) against that edge, and the SDC takes 170 ps and 0 ps. A toggle must land inside one LO cycle's safe window, (k - d1 + hold,
-k + 1 - d1 - setup) ns after clk_fs, for the same k at both corners, or the strobes move by a whole
-LO cycle between corners. k = 0 here, so load must reach the pin within 0.49 ns at d1 = 340 ps
-and can never be early.
+lo_tx270 rises, and a toggle counts for the cycle that edge starts only if armed, the gate behind
+the latch, settles before lo_tx0 rises. The setup is therefore taken in the LO path, with
+strobe_write: at slow transistors, 1.08 V and 125 C, the slowest crossing, a rising toggle 0.41,
+0.44 and 0.46 ns after clk_fs armed 116, 93 and 48 ps ahead of lo_tx0 (128, 112 and 81 ps at
+ss_cold), so the circuit keeps 50 ps of lead up to about 215 ps before the lo_tx270 edge, and the
+SDC takes 250 ps. The latch's own bench gives a negative hold at every corner (-37 ps at worst,
+ff_hot), and the SDC takes 0 ps. A toggle must land inside one LO cycle's safe window, (k - d1 +
+hold, k + 1 - d1 - setup) ns after clk_fs, for the same k at both corners, or the strobes move by
+a whole LO cycle between corners. k = 0 here, so load must reach the pin within 0.41 ns at d1 =
+340 ps and can never be early. The strobe_write rows hold that arrival, and one 50 ps later, at
+ss_cold, -40 and 125 C.
 
 k = 1 can't be met with standard cells. It needs the fast-corner arrival above 0.85 ns and the
-slow-corner arrival below 1.49 ns, a ratio of 1.75 at most. The slow and fast Liberty views differ
+slow-corner arrival below 1.41 ns, a ratio of 1.66 at most. The slow and fast Liberty views differ
 by a ratio of 2.3 in cell delay (a dfrbp clock-to-output and a delay gate, measured with OpenSTA),
 and 2.6 with the 5% derates, so hold buffers that lift the fast arrival past 0.85 ns push the slow
 one past 2 ns.
@@ -70,7 +76,8 @@ one past 2 ns.
 k = 0 is met only if the register that launches load sits ahead of the clock tree. Behind the
 balanced tree its slow arrival was 0.95 ns (the tree alone took 0.52 ns). The flow therefore moves
 that register's clock pin onto the clk_fs net after the tree is built, and the pin constraints
-place load beside clk_fs. Its slow arrival is then 0.37 ns.
+place load beside clk_fs. Its slow arrival is then 0.36 ns, with the register that the flow
+sizes up for the 0.41 ns window.
 
 **sel and signs.** The edge that takes load opens strobe_q through the next ph0, 250 to 500 ps
 after it, and strobe_i through the ph90 after that. A word may change while a strobe is open,
@@ -152,7 +159,7 @@ both benches and about 2.5 CPU-minutes:
      - 0
    * - Power at typical, 125 MS/s (mW)
      - 1.30
-   * - load arrival at the slow corner (ns), window ends at 0.49
+   * - load arrival at the slow corner (ns), window ends at 0.41
      - 0.37
 
 The power is above the 1 mW that the power budget of the plan gives select, so the project's

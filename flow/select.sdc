@@ -6,16 +6,18 @@ create_clock -name clk_fs -period $clk_period [get_ports clk_fs]
 
 # CORE PINS
 # d1 is the delay from lo_tx270 rising to clk_fs rising, both at the core's pins. The sample
-# clock's block bench gives 151 ps at ff_hot and 333 ps at ss_cold. lo_driver's load latch closes
-# two inverters after lo_tx270 rises, 55 to 115 ps after it, and whether a toggle arms both strobes
-# before lo_tx0 rises is judged in the LO path: strobe_write's rows put load at the latest arrival
-# these constraints allow, 0.49 ns after clk_fs, and 50 ps later. The setup stays at 170 ps, and
-# the hold is the latch's closing, rounded outwards to 120 ps; with d1 at 150 ps or more, any
-# arrival after the clk_fs edge meets it.
+# clock's block bench gives 151 ps at ff_hot and 333 ps at ss_cold. The setup of load is taken in
+# the LO path (benches/blocks/strobe_write.sp, lo_driver driven by the LO path as the core wires
+# it), and it counts until armed settles 50 ps ahead of lo_tx0 rising. At slow transistors, 1.08 V
+# and 125 C, the slowest crossing, a rising toggle 0.41, 0.44 and 0.46 ns after clk_fs armed 116,
+# 93 and 48 ps ahead, and at 0.49 ns it was taken a cycle late, so the circuit needs about 215 ps
+# ahead of the lo_tx270 edge at which the latch closes. The load latch's own bench gives -37 ps of
+# hold (ff_hot). Each is rounded outwards, to 250 ps of setup, and the hold is kept at 0 because
+# the negative figure is a margin the constraints don't take.
 set d1_min 0.15
 set d1_max 0.34
-set load_setup 0.17
-set load_hold 0.12
+set load_setup 0.25
+set load_hold 0.0
 set latch_setup 0.15
 set strobe_q_close 0.50
 

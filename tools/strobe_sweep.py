@@ -1,8 +1,8 @@
 """Runs benches/blocks/strobe_write.sp over the crossings, the clock duty and mismatch.
 
-Every toggle of load reaches the pin at the latest arrival that select's SDC allows, 0.49 ns after
-clk_fs (the deck's default), and at each corner twice more: 100 ps later than the SDC allows
-(load_after_clk_fs=0.59n), and as clk_fs rises (load_after_clk_fs=0), the earliest a toggle
+Every toggle of load reaches the pin at the latest arrival that select's SDC allows, 0.41 ns after
+clk_fs (the deck's default), and at each corner twice more: 50 ps later than the SDC allows
+(load_after_clk_fs=0.46n), and as clk_fs rises (load_after_clk_fs=0), the earliest a toggle
 launched by clk_fs can come. A run passes when it writes all twelve latch states (bad_writes = 0),
 opens no strobe outside its LO cycle (stray_strobes = 0) and arms both strobes at least 50 ps ahead
 of lo_tx0 (arm_lead_ps), as the strobe_write rows of signoff/mondra.toml ask. The table goes to
@@ -49,7 +49,7 @@ def main():
     jobs = parser.parse_args().j
 
     cases = [(corner, {}) for corner in CORNERS]
-    cases += [(corner, {"load_after_clk_fs": "0.59n"}) for corner in CORNERS]
+    cases += [(corner, {"load_after_clk_fs": "0.46n"}) for corner in CORNERS]
     cases += [(corner, {"load_after_clk_fs": "0"}) for corner in CORNERS]
     cases += [(corner, {"duty": duty}) for corner in DUTY_CORNERS for duty in DUTIES]
     cases += [(corner, {"seed": seed}) for corner in SEED_CORNERS for seed in SEEDS]

@@ -41,17 +41,16 @@ rsign_i sign_i_src sign_i 1k
 rsign_q sign_q_src sign_q 1k
 
 * LOAD SETUP AND HOLD
-* Two spare latches on a copy of lo180 see load edges 150 ps before (setup) and 150 ps after
-* (hold) the falling clock edges at 1.96, 2.96 and 3.96 ns, where lo270 rises. The latch closes
-* two inverters after that edge, and 150 ps after it is the earliest a toggle launched by clk_fs
-* reaches the pin, with d1 at its least. The source edges lead by about 7 ps to make up for the
-* delay of the 1 kohm input.
+* Two spare latches on a copy of lo180 see load edges 150 ps before (setup)
+* and exactly at (hold) the closing edges at 1.96, 2.96 and 3.96 ns, where lo270
+* rises. The source edges lead by about 7 ps to make up for the delay of the
+* 1 kohm input.
 vcheck_clock check_clock_src 0 pulse(0 {vdd} 0.7n 25p 25p 225p 1n)
 rcheck_clock check_clock_src check_clock 50
 vsetup setup_src 0 pwl(0 0 1.7795n 0 1.8295n {vdd} 2.7795n {vdd} 2.8295n 0)
 rsetup setup_src setup_d 1k
 Xsetup check_clock setup_d reset_n setup_q setup_q_b vdd_tx 0 lo_load_latch
-vhold hold_src 0 pwl(0 0 2.0815n 0 2.1315n {vdd} 3.0815n {vdd} 3.1315n 0)
+vhold hold_src 0 pwl(0 0 1.9315n 0 1.9815n {vdd} 2.9315n {vdd} 2.9815n 0)
 rhold hold_src hold_d 1k
 Xhold check_clock hold_d reset_n hold_q hold_q_b vdd_tx 0 lo_load_latch
 csetup_q setup_q 0 8f

@@ -1,13 +1,11 @@
 load_reg: setup and hold of the load latch at the load pin against lo270
 .include circuits/lo_driver.spice
 
-* The latch is open while lo180 is high, two inverters late, and closes after lo180 falls, where
-* lo270 rises. The setup time is the shortest lead of a load edge on that edge at which the latch
-* takes the new value with its output at half swing within 250 ps of the edge, where lo0 rises; a
-* negative setup is a load edge after the clock edge that the latch still takes. Whether armed
-* settles in time is judged in the LO path, by strobe_write. The hold time is the shortest lag of
-* the next load edge at which the latch keeps the value. Both are found by bisection, each for a
-* load that rises and one that falls.
+* The latch is open while lo180 is high and closes as lo180 falls, where lo270 rises. The setup
+* time is the shortest lead of a load edge on that edge at which the latch takes the new value
+* with its output at half swing within 100 ps of the edge, which leaves the arming gate 150 ps
+* before lo0 rises. The hold time is the shortest lag of the next load edge at which the latch
+* keeps the value. Both are found by bisection, each for a load that rises and one that falls.
 .param t_setup_rise=0.5n t_setup_fall=0.5n t_hold_rise=0.5n t_hold_fall=0.5n
 
 * SUPPLIES
@@ -58,7 +56,7 @@ meas tran opening when v(clock)=$&vh rise=1
 meas tran edge when v(clock)=$&vh fall=2
 meas tran q_setup_rise when v(setup_rise_q)=$&vh rise=1 td=0.5n
 meas tran q_setup_fall when v(setup_fall_q)=$&vh fall=1 td=0.5n
-let limit = edge + 250p
+let limit = edge + 100p
 let nominal = max(q_setup_rise, q_setup_fall) - opening
 set half = "$&vh"
 set edge = "$&edge"

@@ -12,8 +12,8 @@ strobe_write: three load toggles through the LO path as the core wires it, each 
 * lo_tx270 rising edge to the clk_fs rising edge, and the lag of the pin behind its source, and
 * moves t_load so that each toggle reaches the pin load_after_clk_fs after the point of the LO
 * cycle where clk_fs rises, d1 + load_after_clk_fs after a lo_tx270 rising edge. The default is
-* the latest arrival that select's SDC allows, 0.49 ns after clk_fs.
-.param fc=1e9 duty=0.5 t_load=2.95n load_after_clk_fs=0.49n
+* the latest arrival that select's SDC allows, 0.41 ns after clk_fs.
+.param fc=1e9 duty=0.5 t_load=2.95n load_after_clk_fs=0.41n
 .csparam t_load={t_load}
 .csparam load_after_clk_fs={load_after_clk_fs}
 
@@ -124,7 +124,7 @@ Cg_mid g_mid0 0 12f
 set num_threads=1
 save v(supply) v(ck_p) v(clk_fs) v(lo_tx0) v(lo_tx90) v(lo_tx270) v(load) v(strobe_i) v(strobe_q)
 + v(xcd0.data_i) v(xcd0.data_q) v(xdriver.sel_i) v(xdriver.sel_q) v(xdriver.load_reg) v(xdriver.load_prev)
-+ v(xdriver.armed) v(xdriver.xload_reg.clock_d)
++ v(xdriver.armed)
 + v(g_ip0) v(g_qp0) v(g_in0) v(g_qn0) v(g_mid0)
 
 * PLACEMENT
@@ -173,8 +173,7 @@ let ck_duty = (ck_fall - ck_rise) / (ck_next - ck_rise)
 * all, counts as zero width. A strobe that reaches half swing outside its window, between the
 * toggle and 2.6 ns after it, is a stray, as is one that opens a whole LO cycle late. The latches
 * are read at the end of that time, before the next toggle. armed must reach half swing before
-* open_q; arm_lead is by how much. latch_close is the fall of the load latch's delayed clock at
-* half swing after the lo_tx270 edge that takes the first toggle.
+* open_q; arm_lead is by how much.
 let t_toggle_1 = t_load
 meas tran pin_1 when v(load)=$&vh cross=1 td=$&t_toggle_1
 let t_edge_from_1 = pin_1 - 1n
@@ -183,8 +182,6 @@ let t_close_1 = edge_1 + 1n - 50p
 meas tran open_q_1 when v(lo_tx0)=$&vh rise=1 td=$&t_close_1
 let arm_rise_1 = open_q_1 + 1n
 meas tran arm_rise_1 when v(xdriver.armed)=$&vh rise=1 td=$&pin_1
-let t_next_edge_1 = edge_1 + 1n
-meas tran latch_close_1 when v(xdriver.xload_reg.clock_d)=$&vh fall=1 td=$&t_close_1
 let q_from_1 = open_q_1 - 100p
 let q_late_1 = open_q_1 + 500p
 let q_to_1 = open_q_1 + 950p
@@ -301,7 +298,6 @@ let arm_lead_3 = (open_q_3 - arm_rise_3) * ps
 let strays_3 = (sq_before_3 gt vh) + (sq_after_3 gt vh) + (si_before_3 gt vh) + (si_after_3 gt vh)
 
 let load_after_clk_fs_ps = load_offset_1 - d1_ps
-let latch_close_ps = (latch_close_1 - t_next_edge_1) * ps
 let strobe_q_width_ps = min(min(sq_width_1, sq_width_2), sq_width_3)
 let strobe_i_width_ps = min(min(si_width_1, si_width_2), si_width_3)
 let strobe_q_peak = min(min(sq_peak_1, sq_peak_2), sq_peak_3) / vsup
@@ -312,7 +308,7 @@ let wrong_1 = (data_i_1 lt vh) + (data_q_1 lt vh) + (sign_i_1 lt vh) + (sign_q_1
 let wrong_2 = (data_i_2 gt vh) + (data_q_2 gt vh) + (sign_i_2 gt vh) + (sign_q_2 gt vh)
 let wrong_3 = (data_i_3 lt vh) + (data_q_3 lt vh) + (sign_i_3 lt vh) + (sign_q_3 lt vh)
 let bad_writes = wrong_1 + wrong_2 + wrong_3
-print ck_duty d1_ps load_offset_1 load_offset_2 load_offset_3 load_after_clk_fs_ps latch_close_ps
+print ck_duty d1_ps load_offset_1 load_offset_2 load_offset_3 load_after_clk_fs_ps
 print arm_lead_1 arm_lead_2 arm_lead_3
 print sq_width_1 sq_width_2 sq_width_3 si_width_1 si_width_2 si_width_3
 print sq_peak_1 sq_peak_2 sq_peak_3 si_peak_1 si_peak_2 si_peak_3
