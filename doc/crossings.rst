@@ -504,6 +504,63 @@ corners, so the datasheet gives the clock as 50% within 2.5% at the pins. At ss_
 less with peaks of 0.82 vdd or less, and each of those four runs missed two writes. At tt and ff_hot every write took from
 45 to 55%.
 
+Load at the end of its window
+-----------------------------
+
+strobe_write now places its toggles against clk_fs, load_after_clk_fs after the point of the LO
+cycle where clk_fs rises, reads each strobe in the LO cycle that the toggle belongs to, counts a
+strobe outside it as a stray, and prints the lead of armed on lo_tx0 rising. On 745c0e8, whose
+circuit is that of 244ac12, ``tools/blockrun benches/blocks/strobe_write.sp CORNER
+load_after_clk_fs=0.41n``, the latest arrival that select's SDC now allows, wrote every latch
+state and opened no stray strobe at the eight crossings below.
+
+.. list-table:: Toggles 0.41 ns after clk_fs
+   :header-rows: 1
+
+   * - Corner
+     - d1 (ps)
+     - Lead of armed, rising and falling toggle (ps)
+     - Narrowest strobe_q (ps)
+   * - ss_cold
+     - 332
+     - 128, 171
+     - 256
+   * - ss_hot
+     - 330
+     - 116, 177
+     - 239
+   * - ss_cold_high
+     - 197
+     - 282, 309
+     - 272
+   * - ss_hot_high
+     - 220
+     - 251, 290
+     - 270
+   * - tt_cold_low
+     - 268
+     - 199, 241
+     - 265
+   * - tt_hot_low
+     - 264
+     - 198, 248
+     - 259
+   * - ff_cold_low
+     - 213
+     - 257, 297
+     - 260
+   * - ff_hot_low
+     - 212
+     - 253, 300
+     - 256
+
+At ss_cold and ss_hot, toggles 0.44 and 0.46 ns after clk_fs led by 112 and 81 ps and by 93 and
+48 ps. At 0.49 ns, the end of the window before 297af83, both rising toggles opened their strobes
+one LO cycle late at both corners (``signoff sim signoff/mondra.toml strobe_write`` on 745c0e8).
+The rest of make strobe-sweep with this placement was not run on this circuit: tt, ff_hot,
+ff_cold_high, tt_cold_high and tt_hot_high at 0.41 ns, every crossing but ss_cold and ss_hot at
+0.46 ns, every crossing at clk_fs, and the duty and mismatch runs.
+
 What failed or came close
 -------------------------
 
@@ -542,11 +599,15 @@ What failed or came close
   strobes are narrowest there too: in the whole core they are 241 to 245 ps wide at half swing
   and reach 1.09 V, and code_step at ss_hot finds no wrong slot and no cut pulse. strobe_write on
   244ac12 gives 240 ps with the toggle early in the load window and 196 ps with a peak of
-  0.95 vdd with the toggle 0.80 ns after lo_tx270 rises (Strobe writes, below).
+  0.95 vdd with the toggle 0.80 ns after lo_tx270 rises (Strobe writes, above).
 * The swap width error of lo_driver, which sign_swap_ok allows up to 3 ps, is at most 0.8 ps at
   tt, ss_cold, ff_hot and ss_hot on 244ac12 (lo_driver testbench).
 * A clock duty away from 50% narrows one pair of phases and one strobe. At ss_cold and ss_hot a
-  duty of 45 or 55% at the sources loses two writes (Strobe writes, below).
+  duty of 45 or 55% at the sources loses two writes (Strobe writes, above).
+* The end of the load window is tightest at ss_hot. With load 0.49 ns after clk_fs, where select's
+  SDC ended the window before 297af83, both rising toggles opened their strobes a cycle late; at
+  0.41 ns, where it ends now, armed leads lo_tx0 by 116 ps (Load at the end of its window,
+  above).
 
 On 244ac12 every write took at every crossing of process, supply and temperature and in every
 mismatch sample with a 50% clock, and no whole-core row failed at the crossings that were run.

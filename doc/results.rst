@@ -1,6 +1,6 @@
 .. Written by tools/results_table.py from /tmp/ci/build/signoff/*/report.json; do not edit by hand.
 
-Run: clean-clone .ci/run (make test: signoff run on signoff/mondra.toml and signoff/dac_array.toml) at commit 2b347f3. ``signoff run signoff/mondra.toml`` ended SIGNOFF OPEN (report of 2026-12-21 23:01 UTC, signoff 1.6c). ``signoff run signoff/dac_array.toml`` ended SIGNOFF PASS (report of 2026-12-21 22:26 UTC, signoff 1.6c).
+Run: clean-clone .ci/run (make test: signoff run on signoff/mondra.toml and signoff/dac_array.toml) at commit 297af83. ``signoff run signoff/mondra.toml`` ended SIGNOFF OPEN (report of 2026-12-22 05:57 UTC, signoff 1.6c). ``signoff run signoff/dac_array.toml`` ended SIGNOFF PASS (report of 2026-12-22 05:17 UTC, signoff 1.6c).
 
 A corner marked n/a is not one at which the row is judged, and none marks a judged corner without a figure. Open rows are on the pending list.
 
@@ -149,7 +149,7 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``logic_setup_slack``
      - Selection logic setup slack (ns)
      - at least 0
-     - 0.07044
+     - 0.05201
      - n/a
      - n/a
      - met
@@ -157,7 +157,7 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``logic_hold_slack``
      - Selection logic hold slack (ns)
      - at least 0
-     - 0.09515
+     - 0.1001
      - n/a
      - n/a
      - met
@@ -202,6 +202,38 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
      - n/a
      - met
      - schematic with the extracted array
+   * - ``strobe_write_late_writes``
+     - load at the SDC's latest arrival at ss, 1.08 V, -40 and 125 C, latch states not written, own row
+     - at most 0
+     - n/a
+     - 0 to 0
+     - n/a
+     - met
+     - schematic
+   * - ``strobe_write_late_strays``
+     - load at the SDC's latest arrival at ss, 1.08 V, -40 and 125 C, stray strobes, own row
+     - at most 0
+     - n/a
+     - 0 to 0
+     - n/a
+     - met
+     - schematic
+   * - ``strobe_write_late_arm_lead``
+     - load at the SDC's latest arrival at ss, 1.08 V, -40 and 125 C, lead of armed on lo_tx0 (ps), own row
+     - at least 50
+     - n/a
+     - 116.2 to 128.4
+     - n/a
+     - met
+     - schematic
+   * - ``strobe_write_margin_arm_lead``
+     - load 50 ps past the SDC's arrival at ss, 1.08 V, -40 and 125 C, lead of armed on lo_tx0 (ps), own row
+     - at least 0
+     - n/a
+     - 48.04 to 81.24
+     - n/a
+     - met
+     - schematic
    * - ``cell_pulse_release_dip``
      - Release dip of unit 0's tail drain (mV), own row
      - at most 70
@@ -221,7 +253,7 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``select_power``
      - Routed power of select at 125 MS/s (mW), own row
      - at most 1, stretch
-     - 1.303
+     - 1.309
      - n/a
      - n/a
      - stretch, missed
@@ -229,7 +261,7 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
    * - ``power_with_select``
      - Power of the core and select, goal
      - at most 28
-     - 27.24
+     - 27.25
      - n/a
      - n/a
      - met

@@ -141,26 +141,27 @@ corners. It prints the worst slacks, the detailed router's and antenna violation
 at the typical corner (1.2 V, 25 C). For power every word bit toggles with a probability of one
 half at each clk_fs edge, as random words do, and OpenSTA carries that activity through the logic.
 
-Figures of ``signoff sim signoff/mondra.toml logic flow`` at commit e2ce01f, 1 min 56 s wall for
-both benches and about 2.5 CPU-minutes:
+Figures of the flow bench in the clean-clone run at commit 297af83 (signoff/mondra.toml, bench
+flow; at commit e2ce01f, with the window ending at 0.49 ns, ``signoff sim signoff/mondra.toml logic
+flow`` took 1 min 56 s wall for both benches and about 2.5 CPU-minutes):
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-   * - Worst setup slack, slow and fast (ns), sel_i[11] at the slow corner
-     - 0.070
+   * - Worst setup slack, slow and fast (ns), load at the slow corner
+     - 0.052
    * - Worst hold slack, slow and fast (ns)
-     - 0.095
+     - 0.100
    * - Routing and antenna violations
      - 0
    * - Slew, capacitance and fanout violations
      - 0
    * - Power at typical, 125 MS/s (mW)
-     - 1.30
+     - 1.31
    * - load arrival at the slow corner (ns), window ends at 0.41
-     - 0.37
+     - 0.358
 
 The power is above the 1 mW that the power budget of the plan gives select, so the project's
 stretch row select_power is unmet. The specification's power row counts the core and select
@@ -175,9 +176,9 @@ run. The sum with the core's full-scale power is held by a goal of 28 mW (power_
 Open
 ----
 
-- select_power (stretch): 1.30 mW against 1 mW. Registers with a cheaper clock pin (latches closed while
+- select_power (stretch): 1.31 mW against 1 mW (1.30 mW before the load register was sized up for the 0.41 ns window). Registers with a cheaper clock pin (latches closed while
   clk_fs is high, with a multicycle exception to the strobes) or a lower word activity would be
   needed, and neither has been tried.
 - The 150 ps latch setup for sel and the signs is an assumption, not a figure of the cell driver.
-- The sel paths have 70 ps of slack at the slow corner, since the SDC's d1 of 340 ps (333 ps at
+- The sel paths have 71 ps of slack at the slow corner (sel_q[24] in the run at 297af83), since the SDC's d1 of 340 ps (333 ps at
   ss_cold) leaves them 1.01 ns after clk_fs.

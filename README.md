@@ -43,7 +43,7 @@ constellation as the slope. The calibration alone gave 37.8, 33.1 and 36.8 dB at
 ff_hot in the same run (first_cancellation_db of cancel_tone).
 
 <!-- results table: written by tools/results_table.py, do not edit by hand -->
-Run: clean-clone .ci/run (make test: signoff run on signoff/mondra.toml and signoff/dac_array.toml) at commit 2b347f3. `signoff run signoff/mondra.toml` ended SIGNOFF OPEN (report of 2026-12-21 23:01 UTC, signoff 1.6c). `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (report of 2026-12-21 22:26 UTC, signoff 1.6c).
+Run: clean-clone .ci/run (make test: signoff run on signoff/mondra.toml and signoff/dac_array.toml) at commit 297af83. `signoff run signoff/mondra.toml` ended SIGNOFF OPEN (report of 2026-12-22 05:57 UTC, signoff 1.6c). `signoff run signoff/dac_array.toml` ended SIGNOFF PASS (report of 2026-12-22 05:17 UTC, signoff 1.6c).
 
 A corner marked n/a is not one at which the row is judged, and none marks a judged corner without a figure. Open rows are on the pending list.
 
@@ -67,17 +67,21 @@ A corner marked n/a is not one at which the row is judged, and none marks a judg
 | `model_agreement` | Model against transistors, full-scale fundamental (dB) | within ±0.5 | 0.02592 | 0.138 | 0.1452 | met | model against the schematic with the extracted array |
 | `logic_bench` | Selection logic testbench, failed checks | at most 0 | 0 | n/a | n/a | met | RTL around the model (Icarus) |
 | `logic_reset` | Selection logic reset, unknown outputs | at most 0 | 0 | n/a | n/a | met | RTL around the model (Icarus) |
-| `logic_setup_slack` | Selection logic setup slack (ns) | at least 0 | 0.07044 | n/a | n/a | met | routed select (OpenROAD) |
-| `logic_hold_slack` | Selection logic hold slack (ns) | at least 0 | 0.09515 | n/a | n/a | met | routed select (OpenROAD) |
+| `logic_setup_slack` | Selection logic setup slack (ns) | at least 0 | 0.05201 | n/a | n/a | met | routed select (OpenROAD) |
+| `logic_hold_slack` | Selection logic hold slack (ns) | at least 0 | 0.1001 | n/a | n/a | met | routed select (OpenROAD) |
 | `logic_route_violations` | Selection logic routing violations | at most 0 | 0 | n/a | n/a | met | routed select (OpenROAD) |
 | `code_step_slots` | Word and sign change, wrong or missing slots, own row | at most 0 | 0 | 0 | 0 | met | schematic with the extracted array |
 | `code_step_pulses` | Word and sign change, cut or merged pulses, own row | at most 0 | 0 | 0 | 0 | met | schematic with the extracted array |
 | `code_step_slots_hot` | Word and sign change at ss, 1.08 V, 125 C, wrong or missing slots, own row | at most 0 | n/a | 0 | n/a | met | schematic with the extracted array |
 | `code_step_pulses_hot` | Word and sign change at ss, 1.08 V, 125 C, cut or merged pulses, own row | at most 0 | n/a | 0 | n/a | met | schematic with the extracted array |
+| `strobe_write_late_writes` | load at the SDC's latest arrival at ss, 1.08 V, -40 and 125 C, latch states not written, own row | at most 0 | n/a | 0 to 0 | n/a | met | schematic |
+| `strobe_write_late_strays` | load at the SDC's latest arrival at ss, 1.08 V, -40 and 125 C, stray strobes, own row | at most 0 | n/a | 0 to 0 | n/a | met | schematic |
+| `strobe_write_late_arm_lead` | load at the SDC's latest arrival at ss, 1.08 V, -40 and 125 C, lead of armed on lo_tx0 (ps), own row | at least 50 | n/a | 116.2 to 128.4 | n/a | met | schematic |
+| `strobe_write_margin_arm_lead` | load 50 ps past the SDC's arrival at ss, 1.08 V, -40 and 125 C, lead of armed on lo_tx0 (ps), own row | at least 0 | n/a | 48.04 to 81.24 | n/a | met | schematic |
 | `cell_pulse_release_dip` | Release dip of unit 0's tail drain (mV), own row | at most 70 | 25.44 | 23.32 | 23.83 | met | schematic with the extracted array |
 | `model_complex_error` | Model against transistors, complex error (%), own row | at most 0.3 | 0.5996 | 3.051 | 1.738 | open, missed | model against the schematic with the extracted array |
-| `select_power` | Routed power of select at 125 MS/s (mW), own row | at most 1, stretch | 1.303 | n/a | n/a | stretch, missed | routed select (OpenROAD) |
-| `power_with_select` | Power of the core and select, goal | at most 28 | 27.24 | n/a | n/a | met | formula spec.power + spec.select_power |
+| `select_power` | Routed power of select at 125 MS/s (mW), own row | at most 1, stretch | 1.309 | n/a | n/a | stretch, missed | routed select (OpenROAD) |
+| `power_with_select` | Power of the core and select, goal | at most 28 | 27.25 | n/a | n/a | met | formula spec.power + spec.select_power |
 
 `signoff/dac_array.toml`:
 
@@ -138,24 +142,37 @@ One bench at one corner is `make fullscale CORNER=ss_cold` and likewise for unit
 noise, cancel_tone and carrier_1g8. `make layout` draws the array, `make power` gives the power
 by block on the extracted array, `make skew-mismatch` runs the six skew samples at ss_cold and
 ff_hot, `make blocks` runs the block testbenches in `benches/blocks/`, `make strobe-sweep` writes
-one cell through the LO path at every crossing of process, supply and temperature, at clock duties
-of 45 to 55% and over six mismatch samples (doc/crossings.rst), `make logic` and
+one cell through the LO path at every crossing of process, supply and temperature, with load at
+the end of select's window, 50 ps past it and as clk_fs rises, at clock duties of 45 to 55% and
+over six mismatch samples (doc/crossings.rst), `make logic` and
 `make flow` run select's testbench and its flow, and `make stimulus` rewrites the selection-pin
 stimulus and the unit_match and binary_weights decks from `tools/gen_stimulus.py`. After a whole
 run, `python3 tools/results_table.py` rewrites the results table here and in doc/results.rst.
 
 ## Run time
 
+The clean-clone `.ci/run` at commit 297af83 passed in 43 min 8 s (2588 s) on this 8-core machine
+with nothing else running; the specification aims at 30 minutes. The spec check of
+signoff/mondra.toml took 2363 s and its three planted faults 213 s; signoff/dac_array.toml and the
+120 measurement tests ran beside it. CPU time was not recorded. Against the run at 2b347f3 below,
+it adds the four strobe_write runs, 5.3 to 6.5 minutes each from 25.6 to 32.5 minutes into the
+spec check, and fullscale's mismatch sample 6, started at 19.2 minutes, took 20.1 minutes and
+ended last at 39.3 minutes; cancel_tone's transients at tt took 19.9 minutes against 16.9. Every
+figure of the results table other than the strobe_write rows, the flow's slacks, select's power and
+the goal power_with_select was the same as at 2b347f3.
+
 The clean-clone `.ci/run` at commit 2b347f3 passed in 37 min 19 s (2239 s) on this 8-core
-machine with nothing else running; the specification aims at 30 minutes. The spec check of
+machine with nothing else running. The spec check of
 signoff/mondra.toml took 2075 s and its three planted faults 154 s; signoff/dac_array.toml and
-the 120 measurement tests ran beside it. CPU time was not recorded. The run before it on record,
+the 120 measurement tests ran beside it. The run before it on record,
 at 902f723, failed after 58 minutes: with the KLU solver the whole core's operating point fell
 back to slow transients (doc/failures.rst, whole-core operating point with KLU). Every deck now
 runs on Sparse. A second clean-clone run at 29bc9e1, which changed only documents, comments and
 the pending row's reason, passed in 37 min 19 s again (2239 s; spec check 2088 s, faults 141 s)
 with every figure of the results table the same; fullscale's mismatch samples 6 and 2 again took
-18.3 and 15.1 minutes and ended last.
+18.3 and 15.1 minutes and ended last. A clean-clone run at 442bc85, a load latch that was then
+left out, failed after 66 minutes (doc/failures.rst, a late load toggle lost at slow
+transistors).
 
 Start and length of each bench in the run at 2b347f3, from the file times of its run folders:
 
