@@ -76,8 +76,8 @@ blocks:
 # STROBE WRITES OVER THE CROSSINGS
 # strobe_write at the locked corners and the ten other crossings of process, supply and
 # temperature, with the toggles at the latest arrival that select's SDC allows, 50 ps after it
-# and as clk_fs rises, the clock duty from 45 to 55% and six mismatch samples. It runs for about
-# two hours on seven threads, so it is not part of CI, and its results are recorded in
+# and as clk_fs rises, the clock duty from 45 to 55% and six mismatch samples, 67 runs of 5 to 12
+# minutes each on seven threads, so it is not part of CI, and its results are recorded in
 # doc/crossings.rst.
 strobe-sweep:
 	python3 tools/strobe_sweep.py -j 7
