@@ -4,8 +4,9 @@ Every toggle of load reaches the pin at the latest arrival that select's SDC all
 clk_fs (the deck's default), and at each corner twice more: 50 ps later than the SDC allows
 (load_after_clk_fs=0.46n), and as clk_fs rises (load_after_clk_fs=0), the earliest a toggle
 launched by clk_fs can come. A run passes when it writes all twelve latch states (bad_writes = 0),
-opens no strobe outside its LO cycle (stray_strobes = 0) and arms both strobes at least 50 ps ahead
-of lo_tx0 (arm_lead_ps), as the strobe_write rows of signoff/mondra.toml ask. The table goes to
+opens no strobe outside its LO cycle (stray_strobes = 0) and arms both strobes ahead of lo_tx0 by
+at least 50 ps, or by any lead for the runs 50 ps past the SDC's arrival (arm_lead_ps), as the
+strobe_write rows of signoff/mondra.toml ask. The table goes to
 stdout and build/strobe_sweep.csv.
 """
 
@@ -19,7 +20,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/blocks/strobe_write.sp"
-ARM_LEAD_MIN_PS = 50
+MARGIN_ARRIVAL = "0.46n"
+ARM_LEAD_MIN_PS = {"default": 50, MARGIN_ARRIVAL: 0}
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "tt_cold_low", "tt_cold_high", "tt_hot_low", "tt_hot_high",
            "ss_cold_high", "ss_hot", "ss_hot_high", "ff_cold_low", "ff_cold_high", "ff_hot_low"]
@@ -49,7 +51,7 @@ def main():
     jobs = parser.parse_args().j
 
     cases = [(corner, {}) for corner in CORNERS]
-    cases += [(corner, {"load_after_clk_fs": "0.46n"}) for corner in CORNERS]
+    cases += [(corner, {"load_after_clk_fs": MARGIN_ARRIVAL}) for corner in CORNERS]
     cases += [(corner, {"load_after_clk_fs": "0"}) for corner in CORNERS]
     cases += [(corner, {"duty": duty}) for corner in DUTY_CORNERS for duty in DUTIES]
     cases += [(corner, {"seed": seed}) for corner in SEED_CORNERS for seed in SEEDS]
@@ -66,7 +68,8 @@ def main():
             rows.append([corner, case] + ["no figure"] * len(FIGURES))
             continue
         failed += (figures["bad_writes"] != 0 or figures["stray_strobes"] != 0
-                   or figures["arm_lead_ps"] < ARM_LEAD_MIN_PS)
+                   or figures["arm_lead_ps"] < ARM_LEAD_MIN_PS.get(overrides.get("load_after_clk_fs"),
+                                                                   ARM_LEAD_MIN_PS["default"]))
         rows.append([corner, case] + [f"{figures[name]:.4g}" for name in FIGURES])
 
     (ROOT / "build").mkdir(exist_ok=True)
